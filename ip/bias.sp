@@ -1,0 +1,54 @@
+* ==========================================================================
+* bias.sp    reference mirrors, M1 and M5 replicas, cascode gate
+* ==========================================================================
+.subckt bias iref g vcas nb vdd vss
+
+* reference diode
+* two 25 uA units take the 50 uA reference, and it conducts with vdd at zero
+XM6a   iref  iref  vss   vss   sg13_lv_nmos  w=4u   l=1u     ng=1
+XM6b   iref  iref  vss   vss   sg13_lv_nmos  w=4u   l=1u     ng=1
+
+* copy into the PMOS diode
+* one unit, 25 uA
+XM7    pb    iref  vss   vss   sg13_lv_nmos  w=4u   l=1u     ng=1
+XM8    pb    pb    vdd   vdd   sg13_lv_pmos  w=8u   l=1u     ng=1
+
+* PMOS copies to the M1 replica
+* five units, 125 uA, which is one twentieth of M1's 2.5 mA
+XM9a   rd    pb    vdd   vdd   sg13_lv_pmos  w=8u   l=1u     ng=1
+XM9b   rd    pb    vdd   vdd   sg13_lv_pmos  w=8u   l=1u     ng=1
+XM9c   rd    pb    vdd   vdd   sg13_lv_pmos  w=8u   l=1u     ng=1
+XM9d   rd    pb    vdd   vdd   sg13_lv_pmos  w=8u   l=1u     ng=1
+XM9e   rd    pb    vdd   vdd   sg13_lv_pmos  w=8u   l=1u     ng=1
+
+* M1 replica
+* One M1 finger under one M2 finger with its gate on vcas, so rx follows x.
+* The gate is taken from the cascode drain, so the pair forms the diode.
+XM2r   rd    vcas  rx    vss   sg13_lv_nmos  w=5u   l=0.13u  ng=1
+XM1r   rx    rd    vss   vss   sg13_lv_nmos  w=5u   l=0.13u  ng=1  rfmode=1
+
+* replica decoupling
+* 1 pF (65 ohm at 2.44 GHz) keeps the noise of the mirrors off Rb
+XCr    rd    vss               cap_cmim      w=25.8u  l=25.8u
+
+* gate resistor Rb
+* 7.5 kohm, so Rb*(Cin + Ct) is 42 ns with 5.6 pF at the gate
+XRb    rd    g     vss         rppd          w=1u     l=28.6u
+
+* PMOS copies to the M5 diode
+* four units, 100 uA
+XM10a  nb    pb    vdd   vdd   sg13_lv_pmos  w=8u   l=1u     ng=1
+XM10b  nb    pb    vdd   vdd   sg13_lv_pmos  w=8u   l=1u     ng=1
+XM10c  nb    pb    vdd   vdd   sg13_lv_pmos  w=8u   l=1u     ng=1
+XM10d  nb    pb    vdd   vdd   sg13_lv_pmos  w=8u   l=1u     ng=1
+
+* M5 replica
+* one M5 finger at 100 uA, so 30 fingers of M5 take 3 mA
+XM5r   nb    nb    vss   vss   sg13_lv_nmos  w=5u   l=0.5u   ng=1
+
+* cascode gate
+* 10 kohm and 2 pF (33 ohm at 2.44 GHz), no DC current, so vcas is vdd
+XRc    vdd   vcas  vss         rppd          w=1u     l=38.2u
+XCc    vcas  vss               cap_cmim      w=36.5u  l=36.5u
+
+.ends bias

@@ -1,0 +1,15 @@
+* ==========================================================================
+* lc_load.sp    parallel LC drain load of the cascode
+* ==========================================================================
+.subckt lc_load out vdd vss
+
+* tank inductor, outside the drawn core
+XLd  out  vdd  ind_q8  l=4n
+
+* tank capacitor, tunes 4 nH with M2, M4 and wiring to 2.44 GHz
+XCt  out  vdd  cap_cmim  w=24u  l=24u
+
+* shunt loss, sets the high-gain S21 near 15 dB
+XRp  out  vdd  vss  rppd  w=2u  l=1.5u
+
+.ends

@@ -1,0 +1,31 @@
+* ==========================================================================
+* lna_top.sp    lna2g4 with its inductors and RF capacitors
+* ==========================================================================
+.include ind_q8.sp
+.include lc_load.sp
+.include lna_core.sp
+
+.subckt lna_top rfin rfout lg iref vdd vss
+
+* input network
+* Lg + Ls = (1/Ct + 1/Cin)/w0^2 and gm1 Ls/Ct = 50 ohm less the losses
+XCin   rfin  gi    cap_cmim  w=57.7u  l=57.7u
+XLg    gi    gl    ind_q8    l=7.3n
+XLs    sl    vss   ind_q8    l=0.85n
+
+* drain load
+Xload  out   vdd   vss  lc_load
+
+* core
+Xcore  gl  sl  out  so  lg  iref  vdd  vss  lna_core
+
+* output coupling, 5 pF into 50 ohm
+XCout  so    rfout  cap_cmim  w=57.7u  l=57.7u
+
+* lines to the inductors and capacitors
+Xwgi   gi    vss  cparasitic  c=40f
+Xwgl   gl    vss  cparasitic  c=30f
+Xwsl   sl    vss  cparasitic  c=30f
+Xwout  out   vss  cparasitic  c=30f
+
+.ends
