@@ -4,25 +4,31 @@
 .subckt bias iref g vcas nb vdd vss
 
 * reference diode
-* two 25 uA units take the 50 uA reference, and it conducts with vdd at zero
-XM6a   iref  iref  vss   vss   sg13_lv_nmos  w=4u   l=1u     ng=1
-XM6b   iref  iref  vss   vss   sg13_lv_nmos  w=4u   l=1u     ng=1
+* Two 25 uA units take the 50 uA reference. L is 4 um because the drain of
+* the copy swings 0.4 to 0.73 V with vdd, and at L = 1 um that moved the
+* copy by 11 %, at 4 um by about 4 %.
+XM6a   iref  iref  vss   vss   sg13_lv_nmos  w=4u   l=4u     ng=1
+XM6b   iref  iref  vss   vss   sg13_lv_nmos  w=4u   l=4u     ng=1
 
 * copy into the PMOS diode
-* one unit, 25 uA
-XM7    pb    iref  vss   vss   sg13_lv_nmos  w=4u   l=1u     ng=1
-XM8    pb    pb    vdd   vdd   sg13_lv_pmos  w=8u   l=1u     ng=1
+* one unit, 25 uA, so the PMOS side costs half the reference
+XM7    pb    iref  vss   vss   sg13_lv_nmos  w=4u   l=4u     ng=1
+XM8    pb    pb    vdd   vdd   sg13_lv_pmos  w=16u  l=2u     ng=1
 
 * PMOS copies to the M1 replica
-* five units, 125 uA, which is one twentieth of M1's 2.5 mA
-XM9a   rd    pb    vdd   vdd   sg13_lv_pmos  w=8u   l=1u     ng=1
-XM9b   rd    pb    vdd   vdd   sg13_lv_pmos  w=8u   l=1u     ng=1
-XM9c   rd    pb    vdd   vdd   sg13_lv_pmos  w=8u   l=1u     ng=1
-XM9d   rd    pb    vdd   vdd   sg13_lv_pmos  w=8u   l=1u     ng=1
-XM9e   rd    pb    vdd   vdd   sg13_lv_pmos  w=8u   l=1u     ng=1
+* five units, 125 uA, one twentieth of M1's 2.5 mA
+* 16u/2u units moderately inverted, 1.7 % over 0.33 V of drain swing
+XM9a   rd    pb    vdd   vdd   sg13_lv_pmos  w=16u  l=2u     ng=1
+XM9b   rd    pb    vdd   vdd   sg13_lv_pmos  w=16u  l=2u     ng=1
+XM9c   rd    pb    vdd   vdd   sg13_lv_pmos  w=16u  l=2u     ng=1
+XM9d   rd    pb    vdd   vdd   sg13_lv_pmos  w=16u  l=2u     ng=1
+XM9e   rd    pb    vdd   vdd   sg13_lv_pmos  w=16u  l=2u     ng=1
 
 * M1 replica
-* One M1 finger under one M2 finger with its gate on vcas, so rx follows x.
+* One M1 finger (125 uA, gm/ID about 10 at tt) under one M2 finger with its
+* gate on vcas, so rx follows x. The M2 copy carries 125 uA against 278 uA
+* a finger in M2, so rx sits 25 to 57 mV above x and M1 runs 1.5 to 4 % low
+* at tt and ss. At ff_cold the copy enters triode and M1 runs 3 % high.
 * The gate is taken from the cascode drain, so the pair forms the diode.
 XM2r   rd    vcas  rx    vss   sg13_lv_nmos  w=5u   l=0.13u  ng=1
 XM1r   rx    rd    vss   vss   sg13_lv_nmos  w=5u   l=0.13u  ng=1  rfmode=1
@@ -37,10 +43,10 @@ XRb    rd    g     vss         rppd          w=1u     l=28.6u
 
 * PMOS copies to the M5 diode
 * four units, 100 uA
-XM10a  nb    pb    vdd   vdd   sg13_lv_pmos  w=8u   l=1u     ng=1
-XM10b  nb    pb    vdd   vdd   sg13_lv_pmos  w=8u   l=1u     ng=1
-XM10c  nb    pb    vdd   vdd   sg13_lv_pmos  w=8u   l=1u     ng=1
-XM10d  nb    pb    vdd   vdd   sg13_lv_pmos  w=8u   l=1u     ng=1
+XM10a  nb    pb    vdd   vdd   sg13_lv_pmos  w=16u  l=2u     ng=1
+XM10b  nb    pb    vdd   vdd   sg13_lv_pmos  w=16u  l=2u     ng=1
+XM10c  nb    pb    vdd   vdd   sg13_lv_pmos  w=16u  l=2u     ng=1
+XM10d  nb    pb    vdd   vdd   sg13_lv_pmos  w=16u  l=2u     ng=1
 
 * M5 replica
 * one M5 finger at 100 uA, so 30 fingers of M5 take 3 mA

@@ -7,9 +7,9 @@
 XLd  out  vdd  ind_q8  l=4n
 
 * tank capacitor, tunes 4 nH with M2, M4 and wiring to 2.44 GHz
-XCt  out  vdd  cap_cmim  w=24u  l=24u
+XCt  out  vdd  cap_cmim  w=21.6u  l=21.6u
 
 * shunt loss, sets the high-gain S21 near 15 dB
-XRp  out  vdd  vss  rppd  w=2u  l=1.5u
+XRp  out  vdd  vss  rppd  w=2u  l=3u
 
 .ends

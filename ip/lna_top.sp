@@ -10,7 +10,7 @@
 * input network
 * Lg + Ls = (1/Ct + 1/Cin)/w0^2 and gm1 Ls/Ct = 50 ohm less the losses
 XCin   rfin  gi    cap_cmim  w=57.7u  l=57.7u
-XLg    gi    gl    ind_q8    l=7.3n
+XLg    gi    gl    ind_q8    l=7.0n
 XLs    sl    vss   ind_q8    l=0.85n
 
 * drain load

@@ -4,20 +4,31 @@
 .subckt steer x lg vdd vss
 
 * steering cascode
-XM3    vdd  vst  x    vss  sg13_lv_nmos  w=110u  l=0.13u  ng=22
+* 22 fingers beside the 9 of M2 split 20*log10(31/9) = 10.7 dB. M1 carries
+* about 7 % more current in low gain, so the step is 10.05 dB at tt.
+XM3    vdd   vst   x     vss   sg13_lv_nmos  w=110u   l=0.13u  ng=22
 
 * driver supply
-XRs    vdd  vsth vss       rppd          w=1u    l=3.6u
-XCs    vsth vss            cap_cmim      w=44.7u l=44.7u
+* The inverters run from vsth and never from vcas, because charging the gate
+* filter from the vcas decoupling would pull the cascode gate down on a switch.
+* Nothing may draw DC current from vsth or vst: the step moves 0.04 dB for
+* every mV that vst sits below vcas.
+* 1.0 kohm, Rs*(Cs + Cf) = 4.5 ns
+XRs    vdd   vsth  vss         rppd          w=1u     l=3.6u
+* 3.0 pF, twice Cf to hold the charge-sharing dip near 0.15 V
+XCs    vsth  vss               cap_cmim      w=44.7u  l=44.7u
 
 * range inverters
-XMn1   lgb  lg   vss  vss  sg13_lv_nmos  w=1u    l=0.13u  ng=1
-XMp1   lgb  lg   vsth vsth sg13_lv_pmos  w=2u    l=0.13u  ng=1
-XMn2   drv  lgb  vss  vss  sg13_lv_nmos  w=2u    l=0.13u  ng=1
-XMp2   drv  lgb  vsth vsth sg13_lv_pmos  w=4u    l=0.13u  ng=1
+* PMOS twice the NMOS width for a threshold near mid-supply
+XMn1   lgb   lg    vss   vss   sg13_lv_nmos  w=1u     l=0.13u  ng=1
+XMp1   lgb   lg    vsth  vsth  sg13_lv_pmos  w=2u     l=0.13u  ng=1
+XMn2   drv   lgb   vss   vss   sg13_lv_nmos  w=2u     l=0.13u  ng=1
+XMp2   drv   lgb   vsth  vsth  sg13_lv_pmos  w=4u     l=0.13u  ng=1
 
 * gate filter
-XRf    drv  vst  vss       rppd          w=1u    l=11.3u
-XCf    vst  vss            cap_cmim      w=31.6u l=31.6u
+* 3.0 kohm, Rf*Cf = 4.5 ns
+XRf    drv   vst   vss         rppd          w=1u     l=11.3u
+* 1.5 pF, 43 ohm at 2.44 GHz
+XCf    vst   vss               cap_cmim      w=31.6u  l=31.6u
 
 .ends steer
