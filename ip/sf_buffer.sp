@@ -3,10 +3,12 @@
 * ==========================================================================
 .subckt sf_buffer out so nb vdd vss
 
-* follower M4, 50 fingers of 5u x 0.13u
-* 250u total puts gm/ID at about 11.5 S/V with 3.5 mA (gm about 40 mS, gm*50 ohm = 2).
-* Single rfmode=1 fingers rather than one ng=50 instance, because the drawn core is
-* simulated finger by finger and ng=50 reads about 25 % less gate capacitance.
+* follower, 50 x 5u / 0.13u
+* 250u gives gm/ID = 11.2 S/V at 3.6 mA (tt), so gm*50 ohm is about 2.
+* Single rfmode=1 fingers, not one ng=50 instance, because the drawn core is simulated
+* finger by finger and ng=50 reads about 20 % less Cin (242 fF here at tt).
+* The input shows about -6 kohm in parallel at 2.44 GHz (capacitive load on so), which
+* Rp of the load must outweigh.
 XM4_01  vdd  out  so   vss  sg13_lv_nmos  w=5u  l=0.13u  ng=1  rfmode=1
 XM4_02  vdd  out  so   vss  sg13_lv_nmos  w=5u  l=0.13u  ng=1  rfmode=1
 XM4_03  vdd  out  so   vss  sg13_lv_nmos  w=5u  l=0.13u  ng=1  rfmode=1
@@ -58,9 +60,9 @@ XM4_48  vdd  out  so   vss  sg13_lv_nmos  w=5u  l=0.13u  ng=1  rfmode=1
 XM4_49  vdd  out  so   vss  sg13_lv_nmos  w=5u  l=0.13u  ng=1  rfmode=1
 XM4_50  vdd  out  so   vss  sg13_lv_nmos  w=5u  l=0.13u  ng=1  rfmode=1
 
-* sink M5, 35 fingers of 5u x 0.5u
-* Each finger copies the single-finger diode on nb at 100 uA, so 35 give 3.5 mA,
-* the current that lifts the output IP3 to about +6 dBm. Keep rfmode off to match the diode.
+* sink, 35 x 5u / 0.5u
+* Each finger mirrors the one-finger diode on nb (100 uA, rfmode off like it), so 35
+* fingers sink 3.5 mA for an output IP3 of +6 dBm. Vds - Vdsat stays above 0.2 V at ss.
 XM5_01  so   nb   vss  vss  sg13_lv_nmos  w=5u  l=0.5u   ng=1
 XM5_02  so   nb   vss  vss  sg13_lv_nmos  w=5u  l=0.5u   ng=1
 XM5_03  so   nb   vss  vss  sg13_lv_nmos  w=5u  l=0.5u   ng=1

@@ -144,7 +144,7 @@ meas dc vbias find v(vb) when i(vsense)=2.5e-3
 alter vb dc=$&vbias
 op
 let supply_mw = -1e3*v(vdd)*i(vdd)
-print vbias supply_mw
+print supply_mw
 sp lin 9 2.40G 2.48G
 let Rbase = 50
 wrs2p band.s2p

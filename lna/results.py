@@ -1,0 +1,73 @@
+# ==========================================================================
+# results.py    table of results per corner from a sign-off run
+# ==========================================================================
+"""Types the README's table of results from a run's spec/values.csv.
+
+    python3 -m lna.results build/signoff/lna/spec/values.csv "signoff run signoff/lna.toml"
+"""
+
+import csv
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
+
+
+def limits():
+    table = tomllib.loads((ROOT / "signoff" / "lna.limits.toml").read_text())
+    found = {}
+    for row in table["spec"]:
+        bound = []
+        if "min" in row:
+            bound.append(f">= {row['min']:g}")
+        if "max" in row:
+            bound.append(f"<= {row['max']:g}")
+        found[row["name"]] = (" and ".join(bound), row.get("unit", ""), row.get("stretch", False))
+    return found
+
+
+def worst(values, low_is_bad):
+    return min(values) if low_is_bad else max(values)
+
+
+def table(path, run):
+    rows = {}
+    with open(path) as text:
+        for entry in csv.DictReader(text):
+            place = entry["where"].split(" sample")[0]
+            rows.setdefault(entry["row"], {}).setdefault(place, []).append((float(entry["value"]), entry["netlist"]))
+    bounds = limits()
+    lines = [f"| Row | Limit | Unit | {' | '.join(CORNERS)} | Netlist |", "|---" * (len(CORNERS) + 4) + "|"]
+    for name, (bound, unit, stretch) in bounds.items():
+        if name not in rows:
+            lines.append(f"| {name} | {bound} | {unit} | " + " | ".join("not run" for _ in CORNERS) + " | |")
+            continue
+        cells, netlists = [], set()
+        low_is_bad = bound.startswith(">=")
+        for corner in CORNERS:
+            found = rows[name].get(corner)
+            if not found:
+                cells.append("")
+                continue
+            netlists.update(netlist for _, netlist in found)
+            value = worst([value for value, _ in found], low_is_bad)
+            cells.append(f"{value:.2f}" + (f" (worst of {len(found)})" if len(found) > 1 else ""))
+        label = f"{name} (stretch)" if stretch else name
+        lines.append(f"| {label} | {bound} | {unit} | " + " | ".join(cells) + f" | {', '.join(sorted(netlists))} |")
+    lines.append("")
+    lines.append(f"Run: `{run}`; values typed by `lna/results.py` from its `spec/values.csv`.")
+    return "\n".join(lines)
+
+
+def main(argv):
+    if len(argv) != 3:
+        print(__doc__.strip().split("\n")[-1].strip(), file=sys.stderr)
+        return 2
+    print(table(argv[1], argv[2]))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
