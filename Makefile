@@ -41,12 +41,12 @@ test: unit signoff
 
 # typical-corner benches and their table
 typical: venv
-	signoff sim -j $(JOBS) signoff/lna.toml $(BENCHES) --corner tt --samples 0
-	cat spec/table.md
+	signoff sim -j $(JOBS) --out build/typical signoff/lna.toml $(BENCHES) --corner tt --samples 0
+	$(PYTHON) -m lna.results build/typical/spec/values.csv "make typical"
 
 # supply before reference, once at tt
 powerup: venv
-	signoff sim signoff/lna.toml tran_vdd_first --corner tt
+	signoff sim --out build/powerup signoff/lna.toml tran_vdd_first --corner tt
 
 clean:
 	rm -rf build spec runs

@@ -7,7 +7,7 @@ tran_vdd_first    lna2g4 with the supply up before the reference
 * supply first, then the reference
 * The reference starts only once vdd has settled, the order opposite to
 * the tran testbench.
-Iref   0     iref  pwl(0 0  140n 0  150n 50u)
+Iref   0     iref  pwl(0 0  110n 0  120n 50u)
 Rshunt iref  0     1Meg
 Vdd    vdd   0     pwl(0 0  10n 0  110n {vdd})
 

@@ -38,3 +38,31 @@ and fix, in the order in which it was met.
      - The M2 copy narrowed to 2.25 um, the current density of an M2
        finger. M1 then runs within -7 to +4 % of 2.5 mA (operating
        points at the four corners).
+   * - First sizing sweep left Re(Zin) at 36 to 46 ohm and Im(Zin) at
+       +8 to +21 ohm
+     - Ct was taken from the DC table alone, which leaves out the Miller
+       share of Cgd and the wiring, so the series resonance fell below
+       2.44 GHz and the steps were compared off their match.
+     - ``lna/sizing.py`` re-derives Lg and Ls twice from the Ct and gm/Ct
+       that the simulated Zin shows. Every step then reads 45 to 50 ohm
+       with less than 7 ohm of reactance.
+   * - S21 fell to 13.2 dB at tt and 12.1 dB at ss_hot at gm/ID 14
+     - The chosen step has a lower fT (15 GHz against 32 GHz at gm/ID 10),
+       so the transconductance of the matched stage falls by about 2 dB.
+     - Rp raised from about 0.4 kohm to 0.8 kohm, which spends the spare
+       gain of the tank: 15.8 dB at tt and 14.2 dB at ss_hot.
+   * - Gain step fell to 9.7 dB at tt and 9.3 dB at ss_hot with 60 M1
+       fingers
+     - The larger M1 puts more capacitance on x, which takes a larger
+       share of the signal current in the high-gain range than in the
+       low-gain range, where M2 and M3 together hold x at a lower
+       impedance.
+     - M3 widened to 23 fingers: 10.0 to 10.2 dB at tt and 9.5 to 10.4 dB
+       over the corners.
+   * - M1 runs 8 to 11 % low at the ss corners and 5 % high at ff_cold at
+       gm/ID 14
+     - Near threshold the replica's errors grow: the NMOS copy into the
+       PMOS diode sees a drain voltage that follows vdd, and the lumped Ls
+       holds its 2.44 GHz loss at DC (6 mV under M1's source).
+     - Not fixed in this cut. Every row holds with it, and the spread is
+       printed at every corner by ``tran`` (``core_hg_ma``).

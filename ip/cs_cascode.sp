@@ -4,7 +4,8 @@
 .subckt cs_cascode g src x out vcas vss
 
 * input device M1
-* 20 single fingers of 5 um, 100 um at 2.5 mA, gm/ID about 10 at tt.
+* gm/ID step 14 of lna/sizing.csv (63 fingers), rounded to 60 fingers of
+* 5 um (300 um at 2.5 mA) so that a 3-finger replica at 125 uA sets it.
 * Each finger is its own rfmode=1 instance, so its gate resistance and
 * noise are simulated as in the extracted core, and none shares a
 * mismatch sample.
@@ -28,14 +29,55 @@ XM1_17  x  g  src  vss  sg13_lv_nmos  w=5u  l=0.13u  ng=1  rfmode=1
 XM1_18  x  g  src  vss  sg13_lv_nmos  w=5u  l=0.13u  ng=1  rfmode=1
 XM1_19  x  g  src  vss  sg13_lv_nmos  w=5u  l=0.13u  ng=1  rfmode=1
 XM1_20  x  g  src  vss  sg13_lv_nmos  w=5u  l=0.13u  ng=1  rfmode=1
+XM1_21  x  g  src  vss  sg13_lv_nmos  w=5u  l=0.13u  ng=1  rfmode=1
+XM1_22  x  g  src  vss  sg13_lv_nmos  w=5u  l=0.13u  ng=1  rfmode=1
+XM1_23  x  g  src  vss  sg13_lv_nmos  w=5u  l=0.13u  ng=1  rfmode=1
+XM1_24  x  g  src  vss  sg13_lv_nmos  w=5u  l=0.13u  ng=1  rfmode=1
+XM1_25  x  g  src  vss  sg13_lv_nmos  w=5u  l=0.13u  ng=1  rfmode=1
+XM1_26  x  g  src  vss  sg13_lv_nmos  w=5u  l=0.13u  ng=1  rfmode=1
+XM1_27  x  g  src  vss  sg13_lv_nmos  w=5u  l=0.13u  ng=1  rfmode=1
+XM1_28  x  g  src  vss  sg13_lv_nmos  w=5u  l=0.13u  ng=1  rfmode=1
+XM1_29  x  g  src  vss  sg13_lv_nmos  w=5u  l=0.13u  ng=1  rfmode=1
+XM1_30  x  g  src  vss  sg13_lv_nmos  w=5u  l=0.13u  ng=1  rfmode=1
+XM1_31  x  g  src  vss  sg13_lv_nmos  w=5u  l=0.13u  ng=1  rfmode=1
+XM1_32  x  g  src  vss  sg13_lv_nmos  w=5u  l=0.13u  ng=1  rfmode=1
+XM1_33  x  g  src  vss  sg13_lv_nmos  w=5u  l=0.13u  ng=1  rfmode=1
+XM1_34  x  g  src  vss  sg13_lv_nmos  w=5u  l=0.13u  ng=1  rfmode=1
+XM1_35  x  g  src  vss  sg13_lv_nmos  w=5u  l=0.13u  ng=1  rfmode=1
+XM1_36  x  g  src  vss  sg13_lv_nmos  w=5u  l=0.13u  ng=1  rfmode=1
+XM1_37  x  g  src  vss  sg13_lv_nmos  w=5u  l=0.13u  ng=1  rfmode=1
+XM1_38  x  g  src  vss  sg13_lv_nmos  w=5u  l=0.13u  ng=1  rfmode=1
+XM1_39  x  g  src  vss  sg13_lv_nmos  w=5u  l=0.13u  ng=1  rfmode=1
+XM1_40  x  g  src  vss  sg13_lv_nmos  w=5u  l=0.13u  ng=1  rfmode=1
+XM1_41  x  g  src  vss  sg13_lv_nmos  w=5u  l=0.13u  ng=1  rfmode=1
+XM1_42  x  g  src  vss  sg13_lv_nmos  w=5u  l=0.13u  ng=1  rfmode=1
+XM1_43  x  g  src  vss  sg13_lv_nmos  w=5u  l=0.13u  ng=1  rfmode=1
+XM1_44  x  g  src  vss  sg13_lv_nmos  w=5u  l=0.13u  ng=1  rfmode=1
+XM1_45  x  g  src  vss  sg13_lv_nmos  w=5u  l=0.13u  ng=1  rfmode=1
+XM1_46  x  g  src  vss  sg13_lv_nmos  w=5u  l=0.13u  ng=1  rfmode=1
+XM1_47  x  g  src  vss  sg13_lv_nmos  w=5u  l=0.13u  ng=1  rfmode=1
+XM1_48  x  g  src  vss  sg13_lv_nmos  w=5u  l=0.13u  ng=1  rfmode=1
+XM1_49  x  g  src  vss  sg13_lv_nmos  w=5u  l=0.13u  ng=1  rfmode=1
+XM1_50  x  g  src  vss  sg13_lv_nmos  w=5u  l=0.13u  ng=1  rfmode=1
+XM1_51  x  g  src  vss  sg13_lv_nmos  w=5u  l=0.13u  ng=1  rfmode=1
+XM1_52  x  g  src  vss  sg13_lv_nmos  w=5u  l=0.13u  ng=1  rfmode=1
+XM1_53  x  g  src  vss  sg13_lv_nmos  w=5u  l=0.13u  ng=1  rfmode=1
+XM1_54  x  g  src  vss  sg13_lv_nmos  w=5u  l=0.13u  ng=1  rfmode=1
+XM1_55  x  g  src  vss  sg13_lv_nmos  w=5u  l=0.13u  ng=1  rfmode=1
+XM1_56  x  g  src  vss  sg13_lv_nmos  w=5u  l=0.13u  ng=1  rfmode=1
+XM1_57  x  g  src  vss  sg13_lv_nmos  w=5u  l=0.13u  ng=1  rfmode=1
+XM1_58  x  g  src  vss  sg13_lv_nmos  w=5u  l=0.13u  ng=1  rfmode=1
+XM1_59  x  g  src  vss  sg13_lv_nmos  w=5u  l=0.13u  ng=1  rfmode=1
+XM1_60  x  g  src  vss  sg13_lv_nmos  w=5u  l=0.13u  ng=1  rfmode=1
 
 * cascode M2
 * 9 fingers of the M1 unit, 56 uA/um at 2.5 mA, wide enough to keep
-* x near 0.5 V at tt for M1's headroom
+* x near 0.47 V at tt for M1's headroom
 XM2  out  vcas  x  vss  sg13_lv_nmos  w=45u  l=0.13u  ng=9
 
 * gate-source capacitor Cex
-* 0.4 pF fixed, adds to Cgs so Lg and its loss stay small
+* 0.4 pF, fixed through the sizing sweep, adds to Cgs so Lg and its loss
+* stay small
 XCex  g  src  cap_cmim  w=16.3u  l=16.3u
 
 .ends

@@ -8,10 +8,12 @@
 .subckt lna_top rfin rfout lg iref vdd vss
 
 * input network
-* Lg + Ls = (1/Ct + 1/Cin)/w0^2 and gm1 Ls/Ct = 50 ohm less the losses
+* Lg + Ls = (1/Ct + 1/Cin)/w0^2 and gm1 Ls/Ct = 50 ohm less the losses,
+* with Ct and gm1/Ct taken from the simulated Zin (gm/ID step 14 of
+* lna/sizing.csv). Cin is 5 pF.
 XCin   rfin  gi    cap_cmim  w=57.7u  l=57.7u
-XLg    gi    gl    ind_q8    l=7.0n
-XLs    sl    vss   ind_q8    l=0.85n
+XLg    gi    gl    ind_q8    l=4.24n
+XLs    sl    vss   ind_q8    l=1.37n
 
 * drain load
 Xload  out   vdd   vss  lc_load
@@ -19,7 +21,7 @@ Xload  out   vdd   vss  lc_load
 * core
 Xcore  gl  sl  out  so  lg  iref  vdd  vss  lna_core
 
-* output coupling, 5 pF into 50 ohm
+* output coupling, 5 pF, 13 ohm at 2.44 GHz against the 50 ohm load
 XCout  so    rfout  cap_cmim  w=57.7u  l=57.7u
 
 * lines to the inductors and capacitors

@@ -4,9 +4,10 @@
 .subckt steer x lg vdd vss
 
 * steering cascode
-* 22 fingers beside the 9 of M2 split 20*log10(31/9) = 10.7 dB. M1 carries
-* about 7 % more current in low gain, so the step is 10.05 dB at tt.
-XM3    vdd   vst   x     vss   sg13_lv_nmos  w=110u   l=0.13u  ng=22
+* 23 fingers beside the 9 of M2 split 20*log10(32/9) = 11.0 dB. M1 carries
+* 5 to 9 % more current in low gain, and x carries more capacitance with the
+* 60 fingers of M1, so the step is 10.0 to 10.2 dB across the band at tt.
+XM3    vdd   vst   x     vss   sg13_lv_nmos  w=115u   l=0.13u  ng=23
 
 * driver supply
 * The inverters run from vsth and never from vcas, because charging the gate
