@@ -31,8 +31,8 @@ finding whose part is not built yet says so in its last column.
        current. The replica is fed by a PMOS copy (``ip/bias.sp``).
      - ``tran`` turns the reference on before vdd ramps from zero, so
        ``function`` and ``function_step`` fail at every corner if the bias
-       dies. ``make powerup`` runs the opposite order once at tt
-       (section 2).
+       dies. ``make powerup`` runs the opposite order once at tt, and
+       its result is recorded in the README.
    * - DR-2
      - A steering driver supplied from vcas drops vcas to a third by
        charge sharing when lg rises, and M1 leaves saturation.
@@ -83,7 +83,7 @@ finding whose part is not built yet says so in its last column.
      - One multi-finger rfmode=1 M1 carries about 42 ohm of gate
        resistance and adds 0.5 dB of NF.
      - minor
-     - M1 is 20 single-finger rfmode=1 instances with no m=
+     - M1 is 60 single-finger rfmode=1 instances with no m=
        (``ip/cs_cascode.sp``).
      - ``noise_hg`` on the schematic. The extracted core is not drawn yet,
        so the comparison with it is not yet run.
