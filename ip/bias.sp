@@ -40,7 +40,8 @@ XM1rc  rx    rd    vss   vss   sg13_lv_nmos  w=5u   l=0.13u  ng=1  rfmode=1
 XCr    rd    vss               cap_cmim      w=25.8u  l=25.8u
 
 * gate resistor Rb
-* 7.5 kohm, so Rb*(Cin + Ct) is 42 ns with 5.6 pF at the gate
+* 7.5 kohm, so Rb*(Cin + Ct) is 44 ns with 5.9 pF at the gate, and its
+* noise current stays small against M1's at 2.44 GHz
 XRb    rd    g     vss         rppd          w=1u     l=28.6u
 
 * PMOS copies to the M5 diode
@@ -51,7 +52,7 @@ XM10c  nb    pb    vdd   vdd   sg13_lv_pmos  w=16u  l=2u     ng=1
 XM10d  nb    pb    vdd   vdd   sg13_lv_pmos  w=16u  l=2u     ng=1
 
 * M5 replica
-* one M5 finger at 100 uA, so 30 fingers of M5 take 3 mA
+* one M5 finger at 100 uA, so the 35 fingers of M5 take 3.5 mA
 XM5r   nb    nb    vss   vss   sg13_lv_nmos  w=5u   l=0.5u   ng=1
 
 * cascode gate

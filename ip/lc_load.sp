@@ -4,6 +4,8 @@
 .subckt lc_load out vdd vss
 
 * tank inductor, outside the drawn core
+* 4 nH, mid of the 3 to 5 nH that keeps Ct above the wiring and device
+* capacitance at out
 XLd  out  vdd  ind_q8  l=4n
 
 * tank capacitor, tunes 4 nH with M2, M4 and wiring to 2.44 GHz
