@@ -32,6 +32,8 @@ unit: venv
 # sign-off, every configuration
 signoff: venv
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
+	@echo "== open items (signoff/pending)"
+	@cat signoff/pending
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run -j $(JOBS) $$config || exit 1; \
