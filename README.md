@@ -142,7 +142,10 @@ comes up with 15.51 dB of high-gain transducer gain, a 9.84 dB step and 7.78 mW,
 9.93 dB and 7.79 mW with the reference first (`tran`). M1 reads 2.36 mA at 380 ns against
 2.43 mA, because its gate starts to charge only when the reference turns on.
 
-CI_WALL_TIME
+`.ci/run` prints its own wall time as its last line. On 2026-12-24 it took 557 s on a clean clone of
+this commit's circuits on an 8-core machine, with an empty HOME (530 s of it in the spec check of
+`signoff run`), against an aim of 30 minutes. Every figure of that run equals the table of
+section 3.
 
 ## 5. Sizing by gm/ID
 
