@@ -6,7 +6,7 @@ tran    lna2g4 powered from zero, then switched to the low-gain range
 
 * reference first, then the supply ramp
 * The reference is on from the start, so the bias must come up from a
-* reference that is already at compliance when vdd starts.
+* reference that is already flowing when vdd starts.
 Iref   0     iref  dc 50u
 Rshunt iref  0     1Meg
 Vdd    vdd   0     pwl(0 0  20n 0  120n {vdd})

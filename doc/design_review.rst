@@ -116,5 +116,6 @@ finding whose part is not built yet says so in its last column.
      - minor
      - ``tran`` reads the high-gain gain from 380 ns, about six time
        constants of Rb (Cin + Ct) after the supply ramp ends at 120 ns,
-       with steps of 5 to 10 ps.
+       with steps of 5 to 10 ps. In a 1 us run at tt with no tone, M1's
+       current was 0.7 % below its final value at 400 ns.
      - The CI wall time printed by ``.ci/run``.

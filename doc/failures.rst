@@ -59,14 +59,14 @@ designed or from ``signoff sim`` of the whole circuit, as each row says.
        (``signoff sim`` of ``sp_hg``).
    * - Gain step fell to 9.7 dB at tt and 9.3 dB at ss_hot with 60 M1
        fingers
-     - The larger M1 puts more capacitance on x, which takes a larger
-       share of the signal current in the high-gain range than in the
-       low-gain range, where M2 and M3 together hold x at a lower
-       impedance.
+     - The likely cause is a larger rise of M1's current in the low-gain
+       range, 8 to 16 % in ``tran`` with 60 fingers against 5 to 9 % with
+       20 fingers on the steering fixture. The share of the capacitance
+       on x was not separated out.
      - M3 widened to 23 fingers: 10.0 to 10.2 dB at tt and 9.5 to 10.4 dB
        over the corners (``signoff sim`` of ``step``).
-   * - M1 runs 8 to 11 % low at the ss corners and 5 % high at ff_cold at
-       gm/ID 14
+   * - M1 runs 10 to 14 % low at the ss corners and 6 % high at ff_cold at
+       gm/ID 14 (``tran``)
      - Near threshold the replica's errors grow: the NMOS copy into the
        PMOS diode sees a drain voltage that follows vdd, and the lumped Ls
        holds its 2.44 GHz loss at DC (6 mV under M1's source).

@@ -40,8 +40,7 @@ XM1rc  rx    rd    vss   vss   sg13_lv_nmos  w=5u   l=0.13u  ng=1  rfmode=1
 XCr    rd    vss               cap_cmim      w=25.8u  l=25.8u
 
 * gate resistor Rb
-* 7.5 kohm, so Rb*(Cin + Ct) is 44 ns with 5.9 pF at the gate, and its
-* noise current stays small against M1's at 2.44 GHz
+* 7.5 kohm, so Rb*(Cin + Ct) is 44 ns with 5.9 pF at the gate
 XRb    rd    g     vss         rppd          w=1u     l=28.6u
 
 * PMOS copies to the M5 diode

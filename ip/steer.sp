@@ -5,8 +5,8 @@
 
 * steering cascode
 * 23 fingers beside the 9 of M2 split 20*log10(32/9) = 11.0 dB. M1 carries
-* 5 to 9 % more current in low gain, and x carries more capacitance with the
-* 60 fingers of M1, so the step is 10.0 to 10.2 dB across the band at tt.
+* 8 to 16 % more current in low gain (tran), so the step is 10.0 to 10.2 dB
+* across the band at tt.
 XM3    vdd   vst   x     vss   sg13_lv_nmos  w=115u   l=0.13u  ng=23
 
 * driver supply

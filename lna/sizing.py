@@ -101,7 +101,8 @@ def circuit(step):
     """The IP with the step's M1, Lg and Ls; M1's gate is set by a source through Rb.
 
     The bias block still makes vcas and nb, but its g output is left on a
-    node of its own, because its replica is one finger of a fixed current.
+    node of its own, because its replica is sized for the 60 fingers of the
+    design. The estimated wire loads of lna_core and lna_top are left out.
     """
     ip = spice.ROOT / "ip"
     return f"""

@@ -165,7 +165,8 @@ the Q = 8 losses,
 
 first with Ct from the tables and then twice more with the Ct and gm1/Ct that the simulated Zin
 shows, since the tables leave out the Miller share of Cgd. S21, NF (.noise) and IIP3 (two tones, in
-both ranges) are then simulated on the whole circuit with M1's gate set through Rb from a source,
+both ranges) are then simulated on the whole circuit, without its estimated wire loads and with
+M1's gate set through Rb from a source,
 and each step is scored by FoM = |S21|·IIP3/((F − 1)·PDC), with |S21| a voltage ratio, the
 high-gain IIP3 and PDC in mW and F the noise factor. Moderate inversion is taken as 8 to 16 S/V,
 between 0.3 and 0.6 of the 27.7 S/V that the tt sweep reaches deep in weak inversion. The best
