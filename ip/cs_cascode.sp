@@ -1,5 +1,5 @@
 * ==========================================================================
-* cs_cascode.sp    degenerated input device M1 and cascode M2
+* cs_cascode.sp    degenerated input device M1 and fixed cascode M2
 * ==========================================================================
 .subckt cs_cascode g src x out vcas vss
 
@@ -70,10 +70,10 @@ XM1_58  x  g  src  vss  sg13_lv_nmos  w=5u  l=0.13u  ng=1  rfmode=1
 XM1_59  x  g  src  vss  sg13_lv_nmos  w=5u  l=0.13u  ng=1  rfmode=1
 XM1_60  x  g  src  vss  sg13_lv_nmos  w=5u  l=0.13u  ng=1  rfmode=1
 
-* cascode M2
-* 9 fingers of the M1 unit, 56 uA/um at 2.5 mA, wide enough to keep
-* x near 0.47 V at tt for M1's headroom
-XM2  out  vcas  x  vss  sg13_lv_nmos  w=45u  l=0.13u  ng=9
+* fixed cascode group M2
+* 10 fingers of the M1 unit against the 22 of the switched group sets
+* the step. Its gate vcas is shared with the replica's copy only.
+XM2  out  vcas  x  vss  sg13_lv_nmos  w=50u  l=0.13u  ng=10
 
 * gate-source capacitor Cex
 * 0.4 pF, fixed through the sizing sweep, adds to Cgs so Lg and its loss

@@ -8,11 +8,15 @@
 * capacitance at out
 XLd  out  vdd  ind_q8  l=4n
 
-* tank capacitor, tunes 4 nH with M2, M4 and wiring to 2.44 GHz
-XCt  out  vdd  cap_cmim  w=21.6u  l=21.6u
+* tank capacitor
+* Tunes 4 nH with the drains of M2 and M2s, M4's gate and the extracted
+* out net to 2.44 GHz, centred at ss_hot, where S21 has the least margin.
+XCt  out  vdd  cap_cmim  w=20.5u  l=20.5u
 
-* shunt loss, about 0.8 kohm against 0.49 kohm of Ld's own loss, spends
-* the spare gain so that S21 is near 15.8 dB at tt and 14.2 dB at ss_hot
-XRp  out  vdd  vss  rppd  w=2u  l=6u
+* shunt loss
+* About 0.55 kohm against 0.49 kohm of Ld's own loss. It spends the spare
+* gain of the extracted core, so S21 is near 15.5 dB at tt and 15.1 dB at
+* ss_hot, and the buffer's IP3 refers to a higher input level.
+XRp  out  vdd  vss  rppd  w=2u  l=4u
 
 .ends

@@ -10,17 +10,10 @@
 
 * signal path
 Xcs     g    src  x    out  vcas  vss  cs_cascode
-Xsteer  x    lg   vdd  vss              steer
+Xsteer  x    out  lg   vdd  vss         steer
 Xbuf    out  so   nb   vdd  vss         sf_buffer
 
 * bias
 Xbias   iref  g  vcas  nb  vdd  vss     bias
-
-* estimated wire loads
-* Removed once the core is extracted, since the layout then gives them.
-Xwg    g    vss  cparasitic  c=30f
-Xwx    x    vss  cparasitic  c=20f
-Xwout  out  vss  cparasitic  c=25f
-Xwso   so   vss  cparasitic  c=20f
 
 .ends

@@ -8,11 +8,12 @@
 .subckt lna_top rfin rfout lg iref vdd vss
 
 * input network
-* Lg + Ls = (1/Ct + 1/Cin)/w0^2 and gm1 Ls/Ct = 50 ohm less the losses,
-* with Ct and gm1/Ct taken from the simulated Zin (gm/ID step 14 of
-* lna/sizing.csv). Cin is 5 pF.
+* Ls from gm1 Ls/Ct = 50 ohm less the losses (gm/ID step 14 of
+* lna/sizing.csv). Lg from Lg + Ls = (1/Ct + 1/Cin)/w0^2, retuned on the
+* extracted core from 4.24 nH to 5.2 nH, which holds S11 below -16 dB at
+* tt, ss_hot and ff_cold. Cin is 5 pF.
 XCin   rfin  gi    cap_cmim  w=57.7u  l=57.7u
-XLg    gi    gl    ind_q8    l=4.24n
+XLg    gi    gl    ind_q8    l=5.2n
 XLs    sl    vss   ind_q8    l=1.37n
 
 * drain load

@@ -1,22 +1,23 @@
 * ==========================================================================
-* steer.sp    gain-steering cascode and its range driver
+* steer.sp    switched cascode group and its range driver
 * ==========================================================================
-.subckt steer x lg vdd vss
+.subckt steer x out lg vdd vss
 
-* steering cascode
-* 23 fingers beside the 9 of M2 split 20*log10(32/9) = 11.0 dB. M1 carries
-* 8 to 16 % more current in low gain (tran), so the step is 10.0 to 10.2 dB
-* across the band at tt.
-XM3    vdd   vst   x     vss   sg13_lv_nmos  w=115u   l=0.13u  ng=23
+* switched cascode group
+* M2s and M3 have the same 22 fingers, so the width on x is the same in
+* both ranges and M1's Vds, bias and match stay put. With the 10 fingers
+* of M2 the step is 20*log10(32/10) = 10.1 dB.
+XM2s   out   vsh   x     vss   sg13_lv_nmos  w=110u   l=0.13u  ng=22
+XM3    vdd   vst   x     vss   sg13_lv_nmos  w=110u   l=0.13u  ng=22
 
 * driver supply
-* The inverters run from vsth and never from vcas, because charging the gate
-* filter from the vcas decoupling would pull the cascode gate down on a switch.
-* Nothing may draw DC current from vsth or vst: the step moves 0.04 dB for
-* every mV that vst sits below vcas.
-* 1.0 kohm, Rs*(Cs + Cf) = 4.5 ns
+* The inverters run from vsth and never from vcas, because charging a gate
+* filter from the vcas decoupling would pull the cascode gate down on a
+* switch. Nothing draws DC current from vsth, vsh or vst, so both gates sit
+* at vdd like vcas.
+* 1.0 kohm, Rs*Cs = 3 ns
 XRs    vdd   vsth  vss         rppd          w=1u     l=3.6u
-* 3.0 pF, twice Cf to hold the charge-sharing dip near 0.15 V
+* 3.0 pF
 XCs    vsth  vss               cap_cmim      w=44.7u  l=44.7u
 
 * range inverters
@@ -26,10 +27,15 @@ XMp1   lgb   lg    vsth  vsth  sg13_lv_pmos  w=2u     l=0.13u  ng=1
 XMn2   drv   lgb   vss   vss   sg13_lv_nmos  w=2u     l=0.13u  ng=1
 XMp2   drv   lgb   vsth  vsth  sg13_lv_pmos  w=4u     l=0.13u  ng=1
 
-* gate filter
-* 3.0 kohm, Rf*Cf = 4.5 ns
-XRf    drv   vst   vss         rppd          w=1u     l=11.3u
-* 1.5 pF, 43 ohm at 2.44 GHz
-XCf    vst   vss               cap_cmim      w=31.6u  l=31.6u
+* gate filters
+* Each has the 20 ns of the vcas filter and 0.2 pF a finger like it, so
+* supply ripple moves the three cascode gates together and Cgd feedback
+* from out stays below 1 %.
+* 4.5 kohm and 4.4 pF on vsh (lgb: vsth in high gain, 0 V in low gain)
+XRh    lgb   vsh   vss         rppd          w=1u     l=17.2u
+XCh    vsh   vss               cap_cmim      w=54.1u  l=54.1u
+* 4.5 kohm and 4.4 pF on vst (drv: 0 V in high gain, vsth in low gain)
+XRf    drv   vst   vss         rppd          w=1u     l=17.2u
+XCf    vst   vss               cap_cmim      w=54.1u  l=54.1u
 
 .ends steer
