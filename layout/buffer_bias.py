@@ -1,0 +1,349 @@
+# ==========================================================================
+# buffer_bias.py    output follower, sink, bias mirrors and range inverters
+# ==========================================================================
+import gdstk
+
+from layout import kit
+
+# --------------------------------------------------------------------------
+# floorplan (um)
+# --------------------------------------------------------------------------
+X_MID      = 20.0      # axis of the sink, follower and mirror rows
+Y_REF      = 2.2       # reference row and inverters, Activ top 6.2
+Y_SINK     = 8.6       # M5 row
+Y_FOLLOW   = 14.5      # M4 row
+Y_MIRROR   = 22.0      # PMOS row
+X_NB       = 39.2      # Metal3 line of nb
+X_PB       = 40.3      # Metal3 line of pb
+
+STRIP      = 0.29      # Metal1 over a source or drain, wide enough for Via1
+VIA_SPACE  = 0.29      # V1.b1 and V2.b1 in arrays larger than 3 x 3
+
+
+def nmos(w, l, ng):
+    return ("nmos", {"model": "sg13_lv_nmos", "w": w, "l": l, "ng": ng, "m": "1"})
+
+
+def pmos(w, l, ng):
+    return ("pmos", {"model": "sg13_lv_pmos", "w": w, "l": l, "ng": ng, "m": "1"})
+
+
+DEVICES = {
+    "bb_follower": nmos("50u", "0.13u", "10"),
+    "bb_sink_17":  nmos("85u", "0.5u", "17"),
+    "bb_sink_18":  nmos("90u", "0.5u", "18"),
+    "bb_sink_1":   nmos("5u", "0.5u", "1"),
+    "bb_ref":      nmos("4u", "4u", "1"),
+    "bb_mirror":   pmos("16u", "2u", "1"),
+    "bb_inv_n1":   nmos("1u", "0.13u", "1"),
+    "bb_inv_n2":   nmos("2u", "0.13u", "1"),
+    "bb_inv_p2":   pmos("2u", "0.13u", "1"),
+    "bb_inv_p4":   pmos("4u", "0.13u", "1"),
+    "bb_ptap":     ("ptap1", {"w": "37.2u", "l": "1u"}),
+    "bb_ntap":     ("ntap1", {"w": "31.4u", "l": "1u"}),
+    "bb_ntap_inv": ("ntap1", {"w": "1u", "l": "4u"}),
+}
+
+# PMOS row from left to right, M8 at slot 0
+MIRROR_SLOTS = {-5: "rd", -4: "rd", -3: "nb", -2: "rd", -1: "nb",
+                0: "pb", 1: "nb", 2: "rd", 3: "nb", 4: "rd"}
+
+
+# --------------------------------------------------------------------------
+# drawing helpers
+# --------------------------------------------------------------------------
+def place(cell, device, x, y):
+    cell.add(gdstk.Reference(device, (x, y)))
+
+
+def vias(cell, cut, x0, y0, x1, y1):
+    size, enclosure = 0.19, 0.05
+    pitch = size + VIA_SPACE
+    columns = max(1, int((x1 - x0 - 2 * enclosure + VIA_SPACE) / pitch + 1e-6))
+    rows = max(1, int((y1 - y0 - 2 * enclosure + VIA_SPACE) / pitch + 1e-6))
+    left = (x0 + x1 - columns * pitch + VIA_SPACE) / 2
+    bottom = (y0 + y1 - rows * pitch + VIA_SPACE) / 2
+    for column in range(columns):
+        for row in range(rows):
+            x, y = left + column * pitch, bottom + row * pitch
+            kit.rect(cell, cut, x, y, x + size, y + size)
+
+
+def stack(cell, x0, y0, x1, y1, bottom="Metal1", top="Metal3"):
+    first, last = kit.METALS.index(bottom), kit.METALS.index(top)
+    for level in range(first, last + 1):
+        kit.rect(cell, kit.METALS[level], x0, y0, x1, y1)
+    for level in range(first, last):
+        vias(cell, kit.CUTS[level], x0, y0, x1, y1)
+
+
+def strip(cell, x, y0, y1):
+    kit.rect(cell, "Metal1", x - STRIP / 2, y0, x + STRIP / 2, y1)
+
+
+def strip_via(cell, x, y0, y1):
+    vias(cell, "Via1", x - STRIP / 2, y0, x + STRIP / 2, y1)
+
+
+def gate_bar(cell, x0, x1, edge, side):
+    # poly bar 0.1 um off the Activ edge, contacts on its outer 0.3 um
+    if side > 0:
+        poly, metal = (edge + 0.1, edge + 0.5), (edge + 0.2, edge + 0.5)
+    else:
+        poly, metal = (edge - 0.5, edge - 0.1), (edge - 0.5, edge - 0.2)
+    kit.rect(cell, "GatPoly", x0, poly[0], x1, poly[1])
+    kit.cut_array(cell, "Cont", x0, metal[0], x1, metal[1])
+    kit.rect(cell, "Metal1", x0, metal[0], x1, metal[1])
+    return metal
+
+
+# --------------------------------------------------------------------------
+# M5 sink row with the M5r diode at its centre
+# --------------------------------------------------------------------------
+def sink_row(cell, devices):
+    pitch, y = 0.88, Y_SINK
+    left = X_MID - 16.87
+    diode = left + 18 * pitch
+    right = diode + 2 * pitch
+    end = right + 18 * pitch + 0.3
+    place(cell, devices["bb_sink_17"], left, y)
+    place(cell, devices["bb_sink_1"], diode, y)
+    place(cell, devices["bb_sink_18"], right, y)
+
+    # M5r keeps the finger grid on its own Activ island, so it sits two pitches
+    # from each neighbour with a narrowed poly dummy in the empty slot.
+    for x in (diode - 0.29, right - 0.29):
+        kit.rect(cell, "GatPoly", x - 0.22, y - 0.18, x + 0.22, y + 5.18)
+
+    # poly dummies at the row ends
+    for x in (left - 0.57, end + 0.07):
+        kit.rect(cell, "GatPoly", x, y - 0.18, x + 0.5, y + 5.18)
+
+    # even strips to vss, odd strips to so
+    for origin, count in ((left, 18), (right, 19)):
+        for k in range(count):
+            x = origin + 0.15 + pitch * k
+            strip(cell, x, y, y + 5)
+            if k % 2:
+                strip_via(cell, x, y + 2.75, y + 5)
+            else:
+                strip_via(cell, x, y, y + 2.25)
+
+    # M5r source to vss, drain down to the nb bar
+    strip(cell, diode + 0.15, y, y + 5)
+    strip_via(cell, diode + 0.15, y, y + 2.25)
+    strip(cell, diode + 1.03, y - 0.35, y + 5)
+
+    # nb gate bar out to its Metal3 line
+    x_end = end - 0.34
+    gate_bar(cell, left + 0.34, x_end, y, -1)
+    kit.rect(cell, "Metal1", x_end, y - 0.5, X_NB + 0.6, y - 0.2)
+    stack(cell, X_NB, y - 0.6, X_NB + 0.6, y)
+
+    # substrate tie and vss
+    place(cell, devices["bb_ptap"], 1.4, y - 1.8)
+    kit.rect(cell, "Metal2", 1.4, y - 1.8, 38.6, y + 2.25)
+    vias(cell, "Via1", 1.63, y - 1.77, 38.37, y - 0.83)
+    return left, end
+
+
+# --------------------------------------------------------------------------
+# M4 follower, five groups of ten fingers
+# --------------------------------------------------------------------------
+def follower_row(cell, devices):
+    y = Y_FOLLOW
+    left, right = X_MID - 14.7, X_MID + 14.7
+    for group in range(5):
+        origin = left + 6.0 * group
+        place(cell, devices["bb_follower"], origin, y)
+        for k in range(11):
+            x = origin + 0.15 + 0.51 * k
+            strip(cell, x, y, y + 5)
+            if k % 2:
+                strip_via(cell, x, y + 2.75, y + 5)
+            else:
+                strip_via(cell, x, y, y + 2.25)
+
+    # gate bars at both finger ends, joined at both row ends
+    first, last = left + 0.34, right - 0.34
+    link_left, link_right = left - 0.55, right + 0.55
+    for side, edge in ((-1, y), (1, y + 5)):
+        bottom, top = gate_bar(cell, first, last, edge, side)
+        kit.rect(cell, "Metal1", link_left, bottom, link_right, top)
+    for x in (link_left, link_right - 0.2):
+        kit.rect(cell, "Metal1", x, y - 0.5, x + 0.2, y + 5.5)
+    out = (left - 1.7, y + 0.5, left - 0.35, y + 1.7)
+    stack(cell, *out)
+    return left, right, out
+
+
+# --------------------------------------------------------------------------
+# PMOS mirror row on its ntap
+# --------------------------------------------------------------------------
+def mirror_row(cell, devices):
+    y = Y_MIRROR
+    stripes = {"rd": (y + 11.0, y + 16.0), "nb": (y + 5.6, y + 10.4)}
+    xs = {slot: X_MID - 1.34 + 3.2 * slot for slot in MIRROR_SLOTS}
+    for slot, net in MIRROR_SLOTS.items():
+        x = xs[slot]
+        place(cell, devices["bb_mirror"], x, y)
+        strip(cell, x + 0.15, y, y + 16)
+        strip_via(cell, x + 0.15, y, y + 5)
+        if net == "pb":
+            strip(cell, x + 2.53, y, y + 16.35)
+        else:
+            strip(cell, x + 2.53, y, y + 16)
+            strip_via(cell, x + 2.53, *stripes[net])
+
+    x0, x1 = xs[-5], xs[4] + 2.68
+    kit.rect(cell, "NWell", x0 - 0.31, Y_FOLLOW + 5.66, x1 + 0.31, y + 16.31)
+    kit.rect(cell, "pSD", x0 - 0.18, y - 0.3, x1 + 0.18, y + 16.3)
+    place(cell, devices["bb_ntap"], 2.7, Y_FOLLOW + 5.9)
+    vias(cell, "Via1", 2.93, Y_FOLLOW + 5.93, 33.87, Y_FOLLOW + 6.87)
+
+    # pb gate bar out to its Metal3 line
+    gate_bar(cell, x0 + 0.34, x1 - 0.34, y + 16, 1)
+    kit.rect(cell, "Metal1", x1 - 0.34, y + 16.2, X_PB + 0.6, y + 16.5)
+    stack(cell, X_PB, y + 15.9, X_PB + 0.6, y + 16.5)
+
+    # vdd from the M4 drains to the PMOS sources, then the nb and rd stripes
+    kit.rect(cell, "Metal2", 2.6, Y_FOLLOW + 2.75, 34.7, y + 5.0)
+    kit.rect(cell, "Metal2", 2.6, stripes["rd"][0], 34.2, stripes["rd"][1])
+    kit.rect(cell, "Metal2", 2.6, stripes["nb"][0], X_NB + 0.6, stripes["nb"][1])
+    vias(cell, "Via2", X_NB, stripes["nb"][0], X_NB + 0.6, stripes["nb"][1])
+    kit.rect(cell, "Metal3", X_NB, Y_SINK - 0.6, X_NB + 0.6, stripes["nb"][1])
+    rd = (19.0, y + 12.5, 21.0, y + 14.5)
+    stack(cell, *rd, "Metal2")
+    return rd
+
+
+# --------------------------------------------------------------------------
+# reference diode M6a, M6b and its copy M7
+# --------------------------------------------------------------------------
+def reference_row(cell, devices):
+    y, pitch, left = Y_REF, 5.28, 22.5
+    for index in range(3):
+        x = left + pitch * index
+        place(cell, devices["bb_ref"], x, y)
+        strip(cell, x + 0.15, y, Y_SINK - 1.7)
+        if index == 1:
+            strip(cell, x + 4.53, y, y + 4)
+            drain = x + 4.53
+        else:
+            strip(cell, x + 4.53, y - 0.35, y + 4)
+
+    # iref gate bar, its strap reaching the M6b drain
+    bottom, top = gate_bar(cell, left + 0.34, left + 2 * pitch + 4.34, y, -1)
+    kit.rect(cell, "Metal1", left + 0.34, bottom, left + 2 * pitch + 4.68, top)
+
+    # pb from the mirror down to the M7 drain
+    stack(cell, drain - STRIP / 2, y + 1.8, drain + STRIP / 2, y + 2.4)
+    kit.rect(cell, "Metal3", drain - STRIP / 2, y + 1.8, X_PB + 0.6, y + 2.4)
+    kit.rect(cell, "Metal3", X_PB, y + 1.8, X_PB + 0.6, Y_MIRROR + 16.5)
+
+    # iref pad below the strap
+    kit.rect(cell, "Metal1", 23.5, y - 1.4, 24.5, y - 0.2)
+    iref = (23.5, y - 1.4, 24.5, y - 0.4)
+    stack(cell, *iref)
+    return iref
+
+
+# --------------------------------------------------------------------------
+# range inverters lg -> lgb -> drv on vsth
+# --------------------------------------------------------------------------
+def inverters(cell, devices):
+    top_n, top_p = Y_REF + 4.0, Y_REF + 3.5
+    n2, n1, p1, tap, p2 = 1.5, 2.81, 4.4, 5.71, 7.21
+    place(cell, devices["bb_inv_n2"], n2, top_n - 2)
+    place(cell, devices["bb_inv_n1"], n1, top_n - 1)
+    place(cell, devices["bb_inv_p2"], p1, top_p - 2)
+    place(cell, devices["bb_inv_p4"], p2, top_p - 4)
+    place(cell, devices["bb_ntap_inv"], tap, top_p - 4)
+    kit.rect(cell, "NWell", p1 - 0.31, top_p - 4.31, p2 + 1.12, top_p + 0.31)
+
+    # NMOS sources up to the tie, PMOS sources over the ntap
+    strip(cell, n2 + 0.66, top_n - 2, Y_SINK - 1.7)
+    strip(cell, n1 + 0.15, top_n - 1, Y_SINK - 1.7)
+    strip(cell, p1 + 0.66, top_p - 2, top_p + 0.35)
+    strip(cell, p2 + 0.15, top_p - 4, top_p + 0.35)
+    kit.rect(cell, "Metal1", p1 + 0.515, top_p + 0.05, p2 + 0.295, top_p + 0.35)
+    kit.rect(cell, "Metal1", tap + 0.08, top_p - 0.2, tap + 0.92, top_p + 0.35)
+
+    # lgb to the second inverter's gate pads
+    pad_y = (1.1, 1.4)
+    for gate in (n2 + 0.405, p2 + 0.405):
+        kit.contacts(cell, gate - 0.15, pad_y[0], gate + 0.15, pad_y[1], "GatPoly")
+        vias(cell, "Via1", gate - 0.15, pad_y[0], gate + 0.15, pad_y[1])
+        kit.rect(cell, "GatPoly", gate - 0.065, pad_y[0], gate + 0.065, top_p - 3.9)
+    kit.rect(cell, "GatPoly", n2 + 0.34, pad_y[0], n2 + 0.47, top_n - 2)
+    strip(cell, n1 + 0.66, 1.05, top_n)
+    strip(cell, p1 + 0.15, 1.05, top_p)
+    strip_via(cell, n1 + 0.66, *pad_y)
+    strip_via(cell, p1 + 0.15, *pad_y)
+    kit.rect(cell, "Metal2", n2 + 0.255, pad_y[0], p2 + 0.555, pad_y[1])
+    lgb = (5.6, 0.75, 6.6, 1.75)
+    kit.rect(cell, "Metal3", *lgb)
+    vias(cell, "Via2", lgb[0], pad_y[0], lgb[2], pad_y[1])
+
+    # lg poly bar across the first inverter
+    kit.rect(cell, "GatPoly", n1 + 0.34, 0.35, n1 + 0.47, top_n - 1)
+    kit.rect(cell, "GatPoly", p1 + 0.34, 0.35, p1 + 0.47, top_p - 2)
+    kit.contacts(cell, n1 + 0.34, 0.35, p1 + 0.47, 0.65, "GatPoly")
+    stack(cell, 3.5, 0.35, 4.5, 0.65, "Metal1", "Metal2")
+    lg = (3.5, 0.0, 4.5, 1.0)
+    kit.rect(cell, "Metal3", *lg)
+    vias(cell, "Via2", 3.5, 0.35, 4.5, 0.65)
+
+    # drv on Metal3
+    strip(cell, n2 + 0.15, top_n - 2, top_n)
+    strip(cell, p2 + 0.66, top_p - 4, top_p)
+    for x in (n2 + 0.15, p2 + 0.66):
+        stack(cell, x - STRIP / 2, 4.5, x + STRIP / 2, 5.1)
+    kit.rect(cell, "Metal3", n2 + 0.005, 4.4, p2 + 0.805, 5.4)
+    drv = (3.0, 4.4, 4.0, 5.4)
+
+    # vsth pad on the ntap
+    vsth = (5.7, 2.3, 6.7, 3.3)
+    stack(cell, tap + 0.08, 2.3, tap + 0.92, 3.3, "Metal1", "Metal2")
+    kit.rect(cell, "Metal3", *vsth)
+    vias(cell, "Via2", tap + 0.08, 2.3, tap + 0.92, 3.3)
+    return {"lg": [lg], "lgb": [lgb], "drv": [drv], "vsth": [vsth]}
+
+
+# --------------------------------------------------------------------------
+# block
+# --------------------------------------------------------------------------
+def draw(devices_folder):
+    devices = kit.devices(DEVICES, devices_folder)
+    cell = gdstk.Cell("buffer_bias")
+
+    sink_left, sink_right = sink_row(cell, devices)
+    follow_left, follow_right, out = follower_row(cell, devices)
+    rd = mirror_row(cell, devices)
+    iref = reference_row(cell, devices)
+    ports = inverters(cell, devices)
+
+    # so between the sink drains and the follower sources
+    kit.rect(cell, "Metal2", sink_left, Y_SINK + 2.75, sink_right, Y_FOLLOW - 0.1)
+    kit.rect(cell, "Metal2", follow_left, Y_SINK + 2.75, follow_right, Y_FOLLOW + 2.25)
+
+    # port pads
+    so = [(3.4, 11.6, 4.9, 13.1), (35.1, 11.6, 36.6, 13.1)]
+    vdd = [(x - 1.0, 18.0, x + 1.0, 20.0) for x in (9.0, 20.0, 31.0)]
+    vss = [(x - 1.0, 7.2, x + 1.0, 9.2) for x in (6.0, 20.0, 34.0)]
+    for pad in so + vdd + vss:
+        stack(cell, *pad, "Metal2")
+
+    ports.update({"out": [out], "so": so, "vdd": vdd, "vss": vss,
+                  "rd": [rd], "iref": [iref]})
+
+    # lower-left corner to the origin
+    (x0, y0), _ = cell.bounding_box()
+    dx, dy = -kit.snap(x0), -kit.snap(y0)
+    for polygon in cell.polygons:
+        polygon.translate(dx, dy)
+    for reference in cell.references:
+        reference.origin = (reference.origin[0] + dx, reference.origin[1] + dy)
+    ports = {net: [(kit.snap(a + dx), kit.snap(b + dy), kit.snap(c + dx), kit.snap(d + dy))
+                   for a, b, c, d in rects] for net, rects in ports.items()}
+    return cell, ports
