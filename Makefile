@@ -6,8 +6,11 @@ SYSTEM_PYTHON ?= /usr/bin/python3
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES  := sp_hg sp_lg step noise_hg iip3_lg iip3_hg tran
 JOBS     ?= $(shell nproc)
+GDS      := build/gds/lna_core.gds
+CROSSINGS := ss_cold_fastrc,ss_hot_fastrc,ff_cold_slowrc,ff_hot_lowvdd
+export PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: all venv tables sizing unit signoff test typical powerup clean
+.PHONY: all venv tables sizing unit gds rules signoff test typical powerup crossings layout-png clean
 
 all: test
 
@@ -25,12 +28,19 @@ tables: venv
 sizing: venv
 	$(PYTHON) -m lna.sizing
 
-# unit tests of the measurement code
+# unit tests of the measurement code and the rule script
 unit: venv
 	$(PYTHON) -m pytest -q tests
 
+# drawn core and its own rule figures
+gds: venv
+	$(PYTHON) -m layout.core $(GDS)
+
+rules: gds
+	OPENBLAS_NUM_THREADS=1 $(PYTHON) -m layout.rules $(GDS)
+
 # sign-off, every configuration
-signoff: venv
+signoff: gds
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
 	@echo "== open items (signoff/pending)"
 	@cat signoff/pending
@@ -39,15 +49,24 @@ signoff: venv
 	  signoff run -j $(JOBS) $$config || exit 1; \
 	done
 
-test: unit signoff
+test: unit rules signoff
 
 # typical-corner benches and their table
-typical: venv
+typical: gds
 	signoff sim -j $(JOBS) --out build/typical signoff/lna.toml $(BENCHES) --corner tt --samples 0
 	$(PYTHON) -m lna.results build/typical/spec/values.csv "make typical"
 
+# crossings of the ranges, once outside CI
+crossings: gds
+	signoff sim -j 3 --out build/crossings crossings/crossings.toml sp_hg sp_lg step noise_hg tran --corner $(CROSSINGS) --samples 0
+	$(PYTHON) -m lna.crossings build/crossings/spec doc/crossings.rst "make crossings"
+
+# picture of the drawn core
+layout-png: gds
+	$(PYTHON_EXE) layout/picture.py $(GDS) doc/layout.png
+
 # supply before reference, once at tt
-powerup: venv
+powerup: gds
 	signoff sim --out build/powerup signoff/lna.toml tran_vdd_first --corner tt
 
 clean:

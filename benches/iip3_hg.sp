@@ -24,7 +24,8 @@ Xdut   rfin  rfout  lg  iref  vdd  0  lna_top
 .control
 set wr_singlescale
 set wr_vecnames
-tran 2p 70n 0 2p
+* 5 ps is the largest step within 0.2 dB of IIP3 and gain at 2 ps (tt)
+tran 5p 70n 0 5p
 wrdata iip3.txt v(rfout)
 .endc
 .end

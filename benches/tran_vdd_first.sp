@@ -12,27 +12,34 @@ Rshunt iref  0     1Meg
 Vdd    vdd   0     pwl(0 0  10n 0  110n {vdd})
 
 * range pin, switched once the high-gain reading is taken
-Vlg    lgd   0     pwl(0 0  425n 0  426n {vdd})
+* The low-gain reading waits 215 ns, because M3 takes its final share only
+* as vst nears vsth, with about 30 ns a time constant at the ss corners.
+Vlg    lgd   0     pwl(0 0  525n 0  526n {vdd})
 Rlg    lgd   lg    1k
 
 * tone through 50 ohm, 50 ohm load
-Vsrc   src    0      dc 0 sin(0 {tone} 2.44G)
+* The tone starts at 200 ns, once the supply ramp is over, so the ramp
+* runs with a free time step. Six Rb(Cin + Ct) constants pass before the
+* high-gain reading at 480 ns.
+Vsrc   src    0      dc 0 sin(0 {tone} 2.44G 200n)
 Rsrc   src    rfin   50
 Rload  rfout  0      50
 
 Xdut   rfin  rfout  lg  iref  vdd  0  lna_top
 
-.options method=gear reltol=1e-4
+* Trapezoidal integration with a free step reads the gain within 0.05 dB
+* of gear at 5 ps, where gear with a free step damps the tone by 0.9 dB.
+.options method=trap reltol=1e-4
 .control
 set wr_singlescale
 set wr_vecnames
 save v(rfout) v(vdd) i(vdd) v(xdut.xcore.vcas) v(xdut.xcore.x) l.xdut.xls.l1#branch
-tran 5p 570n 0 10p
+tran 1n 790n
 
 * supply power, the higher of the two ranges
 let power = -v(vdd)*i(vdd)
-meas tran power_hg avg power from=380n to=421n
-meas tran power_lg avg power from=520n to=561n
+meas tran power_hg avg power from=480n to=521n
+meas tran power_lg avg power from=740n to=781n
 let power_mw = 1e3*max(power_hg, power_lg)
 print power_mw
 
@@ -41,14 +48,20 @@ print power_mw
 * its current is printed together with the bias, as the rest of the supply.
 let core = 1e3*l.xdut.xls.l1#branch
 let rest = -1e3*i(vdd) - core
-meas tran core_hg_ma avg core from=380n to=421n
-meas tran core_lg_ma avg core from=520n to=561n
-meas tran buffer_bias_hg_ma avg rest from=380n to=421n
-meas tran buffer_bias_lg_ma avg rest from=520n to=561n
+meas tran core_hg_ma avg core from=480n to=521n
+meas tran core_lg_ma avg core from=740n to=781n
+meas tran buffer_bias_hg_ma avg rest from=480n to=521n
+meas tran buffer_bias_lg_ma avg rest from=740n to=781n
+let core_shift_pct = 100*(core_lg_ma/core_hg_ma - 1)
+print core_shift_pct
+
+* x in both ranges
+meas tran x_hg avg v(xdut.xcore.x) from=480n to=521n
+meas tran x_lg avg v(xdut.xcore.x) from=740n to=781n
 
 * headroom after the switch
-meas tran vcas_min min v(xdut.xcore.vcas) from=425n to=570n
-meas tran x_min min v(xdut.xcore.x) from=425n to=570n
+meas tran vcas_min min v(xdut.xcore.vcas) from=525n to=790n
+meas tran x_min min v(xdut.xcore.x) from=525n to=790n
 
 wrdata tran.txt v(rfout)
 .endc

@@ -36,7 +36,7 @@ def s_parameters(run, label, out):
         axis.set_title(title, fontsize=9)
         axis.grid(True, linewidth=0.3)
     match.legend(fontsize=6, ncol=2)
-    figure.suptitle(f"schematic, {label}", fontsize=8)
+    figure.suptitle(f"extracted core, {label}", fontsize=8)
     figure.tight_layout()
     figure.savefig(out, dpi=90)
     pyplot.close(figure)
