@@ -2,8 +2,8 @@
 lna2g4 design review findings and status
 =========================================
 
-1. Findings
-===========
+1. Findings on the plan
+=======================
 
 The plan of lna2g4 was reviewed against the specification before any
 design work, and each finding is kept below with the test or run that
@@ -53,9 +53,10 @@ finding whose part is not built yet says so in its last column.
      - ``signoff/core.toml`` (kind analog) cannot pass without locked
        limits of its own name.
      - serious
-     - ``core.limits.toml`` is to be locked before the layout work starts.
-     - Not yet run: the core is not drawn and ``signoff/core.toml`` does
-       not exist. Listed in ``signoff/pending`` as ``core_layout``.
+     - ``core.limits.toml`` was locked before the layout work and is
+       copied unchanged into ``signoff/``.
+     - ``signoff run signoff/core.toml`` in CI: DRC, LVS, extraction and
+       the row ``core_hg_s21`` on the extracted core at four corners.
    * - DR-5
      - One NMOS diode cannot mirror into both M1 (L 0.13 um) and M5
        (L 0.5 um) without an error that moves with the corner.
@@ -84,9 +85,10 @@ finding whose part is not built yet says so in its last column.
        resistance and adds 0.5 dB of NF.
      - minor
      - M1 is 60 single-finger rfmode=1 instances with no m=
-       (``ip/cs_cascode.sp``).
-     - ``noise_hg`` on the schematic. The extracted core is not drawn yet,
-       so the comparison with it is not yet run.
+       (``ip/cs_cascode.sp``), drawn in fingers with gate contacts at both
+       ends (``layout/input_stage.py``).
+     - ``noise_hg`` on the extracted core at every corner in CI, and on
+       the schematic and the extracted core at tt in the README.
    * - DR-9
      - x rises by about 0.12 V in the low-gain range and M1's current
        rises with it, so the ideal split overstates the step. The tables
@@ -106,16 +108,88 @@ finding whose part is not built yet says so in its last column.
        ``model_agreement`` can never fail on it.
      - minor
      - The fault that must move a model figure is a slip in the way
-       ``lna_top`` joins the blocks.
-     - Not yet run: the model and the faults are not built yet
-       (``model``, ``fault_block``, ``fault_joint`` in
-       ``signoff/pending``).
+       ``lna_top`` joins the blocks. The fault inside a block is caught
+       by a transistor row instead.
+     - ``tests/faults/tank_to_ground.patch`` (Ld returned to vss inside
+       ``lc_load``) is caught by ``hg_s21`` in ``signoff run``. The
+       joining fault is not yet run, because the model is not built
+       (``model``, ``fault_joint`` in ``signoff/pending``).
    * - DR-12
      - A ``tran`` that reads the gain before the gate of M1 settles reads
        a moving bias, and 1 ps steps for 600 ns do not fit the CI time.
      - minor
-     - ``tran`` reads the high-gain gain from 380 ns, about six time
+     - ``tran`` reads the high-gain gain from 480 ns, eight time
        constants of Rb (Cin + Ct) after the supply ramp ends at 120 ns,
-       with steps of 5 to 10 ps. In a 1 us run at tt with no tone, M1's
-       current was 0.7 % below its final value at 400 ns.
+       because at 380 ns the gain was still rising at ss_cold. The
+       low-gain reading starts 215 ns after the switch. The time step is
+       set as DR-18 gives.
      - The CI wall time printed by ``.ci/run``.
+
+2. Findings on the first landed circuit
+=======================================
+
+The first landed circuit and the change of the steering cascode were
+reviewed in the same way. The findings and where each is covered are
+kept below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - DR-13
+     - M3 added beside M2 on x in the low-gain range let x rise, and M1's
+       current grew by 10.7 % at tt (up to 16 % at ss).
+     - serious
+     - The cascode is split into a fixed group M2 (10 fingers) and a
+       switched group of equal width, M2s (22 fingers, to out, gate vsh)
+       and M3 (22 fingers, to vdd, gate vst), so the width on x is the
+       same in both ranges (``ip/cs_cascode.sp``, ``ip/steer.sp``).
+     - ``tran`` prints ``core_shift_pct`` at every corner in
+       ``signoff run``, on the extracted core.
+   * - DR-14
+     - A switched group with its gate on vcas stays on in the low-gain
+       range, so the step falls to 4.5 dB.
+     - serious
+     - M2s has its gate on vsh, which is 0 V in the low-gain range. vcas
+       drives only M2 and the replica's cascode copy.
+     - ``step`` (``step_min``, ``step_max``) at every corner and with 30
+       mismatch samples.
+   * - DR-15
+     - The drains of M2s load out, the tank falls below the band and
+       S21 at ss_hot loses its margin.
+     - minor
+     - Ct retuned with M2s on the schematic and again on the extracted
+       out net (``ip/lc_load.sp``). M2s is drawn at the two ends of the
+       cascode row, and only M2 and M3 are interleaved.
+     - ``hg_s21`` in ``signoff/lna.toml`` and ``core_hg_s21`` in
+       ``signoff/core.toml`` at ss_hot, extracted.
+   * - DR-16
+     - The replica's cascode copy at the current density of the first
+       cut's M2 finger let M1 run 8 to 16 % above its sized current.
+     - minor
+     - The copy is 8 um, the density of one of the 32 conducting fingers
+       (``ip/bias.sp``). It works in triode with its drain at M1's gate
+       voltage, so rx stays below x (see ``doc/failures.rst``).
+     - ``tran`` prints ``core_hg_ma`` and ``x_hg`` at every corner.
+   * - DR-17
+     - vcas had a 20 ns filter and vst two 4.5 ns poles, so supply
+       ripple appeared between the cascode gates, and M2s's gate
+       followed out through Cgd.
+     - minor
+     - vsh and vst each get 4.5 kohm and 4.4 pF (20 ns, 0.2 pF a finger),
+       the time constant and the capacitance a finger of vcas.
+     - ``step`` at every corner. The ripple figure of the datasheet is
+       not yet run (``datasheet`` in ``signoff/pending``).
+   * - DR-18
+     - ``tran`` took about 1100 s a corner and each two-tone bench about
+       600 s on a loaded 8-core machine.
+     - minor
+     - ``tran`` starts its tone at 200 ns and runs with trapezoidal
+       integration and a free step. The two-tone benches use a 5 ps step,
+       the largest within 0.2 dB of 2 ps at tt (README, section 6).
+     - ``.ci/run`` prints its wall time.

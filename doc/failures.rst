@@ -1,11 +1,12 @@
-==============================
+================================
 lna2g4 design failures and fixes
-==============================
+================================
 
 Each design failure met while building lna2g4 is kept here with its cause
 and fix, in the order in which it was met. Every figure below comes from
-ngspice on the schematic, either from a block's own fixture while it was
-designed or from ``signoff sim`` of the whole circuit, as each row says.
+ngspice, on the schematic or on the extracted core, either from a block's
+own fixture while it was designed or from ``signoff sim`` or ``signoff run``
+of the whole circuit, as each row says.
 
 .. list-table::
    :header-rows: 1
@@ -73,3 +74,58 @@ designed or from ``signoff sim`` of the whole circuit, as each row says.
      - Not fixed in this cut. Every row holds with it, and the spread is
        printed at every corner by ``tran`` (``core_hg_ma``, 2.16 to
        2.64 mA in ``signoff run``).
+   * - M1's current rose 8 to 16 % in the low-gain range (first cut,
+       ``tran``)
+     - M3 was added beside M2 on x, so the width on x grew by 23/9 in the
+       low-gain range and x rose, which raised M1's Vds.
+     - The cascode was split into a fixed M2 (10 fingers) and a switched
+       group of equal width, M2s to out and M3 to vdd (22 fingers each).
+       ``core_shift_pct`` is then +0.4 % at tt and +0.4 to +1.6 % over the
+       corners (``signoff run`` on the extracted core).
+   * - The replica sits 0.05 to 0.24 V below x over the corners
+     - The replica's cascode copy, now at the current density of the 32
+       conducting fingers (8 um), still works in triode, because its drain
+       is the replica's gate at M1's Vgs. rx cannot rise above that.
+     - Not fixed. M1 carries 2.15 to 2.73 mA over the corners
+       (``core_hg_ma`` in ``tran``, extracted), and every row holds. A
+       level shift between the copy's drain and the replica's gate would
+       remove it.
+   * - S21 at ss_hot fell to 13.5 dB with M2s on out (schematic, ``sp_hg``)
+     - The drains of the 22 M2s fingers load out and pulled the tank
+       below the band.
+     - Ct reduced from 21.6 um to 19.5 um on the schematic.
+   * - The extracted core put the tank above the band and turned the input
+       capacitive (S11 of -11.3 dB at ff_cold)
+     - The extracted core differs from the schematic in its wiring (65 fF
+       on out and 75 fF on g against estimates of 25 and 30 fF) and in its
+       finger-by-finger devices. The tank resonated above the band and
+       the input impedance read about 49 - j22 ohm at 2.40 GHz at tt
+       (``sp_hg``, extracted). The share of each cause was not separated.
+     - Lg raised from 4.24 nH to 5.2 nH and Ct to 20.5 um (a sweep of Lg,
+       Ls and Ct on the extracted core at tt, ss_hot and ff_cold). Rp was
+       then lowered to about 0.55 kohm to spend 1.2 dB of spare gain.
+   * - ``tran`` read the gain 0.9 dB low with a free time step
+     - Gear integration damps a 2.44 GHz tone where the step is left free
+       (15.19 dB against 16.11 dB at a 5 ps step, schematic at tt).
+     - ``tran`` uses trapezoidal integration with a free step, which reads
+       16.15 dB in 197 s against 641 s at 5 ps with gear.
+   * - ``function_step`` read 8.1 dB at ss_cold against 10.3 dB from ``step``
+     - The low-gain reading started 95 ns after the switch, but M3 takes
+       its share only as vst nears vsth, and the gain was still falling by
+       0.3 dB in 10 ns at ss_cold (envelope of ``tran``, extracted).
+     - The switch moved to 525 ns and the low-gain reading to 740 ns, and
+       the high-gain reading to 480 ns, because M1's gain was still rising
+       by 0.04 dB in 10 ns at 410 ns at ss_cold.
+   * - First core DRC: Via3 and Via4 arrays too dense, overlapping vias
+     - Arrays of more than three rows and columns need 0.29 um between
+       cuts (V3.b1, V4.b1), and a landing and a turn of the vdd net put two
+       via arrays on one spot.
+     - ``layout/kit.py`` widens the space in such arrays, and the vdd
+       riser was moved off the landing.
+   * - ``tran`` failed on the extracted core with no vector for the
+       replica node
+     - A probe two levels down (``xdut.xcore.xbias.rx``) is not renamed
+       to the extracted net ``xbias_rx``.
+     - The probe was dropped. ``tran`` prints x in both ranges, and rx was
+       read from operating points of the schematic.
+

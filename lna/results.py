@@ -3,7 +3,7 @@
 # ==========================================================================
 """Types the README's table of results from a run's spec/values.csv.
 
-    python3 -m lna.results build/signoff/lna/spec/values.csv "signoff run signoff/lna.toml"
+    python3 -m lna.results build/signoff/lna/spec/values.csv "signoff run signoff/lna.toml" [SCHEMATIC_VALUES]
 """
 
 import csv
@@ -32,12 +32,23 @@ def worst(values, low_is_bad):
     return min(values) if low_is_bad else max(values)
 
 
-def table(path, run):
+# signoff calls the netlists of the configuration "configured"; lna_core has
+# its layout and parasitics = "c" there, so they are the extracted core
+NETLISTS = {"configured": "extracted"}
+
+
+def read_rows(path):
     rows = {}
     with open(path) as text:
         for entry in csv.DictReader(text):
             place = entry["where"].split(" sample")[0]
-            rows.setdefault(entry["row"], {}).setdefault(place, []).append((float(entry["value"]), entry["netlist"]))
+            rows.setdefault(entry["row"], {}).setdefault(place, []).append((float(entry["value"]), NETLISTS.get(entry["netlist"], entry["netlist"])))
+    return rows
+
+
+def table(path, run, schematic_path=None):
+    rows = read_rows(path)
+    schematic = read_rows(schematic_path) if schematic_path else {}
     bounds = limits()
     lines = [f"| Row | Limit | Unit | {' | '.join(CORNERS)} | Netlist |", "|---" * (len(CORNERS) + 4) + "|"]
     for name, (bound, unit, stretch) in bounds.items():
@@ -53,19 +64,25 @@ def table(path, run):
                 continue
             netlists.update(netlist for _, netlist in found)
             value = worst([value for value, _ in found], low_is_bad)
-            cells.append(f"{value:.2f}" + (f" (worst of {len(found)})" if len(found) > 1 else ""))
+            text = f"{value:.2f}" + (f" (worst of {len(found)})" if len(found) > 1 else "")
+            before = schematic.get(name, {}).get(corner)
+            if before and len(found) == 1 and len(before) == 1:
+                text += f" ({value - before[0][0]:+.2f})"
+            cells.append(text)
         label = f"{name} (stretch)" if stretch else name
         lines.append(f"| {label} | {bound} | {unit} | " + " | ".join(cells) + f" | {', '.join(sorted(netlists))} |")
     lines.append("")
     lines.append(f"Run: `{run}`; values typed by `lna/results.py` from its `spec/values.csv`.")
+    if schematic:
+        lines.append("In brackets: the move from the schematic run of the same benches.")
     return "\n".join(lines)
 
 
 def main(argv):
-    if len(argv) != 3:
+    if len(argv) not in (3, 4):
         print(__doc__.strip().split("\n")[-1].strip(), file=sys.stderr)
         return 2
-    print(table(argv[1], argv[2]))
+    print(table(argv[1], argv[2], argv[3] if len(argv) == 4 else None))
     return 0
 
 

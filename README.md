@@ -9,40 +9,45 @@ stays out of compression when a nearby transmitter shares the band.
 ## 1. Design
 
 The input device M1 is a common-source stage with inductive source degeneration (Ls) and a gate
-inductor (Lg) that match it to 50 Ω through the DC block Cin. Its cascode M2 feeds a parallel LC
-load (Ld, Ct, Rp). A steering cascode M3 shares the node x with M2 and has its drain on vdd. In the
-low-gain range M3 is turned on and takes 23/32 of the signal current away from the load, while
-the bias and the match of M1 stay as they are. A source follower (M4, with the sink M5) drives the
-50 Ω load through Cout. A current-mirror bias, fed by a 50 µA reference, sets the currents of M1
-and M5 through separate replicas.
+inductor (Lg) that match it to 50 Ω through the DC block Cin. Its cascode feeds a parallel LC
+load (Ld, Ct, Rp). The cascode on x is split into a fixed group M2 (10 fingers, gate on vcas)
+that always feeds the load, and a switched group of two halves with 22 fingers each: M2s feeds
+the load in the high-gain range (gate on vsh) and M3 feeds vdd in the low-gain range (gate on
+vst). The width on x is the same in both ranges, so M1's drain voltage, bias and match stay
+where they are, and the step is 20·log(32/10) = 10.1 dB. A source follower (M4, with the sink
+M5) drives the 50 Ω load through Cout. A current-mirror bias, fed by a 50 µA reference, sets
+the currents of M1 and M5 through separate replicas.
 
 ```
- rfin -Cin- Lg -+- g --|M1|-- x --|M2|--- out -+- Ld || Ct || Rp --- vdd
-                |  Cex |      |   (vcas)       +--|M4|-- so -Cout-- rfout
-                |     src     +--|M3|-- vdd            |
-           Rb --+      Ls        (vst)                 M5 (nb)
-            |          vss
-    bias:   iref -> M6 diode -> M7 -> PMOS diode -> 5 copies -> M1 replica (under an M2 copy on vcas) -> Rb -> g
+ rfin -Cin- Lg -+- g --|M1|-- x -+-|M2|--- out -+- Ld || Ct || Rp --- vdd
+                |  Cex |        |  (vcas)      +--|M4|-- so -Cout-- rfout
+                |     src       +-|M2s|-- out           |
+           Rb --+      Ls       |  (vsh)               M5 (nb)
+            |          vss      +-|M3|--- vdd
+                                   (vst)
+    bias:   iref -> M6 diode -> M7 -> PMOS diode -> 5 copies -> M1 replica (under an 8 um copy on vcas) -> Rb -> g
                                                 -> 4 copies -> M5 diode -> nb
             vdd -> rppd, cap_cmim -> vcas (no DC current)
-    steer:  lg -> two inverters on their own filtered supply vsth -> rppd, cap_cmim -> vst
+    steer:  lg -> two inverters on their own filtered supply vsth -> lgb -> 4.5 kohm, 4.4 pF -> vsh
+                                                                   -> drv -> 4.5 kohm, 4.4 pF -> vst
 ```
 
-The circuits are SPICE subcircuits, one block a file, in `ip/`, with the reason for each size
-beside the device. The inductors are lumped models
-with a Q of 8 at 2.44 GHz (`ind_q8.sp`), because the kit has no inductor model. They stay outside
-the drawn core with Cin, Cout and the LC load. Every other resistor and capacitor is the kit's
-rppd or cap_cmim.
+vcas, vsh and vst have the same 20 ns filter and the same capacitance a finger, so supply ripple
+moves the three cascode gates together. The circuits are SPICE subcircuits, one block a file, in
+`ip/`, with the reason for each size beside the device. The inductors are lumped models with a Q
+of 8 at 2.44 GHz (`ind_q8.sp`), because the kit has no inductor model. They stay outside the
+drawn core with Cin, Cout and the LC load. Every other resistor and capacitor is the kit's rppd
+or cap_cmim.
 
 | File | Contents |
 |---|---|
-| `ip/cs_cascode.sp` | M1 as 60 single-finger rfmode=1 instances (no m=), M2 (9 fingers), Cex |
+| `ip/cs_cascode.sp` | M1 as 60 single-finger rfmode=1 instances (no m=), M2 (10 fingers), Cex |
 | `ip/lc_load.sp` | Ld (4 nH), Ct, Rp |
-| `ip/steer.sp` | M3 (23 fingers against 9 in M2), the range inverters on `vsth`, the gate filter |
+| `ip/steer.sp` | M2s and M3 (22 fingers each), the range inverters on `vsth`, the vsh and vst filters |
 | `ip/sf_buffer.sp` | M4 (50 fingers), M5 (35 fingers of the bias diode's unit) |
 | `ip/bias.sp` | reference diode, PMOS copies, M1 and M5 replicas, Rb, the vcas filter |
 | `ip/ind_q8.sp` | lumped inductor with its 2.44 GHz series loss |
-| `ip/lna_core.sp` | the core to be drawn: input stage, steering, buffer and bias, with estimated wire loads |
+| `ip/lna_core.sp` | the drawn core: input stage, steering, buffer and bias |
 | `ip/lna_top.sp` | the IP: the core, Lg, Ls, the LC load, Cin, Cout and the wire loads of the lines |
 
 Note that Cout sits in `lna_top.sp` beside Cin rather than in the buffer, because both large RF
@@ -64,88 +69,106 @@ The ports of `lna_top` are listed below.
 ## 3. Results
 
 The table below gives the worst figure of each row of the specification at each corner. Every
-figure comes from the schematic of `lna_core` (no layout is drawn yet), simulated by
-`signoff run signoff/lna.toml` on 2026-12-23 on the netlists of this commit, and was typed from
-that run's `spec/values.csv` by `lna/results.py`. The corners are tt (1.20 V, 27 °C), ss_hot
-(1.08 V, 85 °C), ss_cold (1.08 V, −40 °C) and ff_cold (1.32 V, −40 °C), with the passives at
-their matching corners. The mismatch rows hold 30 fixed-seed samples at tt. The verdict of that
-run is SIGNOFF OPEN: `model_agreement` has no model to judge yet and stands in `signoff/pending`.
+figure comes from the extracted core: `lna_core` drawn by `layout/core.py` and extracted with its
+wiring capacitance, inside the schematic's inductors, load and RF capacitors. It was simulated by
+`signoff run signoff/lna.toml` on 2026-12-24 on the netlists of this commit and typed from that
+run's `spec/values.csv` by `lna/results.py`. The figure in brackets is the move from the
+schematic of the same commit (`signoff sim --schematic` of the same benches, mismatch left out).
+The corners are tt (1.20 V, 27 °C), ss_hot (1.08 V, 85 °C), ss_cold (1.08 V, −40 °C) and ff_cold
+(1.32 V, −40 °C), with the passives at their matching corners. The mismatch rows hold 30
+fixed-seed samples at tt. The verdict of that run is SIGNOFF OPEN: `model_agreement` has no model
+to judge yet and stands in `signoff/pending`.
 
 | Row | Limit | Unit | tt | ss_hot | ss_cold | ff_cold | Netlist |
 |---|---|---|---|---|---|---|---|
-| hg_s21 | >= 12 | dB | 15.66 | 14.16 | 15.30 | 15.82 | schematic |
-| step_min | >= 8 | dB | 9.99 | 9.49 | 9.62 | 10.29 | schematic |
-| step_max | <= 12 | dB | 10.18 | 9.72 | 9.83 | 10.37 | schematic |
-| step_min_mismatch | >= 8 | dB | 9.77 (worst of 30) |  |  |  | schematic |
-| step_max_mismatch | <= 12 | dB | 10.49 (worst of 30) |  |  |  | schematic |
-| hg_nf | <= 5 | dB | 2.72 | 3.39 | 2.28 | 2.06 | schematic |
-| lg_iip3 | >= -8 | dBm | -0.14 | -0.15 | -2.59 | -0.07 | schematic |
-| hg_s11 | <= -7 | dB | -25.57 | -26.61 | -27.41 | -21.75 | schematic |
-| lg_s11 | <= -7 | dB | -16.16 | -18.40 | -19.65 | -14.34 | schematic |
-| hg_k | >= 1 |  | 22.39 | 28.54 | 27.90 | 17.73 | schematic |
-| hg_delta | <= 1 |  | 0.97 | 0.96 | 0.97 | 0.98 | schematic |
-| lg_k | >= 1 |  | 191.36 | 233.12 | 249.49 | 162.93 | schematic |
-| lg_delta | <= 1 |  | 0.97 | 0.96 | 0.97 | 0.98 | schematic |
-| power | <= 12 | mW | 7.79 |  |  |  | schematic |
-| function_tt | >= 12 | dB | 15.60 |  |  |  | schematic |
-| function | >= 12 | dB | 15.60 | 14.14 | 15.24 | 16.24 | schematic |
-| function_step_tt | >= 8 and <= 12 | dB | 9.93 |  |  |  | schematic |
-| function_step | >= 8 and <= 12 | dB | 9.93 | 9.36 | 9.43 | 10.23 | schematic |
+| hg_s21 | >= 12 | dB | 15.46 (+0.61) | 15.07 (+1.12) | 16.26 (+1.16) | 15.57 (+0.40) | extracted |
+| step_min | >= 8 | dB | 10.53 (+0.27) | 10.29 (+0.37) | 10.33 (+0.36) | 10.68 (+0.13) | extracted |
+| step_max | <= 12 | dB | 10.64 (+0.12) | 10.47 (+0.24) | 10.46 (+0.21) | 10.70 (-0.01) | extracted |
+| step_min_mismatch | >= 8 | dB | 10.38 (worst of 30) |  |  |  | extracted |
+| step_max_mismatch | <= 12 | dB | 10.78 (worst of 30) |  |  |  | extracted |
+| hg_nf | <= 5 | dB | 2.52 (-0.26) | 3.10 (-0.32) | 2.10 (-0.26) | 1.92 (-0.20) | extracted |
+| lg_iip3 | >= -8 | dBm | 1.22 (-0.37) | 0.73 (-0.51) | -1.99 (-0.50) | 1.23 (-0.25) | extracted |
+| hg_s11 | <= -7 | dB | -23.16 (-3.17) | -26.13 (-8.41) | -24.31 (-6.95) | -17.18 (+4.99) | extracted |
+| lg_s11 | <= -7 | dB | -18.45 (+7.70) | -24.81 (-3.10) | -23.89 (-3.45) | -14.77 (+6.03) | extracted |
+| hg_k | >= 1 |  | 28.96 (+7.01) | 34.89 (+8.50) | 36.27 (+8.18) | 26.00 (+6.80) | extracted |
+| hg_delta | <= 1 |  | 0.97 (-0.00) | 0.96 (-0.00) | 0.97 (-0.00) | 0.97 (-0.00) | extracted |
+| lg_k | >= 1 |  | 267.28 (+42.17) | 312.36 (+44.69) | 310.02 (+21.58) | 231.23 (+25.57) | extracted |
+| lg_delta | <= 1 |  | 0.97 (-0.00) | 0.96 (-0.00) | 0.97 (-0.00) | 0.97 (-0.00) | extracted |
+| power | <= 12 | mW | 7.55 (+0.00) |  |  |  | extracted |
+| function_tt | >= 12 | dB | 15.68 (+0.81) |  |  |  | extracted |
+| function | >= 12 | dB | 15.68 (+0.81) | 14.99 (+1.05) | 16.14 (+1.07) | 16.00 (+0.55) | extracted |
+| function_step_tt | >= 8 and <= 12 | dB | 10.47 (+0.22) |  |  |  | extracted |
+| function_step | >= 8 and <= 12 | dB | 10.47 (+0.22) | 10.18 (+0.33) | 10.17 (+0.30) | 10.62 (+0.08) | extracted |
 | model_agreement | <= 1 | dB | not run | not run | not run | not run | |
-| hg_nf_stretch (stretch) | <= 3.5 | dB | 2.72 |  |  |  | schematic |
-| hg_iip3_stretch (stretch) | >= -10 | dBm | -10.22 | -9.61 | -11.81 | -10.20 | schematic |
+| hg_nf_stretch (stretch) | <= 3.5 | dB | 2.52 (-0.26) |  |  |  | extracted |
+| hg_iip3_stretch (stretch) | >= -10 | dBm | -9.64 (-0.60) | -9.73 (-0.91) | -11.90 (-0.82) | -9.37 (-0.23) | extracted |
 
-|Δ| is highest at 0.1 GHz, where Cin and Cout reflect nearly all of the signal, and falls to 0.50
-to 0.54 at 1 GHz. The stretch row on the high-gain IIP3 is missed at tt, ss_cold and ff_cold,
-because the buffer at 3.5 mA sets it. It gates nothing and is listed in `signoff/pending`.
+Run: `signoff run signoff/lna.toml`; values typed by `lna/results.py` from its `spec/values.csv`.
+In brackets: the move from the schematic run of the same benches.
 
-The transient testbench `tran` of the same run also prints the currents and the headroom after the
-range switch. M1's current is read in Ls. The buffer has no supply node of its own inside the IP,
-so its current is printed together with the bias.
+Lg, Ct and Rp were retuned on the extracted core, so the schematic now sits off its match, which
+is most of the move in S11. The extraction gives 75 fF of wiring on g, 103 fF on x, 65 fF on out
+and 86 fF on so, against estimated loads of 30, 20, 25 and 20 fF on the schematic. The high-gain noise figure is
+2.52 dB extracted and 2.78 dB on the schematic at tt (`noise_hg`). |Δ| is highest at 0.1 GHz,
+where Cin and Cout reflect nearly all of the signal, and falls to 0.50 to 0.55 at 1 GHz. S21 at
+ss_hot, where it has the least margin, keeps 3.07 dB above its limit. The stretch row on the
+high-gain IIP3 is missed at ss_cold, because the buffer at 3.5 mA sets it. It gates nothing and
+is listed in `signoff/pending`.
 
-| Figure (tran) | tt | ss_hot | ss_cold | ff_cold |
+`signoff run signoff/core.toml` holds the core alone: DRC finds no violation, LVS matches 181
+devices and 8 ports, the extraction gives 698 fF of wiring, and `core_hg_s21` is met at all four
+corners. Its verdict is SIGNOFF PASS.
+
+The transient testbench `tran` of the same run also prints the currents and the headroom after
+the range switch. M1's current is read in Ls. The buffer has no supply node of its own inside the
+IP, so its current is printed together with the bias.
+
+| Figure (tran, extracted) | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| M1 current, high gain (mA) | 2.43 | 2.24 | 2.16 | 2.64 |
-| M1 current, low gain (mA) | 2.69 | 2.59 | 2.46 | 2.85 |
-| buffer and bias, high gain (mA) | 3.79 | 3.46 | 3.38 | 4.14 |
-| supply power, higher range (mW) | 7.79 | 6.55 | 6.32 | 9.23 |
-| lowest vcas after the switch (V) | 1.199 | 1.079 | 1.079 | 1.318 |
-| lowest x after the switch (V) | 0.444 | 0.314 | 0.280 | 0.569 |
+| M1 current, high gain (mA) | 2.49 | 2.28 | 2.20 | 2.74 |
+| M1 current, low gain (mA) | 2.50 | 2.30 | 2.22 | 2.74 |
+| shift of M1's current, `core_shift_pct` (%) | +0.28 | +0.71 | +0.76 | +0.13 |
+| x, high gain (V) | 0.590 | 0.465 | 0.413 | 0.711 |
+| x, low gain (V) | 0.591 | 0.464 | 0.412 | 0.711 |
+| buffer and bias, high gain (mA) | 3.79 | 3.46 | 3.39 | 4.14 |
+| supply power, higher range (mW) | 7.55 | 6.23 | 6.06 | 9.09 |
+| lowest vcas after the switch (V) | 1.196 | 1.077 | 1.077 | 1.316 |
+| lowest x after the switch (V) | 0.464 | 0.337 | 0.298 | 0.585 |
 
 The S-parameters of both ranges at the four corners, from the same run, are drawn below.
 
 ![S21 and S11](doc/s_parameters.png)
 
 The supply before the reference (`make powerup`, `tran_vdd_first` at tt) is recorded in
-section 4.
+section 4, and the crossings of the ranges are in `doc/crossings.rst`.
 
 ## 4. Set-up and commands
 
 The project needs these tools on the machine: `signoff` (the sign-off), ngspice 45 with OSDI, the
-IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, Python 3 with venv, and make. The Python packages
-(numpy, scipy, scikit-rf, gdstk, matplotlib, pytest) are pinned in `requirements.txt` and installed
-into `.venv` by make. Two commands do all set-up on a fresh machine:
+IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, a Python with KLayout's module (`$PYTHON_EXE`, for the
+kit's PCells and the layout picture), Python 3 with venv, and make. The Python packages (numpy,
+scipy, scikit-rf, gdstk, matplotlib, pytest) are pinned in `requirements.txt` and installed into
+`.venv` by make. Two commands do all set-up on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `bash .ci/setup && make typical` | runs every testbench at tt and prints the table of results |
-| `bash .ci/run` | installs what is missing and runs `make test`: the unit tests, then `signoff run` on every configuration in `signoff/` |
+| `bash .ci/setup && make typical` | draws the core and runs every testbench at tt on it |
+| `bash .ci/run` | installs what is missing and runs `make test`: the unit tests, the drawn core and its own rule figures (`make rules`), then `signoff run` on every configuration in `signoff/` |
 
 The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that everything that failed is listed in `signoff/pending`, which CI prints. Other targets
-are `make tables` (gm/ID tables), `make sizing` (the gm/ID sweep, outside CI) and `make powerup`
-(the supply before the reference, once at tt, outside CI).
+are `make gds` (the drawn core), `make tables` (gm/ID tables), `make sizing` (the gm/ID sweep,
+outside CI), `make crossings` (the crossings of the ranges, outside CI), `make layout-png` (the
+picture of the core) and `make powerup` (the supply before the reference, once at tt, outside
+CI).
 
-The supply before the reference was run once with `make powerup` on 2026-12-23 (`tran_vdd_first`
-at tt, schematic): the reference is turned on at 110 to 120 ns after vdd has settled, and the IP
-comes up with 15.51 dB of high-gain transducer gain, a 9.84 dB step and 7.78 mW, against 15.60 dB,
-9.93 dB and 7.79 mW with the reference first (`tran`). M1 reads 2.36 mA at 380 ns against
-2.43 mA, because its gate starts to charge only when the reference turns on.
+The supply before the reference was run once with `make powerup` on 2026-12-24 (`tran_vdd_first`
+at tt, extracted core): the reference is turned on at 110 to 120 ns after vdd has settled, and
+the IP comes up with 15.67 dB of high-gain transducer gain, a 10.46 dB step and 7.55 mW, against
+15.68 dB, 10.47 dB and 7.55 mW with the reference first (`tran`). M1 reads 2.486 mA at 480 ns
+against 2.492 mA, because its gate starts to charge only when the reference turns on.
 
-`.ci/run` prints its own wall time as its last line. On 2026-12-24 it took 557 s on a clean clone of
-this commit's circuits on an 8-core machine, with an empty HOME (530 s of it in the spec check of
-`signoff run`), against an aim of 30 minutes. Every figure of that run equals the table of
-section 3.
+CI_RECORD
 
 ## 5. Sizing by gm/ID
 
@@ -189,8 +212,9 @@ given below (from `lna/sizing.csv`).
 The gm/ID of 14 S/V scores best and meets the rows, so it sets the design. Its 63 fingers are
 rounded to 60, so that a replica of three fingers at 125 µA sets exactly 2.5 mA. Lg (4.24 nH) and
 Ls (1.37 nH) were taken from this step in the sweep made before Rp and M3 took their final values,
-and lie within 2.5 % of the table's. They hold S11 below −21 dB at every corner in the whole
-circuit. Note that the high-gain IIP3 is set by the buffer, so the score rises where the gain falls, and
+and lie within 2.5 % of the table's. Ls is kept, and Lg was retuned to 5.2 nH on the extracted
+core (section 3). The table was made with the first cut's cascode, before M2 was split into fixed
+and switched groups. Note that the high-gain IIP3 is set by the buffer, so the score rises where the gain falls, and
 that the noise figure is lowest at 10 to 12 S/V.
 
 ## 6. Testbenches
@@ -205,17 +229,72 @@ source has 50 Ω and every edge a finite rise time, the reference has a 1 MΩ sh
 | `sp_hg`, `sp_lg` | .sp from 0.1 to 10 GHz (40 points a decade) and from 2.40 to 2.48 GHz in 10 MHz steps | `s21_min_db`, `s11_max_db`, `s21_2g44_db`, `k_min`, `delta_max` |
 | `step` | .sp across the band in both ranges in one run, so that both see one mismatch sample | `step_min_db`, `step_max_db` |
 | `noise_hg` | .noise across the band, source and load noiseless, F = 1 + en²/(4kT0·50 Ω), T0 = 290 K | `nf_max_db` |
-| `iip3_lg`, `iip3_hg` | two tones at 2.44 and 2.46 GHz, −25 dBm (−35 dBm in high gain) available each, 70 ns, read from 20 to 70 ns | `iip3_dbm` (the worse side) |
-| `tran` | reference on from the start, vdd ramped from 20 to 120 ns, a −30 dBm tone, lg switched at 425 ns with a 1 ns edge through 1 kΩ | `hg_gain_db`, `step_db`, `power_mw`, `core_hg_ma`, `buffer_bias_hg_ma`, `vcas_min`, `x_min` |
+| `iip3_lg`, `iip3_hg` | two tones at 2.44 and 2.46 GHz, −25 dBm (−35 dBm in high gain) available each, 70 ns at a 5 ps step, read from 20 to 70 ns | `iip3_dbm` (the worse side) |
+| `tran` | reference on from the start, vdd ramped from 20 to 120 ns, a −30 dBm tone from 200 ns, high gain read from 480 ns, lg switched at 525 ns with a 1 ns edge through 1 kΩ, low gain read from 740 ns | `hg_gain_db`, `step_db`, `power_mw`, `core_hg_ma`, `core_lg_ma`, `core_shift_pct`, `buffer_bias_hg_ma`, `x_hg`, `x_lg`, `vcas_min`, `x_min` |
 | `tran_vdd_first` | as `tran`, with the reference turned on after vdd (`make powerup`) | the same |
 
-## 7. Open items
+`core_shift_pct` is 100·(`core_lg_ma`/`core_hg_ma` − 1), M1's current read in Ls in both ranges.
+The time steps were chosen at tt on the schematic, while Ct was still being tuned, by the runs
+below, each in one ngspice thread with the other runs of the table beside it on 8 cores. A
+two-tone bench at 5 ps agrees with 2 ps within 0.05 dB, and 10 ps does not (0.47 dB in the
+low-gain IIP3), so 5 ps is used.
+
+| Bench and step | IIP3 (dBm) | Gain (dB) | Time (s) |
+|---|---|---|---|
+| `iip3_lg`, 2 ps | −0.54 | 5.83 | 202 |
+| `iip3_lg`, 5 ps | −0.51 | 5.79 | 95 |
+| `iip3_lg`, 10 ps | −0.07 | 5.62 | 51 |
+| `iip3_lg`, 20 ps | −2.98 | 5.46 | 59 |
+| `iip3_hg`, 2 ps | −10.41 | 16.20 | 182 |
+| `iip3_hg`, 5 ps | −10.44 | 16.21 | 86 |
+
+For `tran` with the tone from 200 ns, gear at a 5 ps step read 16.11 dB of high-gain gain and a
+9.67 dB step in 641 s. Trapezoidal integration read 16.11 dB and 9.68 dB at a 10 ps step (336 s)
+and 16.15 dB and 9.63 dB with a free step (197 s), while gear with a free step read 15.19 dB,
+because it damps the tone. `tran` therefore runs with trapezoidal integration and a free step.
+Its timing was later moved (the readings at 480 and 740 ns), because the low-gain gain was still
+settling at the ss corners (`doc/failures.rst`).
+
+## 7. Layout
+
+The core is drawn by `layout/core.py` with gdstk, which places the kit's devices (made one at a
+time through KLayout's PCells by `layout/pcells.py`) and draws the wiring as rectangles. `make
+gds` writes `build/gds/lna_core.gds`, which is built in CI and never committed. The core is
+138 µm × 164 µm and holds three blocks, joined on Metal4 and Metal5.
+
+| File | Block | Matching |
+|---|---|---|
+| `layout/input_stage.py` | M1, its replica, M2r, the cascode row, Cex | M1 in two 30-finger halves with gate contacts at both ends, the replica and its cascode copy in the middle of M1's row, dummies at both ends; M2 and M3 interleaved about the row's centre, M2s at both ends with shared drains |
+| `layout/buffer_bias.py` | M4, M5 and its replica, the PMOS mirror, the reference diode, the range inverters | M5's replica inside M5's row with poly dummies; the PMOS copies in one row with the diode at the centre |
+| `layout/passives.py` | Rb, Cr, Rc, Cc, Rs, Cs and the vsh and vst filters | the five MIM capacitors on one vss plate |
+
+Every port of `lna_core` is labelled on metal in the top cell. Substrate ties run along every NMOS
+row. `layout/rules.py` measures two rules of the specification on the built GDS, and `make test`
+runs it: the largest distance from any N+ area outside an NWell to a substrate tie (LU.b, at most
+20 µm), and the smallest space beside each wide line on Metal1 to Metal5 and TopMetal2. The
+figures of `make rules` on this commit's GDS are given below.
+
+| Figure | Value | Required | Margin |
+|---|---|---|---|
+| LU.b, largest N+ to tie distance | 11.70 µm | at most 20 µm | 8.30 µm |
+| Metal1, space beside a wide line | 0.330 µm | 0.22 µm | 0.110 µm |
+| Metal2, space beside a wide line | 0.300 µm | 0.24 µm | 0.060 µm |
+| Metal3, space beside a wide line | 0.300 µm | 0.24 µm | 0.060 µm |
+| Metal4, space beside a wide line | 0.800 µm | 0.24 µm | 0.560 µm |
+| Metal5, space beside a wide line | 0.270 µm | 0.24 µm | 0.030 µm |
+| TopMetal2 | no wide line | | |
+
+The drawn core is shown below (`make layout-png`).
+
+![lna_core layout](doc/layout.png)
+
+## 8. Open items
 
 `signoff/pending` lists every row that is not met yet and every part that is not built yet. The
-drawn core, the model and its bench, the datasheet, the three planted faults, the crossings of the
-specification's ranges and the own rule checks are not built yet.
+model and its bench, the datasheet and the planted fault in the way `lna_top` joins the blocks are
+not built yet. `model_agreement` therefore has no figure.
 
-## 8. References
+## 9. References
 
 - J. Chung and A. A. Iliadis, "Novel Approach and Methods for Optimizing Highly Sensitive Low Noise
   Amplifier CMOS IC Design for Congested RF Environments", Electronics 11 (2022) 976: the gm/ID
