@@ -82,7 +82,8 @@ of the whole circuit, as each row says.
        group of equal width, M2s to out and M3 to vdd (22 fingers each).
        ``core_shift_pct`` is then +0.4 % at tt and +0.4 to +1.6 % over the
        corners (``signoff run`` on the extracted core).
-   * - The replica sits 0.05 to 0.24 V below x over the corners
+   * - The replica sits 0.03 to 0.24 V below x over the corners (schematic,
+       operating points)
      - The replica's cascode copy, now at the current density of the 32
        conducting fingers (8 um), still works in triode, because its drain
        is the replica's gate at M1's Vgs. rx cannot rise above that.
