@@ -27,9 +27,10 @@ XM9e   rd    pb    vdd   vdd   sg13_lv_pmos  w=16u  l=2u     ng=1
 * M1 replica
 * Three M1 fingers (125 uA, 1/20 of M1's 60 fingers at 2.5 mA) under a
 * cascode copy at the current density of the 32 conducting cascode
-* fingers (8 um at 125 uA against 160 um at 2.5 mA), so rx follows x in
-* both ranges. The gate is taken from the copy's drain, so the stack
-* forms the diode.
+* fingers (8 um at 125 uA against 160 um at 2.5 mA). The gate is taken
+* from the copy's drain, so the stack forms the diode. That drain sits at
+* M1's Vgs, so the copy works in triode and rx sits 0.03 to 0.24 V below
+* x over the corners.
 XM2r   rd    vcas  rx    vss   sg13_lv_nmos  w=8u  l=0.13u  ng=2
 XM1ra  rx    rd    vss   vss   sg13_lv_nmos  w=5u   l=0.13u  ng=1  rfmode=1
 XM1rb  rx    rd    vss   vss   sg13_lv_nmos  w=5u   l=0.13u  ng=1  rfmode=1

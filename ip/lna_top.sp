@@ -10,8 +10,8 @@
 * input network
 * Ls from gm1 Ls/Ct = 50 ohm less the losses (gm/ID step 14 of
 * lna/sizing.csv). Lg from Lg + Ls = (1/Ct + 1/Cin)/w0^2, retuned on the
-* extracted core from 4.24 nH to 5.2 nH, which holds S11 below -16 dB at
-* tt, ss_hot and ff_cold. Cin is 5 pF.
+* extracted core from 4.24 nH to 5.2 nH, which holds S11 below -14 dB in
+* both ranges at every corner. Cin is 5 pF.
 XCin   rfin  gi    cap_cmim  w=57.7u  l=57.7u
 XLg    gi    gl    ind_q8    l=5.2n
 XLs    sl    vss   ind_q8    l=1.37n

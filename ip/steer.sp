@@ -29,8 +29,8 @@ XMp2   drv   lgb   vsth  vsth  sg13_lv_pmos  w=4u     l=0.13u  ng=1
 
 * gate filters
 * Each has the 20 ns of the vcas filter and 0.2 pF a finger like it, so
-* supply ripple moves the three cascode gates together and Cgd feedback
-* from out stays below 1 %.
+* supply ripple moves the three cascode gates together, and the gates
+* stay AC grounds against the Cgd of their fingers.
 * 4.5 kohm and 4.4 pF on vsh (lgb: vsth in high gain, 0 V in low gain)
 XRh    lgb   vsh   vss         rppd          w=1u     l=17.2u
 XCh    vsh   vss               cap_cmim      w=54.1u  l=54.1u
