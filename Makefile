@@ -8,9 +8,15 @@ BENCHES  := sp_hg sp_lg step noise_hg iip3_lg iip3_hg tran
 JOBS     ?= $(shell nproc)
 GDS      := build/gds/lna_core.gds
 CROSSINGS := ss_cold_fastrc,ss_hot_fastrc,ff_cold_slowrc,ff_hot_lowvdd
+LINEARITY := build/linearity
+HG_TONE    := -30,-22,-18
+LG_TONE    := -20,-12,-8
+HG_BLOCKER := -28,-22,-18
+LG_BLOCKER := -18,-12,-8
+SIGNED    := build/signoff/lna
 export PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: all venv tables sizing unit gds rules signoff test typical powerup crossings layout-png clean
+.PHONY: all venv tables sizing unit gds rules signoff test typical powerup crossings linearity ripple datasheet layout-png clean
 
 all: test
 
@@ -60,6 +66,23 @@ typical: gds
 crossings: gds
 	signoff sim -j 3 --out build/crossings crossings/crossings.toml sp_hg sp_lg step noise_hg tran --corner $(CROSSINGS) --samples 0
 	$(PYTHON) -m lna.crossings build/crossings/spec doc/crossings.rst "make crossings"
+
+# compression and blocker points at tt, once outside CI
+linearity: gds
+	signoff sim -j 2 --out $(LINEARITY)/compress_hg linearity/linearity.toml compress --corner tt --samples 0 --at low_gain=0 --at tone_dbm=$(HG_TONE)
+	signoff sim -j 2 --out $(LINEARITY)/compress_lg linearity/linearity.toml compress --corner tt --samples 0 --at low_gain=1 --at tone_dbm=$(LG_TONE)
+	signoff sim -j 2 --out $(LINEARITY)/desense_hg linearity/linearity.toml desense --corner tt --samples 0 --at low_gain=0 --at wanted_dbm=-50 --at blocker_dbm=$(HG_BLOCKER)
+	signoff sim -j 2 --out $(LINEARITY)/desense_lg linearity/linearity.toml desense --corner tt --samples 0 --at low_gain=1 --at wanted_dbm=-40 --at blocker_dbm=$(LG_BLOCKER)
+	$(PYTHON) -m lna.linearity points doc/linearity_points.csv "make linearity" $(LINEARITY)/compress_hg $(LINEARITY)/compress_lg $(LINEARITY)/desense_hg $(LINEARITY)/desense_lg
+
+# low-gain gain under supply ripple, once at tt outside CI
+ripple: gds
+	signoff sim -j 2 --out build/ripple ripple/ripple.toml ripple_lg --corner tt --samples 0 --at ripple=0.01,0
+
+# curves and tables of the datasheet, from the last signoff run of lna.toml
+datasheet: venv
+	$(PYTHON) -m lna.plots $(SIGNED) "signoff run signoff/lna.toml" doc/linearity_points.csv
+	$(PYTHON) -m lna.datasheet $(SIGNED) "signoff run signoff/lna.toml" doc/linearity_points.csv
 
 # picture of the drawn core
 layout-png: gds

@@ -11,7 +11,7 @@ Rlg    lgd   lg    1k
 
 * source and load
 * Both are noiseless: F is referred to 4kT0Rs with T0 = 290 K afterwards,
-* because a resistor's own noise does not follow .temp here.
+* because a noisy source resistor would sit at the corner's temperature.
 Vsrc   src    0      dc 0 ac 1
 Rsrc   src    rfin   50  noisy=0
 Rload  rfout  0      50  noisy=0

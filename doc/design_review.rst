@@ -78,8 +78,9 @@ finding whose part is not built yet says so in its last column.
      - minor
      - The budget is kept as F - 1 terms.
      - ``noise_hg`` at every corner (``hg_nf``, ``hg_nf_stretch``). The
-       model's list of noise terms is not built yet (``model`` in
-       ``signoff/pending``).
+       bench ``model`` prints the model's noise terms of the high-gain
+       range (Lg, gate resistance, M1, Ls and Rb, cascode, load, follower)
+       at every corner, and the datasheet lists them at tt.
    * - DR-8
      - One multi-finger rfmode=1 M1 carries about 42 ohm of gate
        resistance and adds 0.5 dB of NF.
@@ -111,9 +112,12 @@ finding whose part is not built yet says so in its last column.
        ``lna_top`` joins the blocks. The fault inside a block is caught
        by a transistor row instead.
      - ``tests/faults/tank_to_ground.patch`` (Ld returned to vss inside
-       ``lc_load``) is caught by ``hg_s21`` in ``signoff run``. The
-       joining fault is not yet run, because the model is not built
-       (``model``, ``fault_joint`` in ``signoff/pending``).
+       ``lc_load``) is caught by ``hg_s21`` in ``signoff run``.
+       ``tests/faults/ls_digits_swapped.patch`` (Ls typed as 3.17 nH in
+       ``lna_top``) is caught by ``model_agreement``.
+       ``tests/faults/lg_digits_swapped.patch`` (Lg typed as 2.5 nH) moves
+       S21 by only 0.4 dB, which ``model_agreement`` does not catch, so
+       it is aimed at ``hg_s11``.
    * - DR-12
      - A ``tran`` that reads the gain before the gate of M1 settles reads
        a moving bias, and 1 ps steps for 600 ns do not fit the CI time.
@@ -183,8 +187,11 @@ kept below.
      - minor
      - vsh and vst each get 4.5 kohm and 4.4 pF (20 ns, 0.2 pF a finger),
        the time constant and the capacitance a finger of vcas.
-     - ``step`` at every corner. The ripple figure of the datasheet is
-       not yet run (``datasheet`` in ``signoff/pending``).
+     - ``step`` at every corner. ``make ripple`` (outside CI, tt,
+       extracted core) reads 0.107 dB of low-gain gain modulation and
+       0.055 degrees of phase modulation for 10 mV of ripple at 10 MHz,
+       with sidebands at -44 dBc against a floor below -93 dBc without
+       ripple. The datasheet records it (section 6).
    * - DR-18
      - ``tran`` took about 1100 s a corner and each two-tone bench about
        600 s on a loaded 8-core machine.

@@ -130,3 +130,33 @@ of the whole circuit, as each row says.
      - The probe was dropped. ``tran`` prints x in both ranges, and rx was
        read from operating points of the schematic.
 
+   * - The first model read S21 0.56 dB low and S11 near -18 dB against
+       -27.5 dB at tt
+     - Ct was taken from the gate with the source held, so the gate's
+       capacitance to ground and M1's source capacitance were counted as
+       gate to source, and gm1 was taken as real. The model's input
+       resistance came to 64 ohm against about 52 ohm
+       (``signoff sim`` of ``model``, extracted).
+     - The core's gate and source are now driven in turn, which separates
+       Cgs, the gate's and the source's capacitance to ground and the
+       phase of gm1. The error fell to 0.08 to 0.17 dB over the corners.
+   * - The first joining fault, Lg typed as 2.5 nH, was not caught by
+       ``model_agreement``
+     - The input network has a low Q, so a wrong Lg moves S11 far more
+       than S21 at 2.44 GHz: the transistors read 15.34 dB against
+       15.74 dB at tt, an error of 0.33 to 0.61 dB over the corners
+       (``signoff run --only faults``).
+     - The fault stays in, aimed at ``hg_s11``. A second joining fault,
+       Ls typed as 3.17 nH, moves S21 by about 4 dB (model at tt) and is
+       the one that ``model_agreement`` must catch.
+   * - The model's compression and blocker levels came out 3 to 6 dB
+       above the transistor points at tt
+     - The follower was taken with a DC-coupled 50 ohm load and M1 from its
+       static curve alone, so the sink current set no limit on the mean
+       load current and the a2 products fed back to the gate through Ls
+       were missing (model against ``make linearity``).
+     - The follower now carries an AC-coupled load whose mean current is
+       zero, and the a2 products at DC, the difference and the sum
+       frequencies are added to a3. The model is still 1.5 to 3.3 dB
+       above the transistors at the 1 dB points (datasheet, section 4).
+       The cause of the rest was not found.

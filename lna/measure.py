@@ -239,6 +239,17 @@ def tran_figures(path, f0, emf, high_start, low_start, cycles):
 # command line
 # --------------------------------------------------------------------------
 
+def print_figures(figures):
+    """Print 'name = value' lines, or none and exit code 2 if any value is not finite."""
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            print(f"measure error: {name} is not finite", file=sys.stderr)
+            return 2
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
 def in_run_folder(name):
     """A file name is read from $SIGNOFF_DIR where sign-off set it, else from here."""
     folder = os.environ.get("SIGNOFF_DIR")
@@ -290,13 +301,7 @@ def main(argv=None):
     except MeasureError as error:
         print(f"measure error: {error}", file=sys.stderr)
         return 2
-
-    for name, value in figures.items():
-        if not math.isfinite(value):
-            print(f"measure error: {name} is not finite", file=sys.stderr)
-            return 2
-        print(f"{name} = {value:.6g}")
-    return 0
+    return print_figures(figures)
 
 
 if __name__ == "__main__":

@@ -1,11 +1,16 @@
 # ==========================================================================
 # plots.py    datasheet curves from a sign-off run
 # ==========================================================================
-"""Draws S21 and S11 of both ranges, and the gm/ID curves, into doc/.
+"""Draws the datasheet's curves into doc/.
 
-    python3 -m lna.plots build/signoff/lna "signoff run signoff/lna.toml"
+    python3 -m lna.plots build/signoff/lna "signoff run signoff/lna.toml" doc/linearity_points.csv
+
+S21 and S11 of both ranges, NF across the band, compression and blocker
+desensitisation (the model at tt with the transistor points of make
+linearity) and the gm/ID curves.
 """
 
+import csv
 import sys
 from pathlib import Path
 
@@ -14,7 +19,9 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as pyplot  # noqa: E402
 
-from lna import gmid, measure, spice  # noqa: E402
+import numpy  # noqa: E402
+
+from lna import gmid, measure, model, spice  # noqa: E402
 
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
 COLOURS = {"tt": "tab:blue", "ss_hot": "tab:red", "ss_cold": "tab:purple", "ff_cold": "tab:green"}
@@ -37,6 +44,75 @@ def s_parameters(run, label, out):
         axis.grid(True, linewidth=0.3)
     match.legend(fontsize=6, ncol=2)
     figure.suptitle(f"extracted core, {label}", fontsize=8)
+    figure.tight_layout()
+    figure.savefig(out, dpi=90)
+    pyplot.close(figure)
+
+
+def noise_figure(run, label, out):
+    figure, axis = pyplot.subplots(figsize=(5, 3.2))
+    band = numpy.linspace(2.40e9, 2.48e9, 17)
+    for corner in CORNERS:
+        table = measure.read_table(Path(run) / "spec" / "noise_hg" / corner / "noise_hg.txt",
+                                   ["frequency", "inoise_spectrum"])
+        nf = 10 * numpy.log10(measure.noise_factor(table["inoise_spectrum"], 50.0))
+        axis.plot(table["frequency"] / 1e9, nf, "o-", color=COLOURS[corner], label=f"{corner} transistors",
+                  markersize=3, linewidth=1)
+        parameters = model.load(Path(run) / "spec" / "model" / corner / "model_parameters.json")
+        predicted = model.noise_figure_db(model.Design(), parameters, parameters.high, band)
+        axis.plot(band / 1e9, predicted, "--", color=COLOURS[corner], label=f"{corner} model", linewidth=1)
+    axis.set_xlabel("frequency (GHz)")
+    axis.set_ylabel("NF (dB), high gain")
+    axis.grid(True, linewidth=0.3)
+    axis.legend(fontsize=6, ncol=2)
+    figure.suptitle(f".noise only; extracted core and the model of its block runs, {label}", fontsize=8)
+    figure.tight_layout()
+    figure.savefig(out, dpi=90)
+    pyplot.close(figure)
+
+
+def read_points(path):
+    points = {}
+    with open(path) as text:
+        rows = csv.DictReader(line for line in text if not line.startswith("#"))
+        for row in rows:
+            key = (row["curve"], row["range"])
+            points.setdefault(key, []).append((float(row["level_dbm"]), float(row["gain_db"])))
+    if not points:
+        raise model.ModelError(f"{path} holds no points")
+    return points
+
+
+def model_curve(function, levels, small, drop):
+    swept, gains = model.sweep(function, levels, small, drop)
+    return numpy.array(swept), numpy.array(gains)
+
+
+def linearity(run, label, points_path, out):
+    parameters = model.load(Path(run) / "spec" / "model" / "tt" / "model_parameters.json")
+    design = model.Design()
+    points = read_points(points_path)
+    levels = numpy.arange(-50.0, 5.01, 0.5)
+    figure, (compression, blocker) = pyplot.subplots(1, 2, figsize=(8, 3.2))
+    for low_gain, name, colour in ((False, "high", "tab:blue"), (True, "low", "tab:orange")):
+        core = parameters.range(low_gain)
+        small = model.compressed_gain_db(design, parameters, core, levels[0])
+        x, y = model_curve(lambda level: model.compressed_gain_db(design, parameters, core, level), levels, small, 2.0)
+        compression.plot(x, y, color=colour, label=f"{name} gain, model", linewidth=1)
+        x, y = model_curve(lambda level: model.desensitised_gain_db(design, parameters, core, level), levels, small, 3.5)
+        blocker.plot(x, y, color=colour, label=f"{name} gain, model", linewidth=1)
+        for axis, curve in ((compression, "compression"), (blocker, "desense")):
+            found = points.get((curve, name), [])
+            if found:
+                axis.plot(*zip(*found), "o", color=colour, label=f"{name} gain, transistors", markersize=4)
+    compression.set_xlabel("input power of the tone (dBm)")
+    blocker.set_xlabel("blocker at 2.52 GHz (dBm)")
+    for axis, title in ((compression, "gain at 2.44 GHz"), (blocker, "small-signal gain at 2.44 GHz")):
+        axis.set_ylabel("gain (dB)")
+        axis.set_title(title, fontsize=9)
+        axis.grid(True, linewidth=0.3)
+        axis.legend(fontsize=6)
+    figure.suptitle(f"tt; model from the block runs of {label}, points from make linearity (extracted core)", fontsize=8)
     figure.tight_layout()
     figure.savefig(out, dpi=90)
     pyplot.close(figure)
@@ -67,13 +143,15 @@ def gmid_table(name):
 
 
 def main(argv):
-    if len(argv) != 3:
-        print(__doc__.strip().split("\n")[-1].strip(), file=sys.stderr)
+    if len(argv) != 4:
+        print(__doc__.strip().split("\n")[2].strip(), file=sys.stderr)
         return 2
     folder = spice.ROOT / "doc"
     s_parameters(argv[1], argv[2], folder / "s_parameters.png")
+    noise_figure(argv[1], argv[2], folder / "noise_figure.png")
+    linearity(argv[1], argv[2], argv[3], folder / "linearity.png")
     gm_id_curves(folder / "gmid.png")
-    print(f"wrote {folder / 's_parameters.png'} and {folder / 'gmid.png'}")
+    print(f"wrote s_parameters.png, noise_figure.png, linearity.png and gmid.png in {folder}")
     return 0
 
 

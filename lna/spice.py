@@ -62,7 +62,12 @@ def header(corner, mismatch=False):
 
 
 def run(body, folder, corner, title="run", timeout=1800):
-    """Write folder/title.sp and run ngspice on it. Returns the log text.
+    """Write folder/title.sp with the kit's models at corner and run it."""
+    return run_text(f"* {title} at {corner.name}\n{header(corner)}{body}\n.end\n", folder, title, timeout)
+
+
+def run_text(text, folder, title, timeout=1800):
+    """Write folder/title.sp and run ngspice on it, one thread. Returns the log text.
 
     Raises RuntimeError when ngspice fails or reports an error, so that no
     caller reads a figure from a run that did not finish.
@@ -72,13 +77,14 @@ def run(body, folder, corner, title="run", timeout=1800):
     start = (models_folder() / ".spiceinit").read_text()
     (folder / ".spiceinit").write_text(start + "\nset num_threads=1\n")
     deck = folder / f"{title}.sp"
-    deck.write_text(f"* {title} at {corner.name}\n{header(corner)}{body}\n.end\n")
+    deck.write_text(text)
     environment = dict(os.environ, PDK=PDK, OMP_NUM_THREADS="1")
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=environment,
                           capture_output=True, text=True, timeout=timeout)
     log = done.stdout + done.stderr
     (folder / f"{title}.log").write_text(log)
-    bad = re.search(r"(?im)^(error|fatal)\b.*|timestep too small.*|simulation\(s\) aborted", log)
+    bad = re.search(r"(?im)^(error|fatal)\b.*|timestep too small.*|simulation\(s\) aborted"
+                    r"|no such vector.*|singular matrix.*", log)
     if done.returncode != 0 or bad:
         reason = bad.group(0) if bad else f"exit code {done.returncode}"
         raise RuntimeError(f"ngspice failed in {deck}: {reason}")

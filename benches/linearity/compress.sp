@@ -1,0 +1,35 @@
+compress    one-tone gain compression of lna2g4
+.include ../../ip/lna_top.sp
+.param vdd=1.2
+.param low_gain=0
+* available power of the tone in dBm, set by --at tone_dbm=...
+.param tone_dbm=-30
+* copies for the control section, which echoes them into the log
+.csparam low_gain={low_gain}
+.csparam tone_dbm={tone_dbm}
+
+* supply, reference, range pin
+Vdd    vdd   0     {vdd}
+Iref   0     iref  dc 50u
+Rshunt iref  0     1Meg
+Vlg    lgd   0     dc {low_gain*vdd}
+Rlg    lgd   lg    1k
+
+* one tone through 50 ohm, 50 ohm load
+* emf amplitude sqrt(8 * 50 ohm * P)
+V1     emf    0      dc 0 sin(0 {sqrt(8*50*1e-3*pow(10,tone_dbm/10))} 2.44G)
+Rsrc   emf    rfin   50
+Rload  rfout  0      50
+
+Xdut   rfin  rfout  lg  iref  vdd  0  lna_top
+
+.options method=gear reltol=1e-4
+.control
+set wr_singlescale
+set wr_vecnames
+tran 5p 70n 0 5p
+wrdata compress.txt v(rfout) v(emf)
+echo "low_gain = $&low_gain"
+echo "tone_dbm = $&tone_dbm"
+.endc
+.end

@@ -1,0 +1,20 @@
+ip_sp    S-parameters and noise of the whole lna2g4 in one range
+* supply, reference, range pin
+Vdd    vdd   0     {vdd}
+Iref   0     iref  dc 50u
+Rshunt iref  0     1Meg
+Vlg    lgd   0     dc {low_gain*vdd}
+Rlg    lgd   lg    1k
+
+* ports, 50 ohm each
+Vp1    rfin   0  dc 0 ac 1 portnum 1 z0 50
+Vp2    rfout  0  dc 0 ac 1 portnum 2 z0 50
+
+Xdut   rfin  rfout  lg  iref  vdd  0  lna_top
+
+.control
+sp lin 17 2.40G 2.56G
+let Rbase = 50
+wrs2p ip_sp.s2p
+.endc
+.end

@@ -1,0 +1,221 @@
+# ==========================================================================
+# blocks.py    block runs of the core and their fitted parameters
+# ==========================================================================
+"""Runs the decks of benches/model on the core that sign-off supplies.
+
+Every deck is written into the run folder with sign-off's header (models,
+temperature, vdd) and netlist (the extracted core) ahead of its body. The
+fits turn the runs into lna.model.Parameters.
+"""
+
+import math
+import re
+from pathlib import Path
+
+import numpy
+from numpy.polynomial import polynomial
+
+from lna import spice
+from lna.measure import MeasureError, read_table
+from lna.model import Design, ModelError, Parameters, Range
+
+ROOT = Path(__file__).resolve().parent.parent
+DECKS = ROOT / "benches" / "model"
+OUTSIDE_CORE = [ROOT / "ip" / "ind_q8.sp", ROOT / "ip" / "lc_load.sp"]
+
+# fit windows
+GATE_WINDOW = 0.04
+SOURCE_WINDOW = 0.02
+FOLLOWER_WINDOW = 0.06
+
+
+# --------------------------------------------------------------------------
+# runs
+# --------------------------------------------------------------------------
+
+def deck_text(name, header, netlist, parameters, includes=()):
+    """A deck of benches/model with the header, netlist and parameters after its title."""
+    title, body = (DECKS / f"{name}.sp").read_text().split("\n", 1)
+    lines = [title, f".include {header}", f".include {netlist}"]
+    lines += [f".include {path}" for path in includes]
+    lines += [f".param {key}={value!r}" for key, value in parameters.items()]
+    return "\n".join(lines) + "\n" + body
+
+
+def run(name, folder, header, netlist, parameters, includes=(), title=None):
+    title = title or name
+    text = deck_text(name, header, netlist, parameters, includes)
+    return spice.run_text(text, folder, title)
+
+
+def printed(log, names):
+    found = spice.values(log)
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise ModelError(f"the run printed no {', '.join(missing)}")
+    return {name: found[name] for name in names}
+
+
+def table(path, names):
+    try:
+        return read_table(path, names)
+    except MeasureError as error:
+        raise ModelError(str(error)) from error
+
+
+def complex_table(path, names):
+    """wrdata of complex vectors: a real and an imaginary column each."""
+    text = Path(path).read_text().split("\n")
+    header = text[0].split()
+    rows = [line.split() for line in text[1:] if line.strip()]
+    try:
+        data = numpy.array([[float(v) for v in row] for row in rows])
+    except ValueError as error:
+        raise ModelError(f"{path} has a line that is not numbers") from error
+    if data.ndim != 2 or len(header) != 1 + 2 * len(names) or data.shape[1] != len(header):
+        raise ModelError(f"{path} does not hold a real and an imaginary column for each of {names}")
+    result = {"frequency": data[:, 0]}
+    for index, name in enumerate(names):
+        if header[1 + 2 * index] != name or header[2 + 2 * index] != name:
+            raise ModelError(f"{path} has {header[1 + 2 * index]} where {name} was expected")
+        result[name] = data[:, 1 + 2 * index] + 1j * data[:, 2 + 2 * index]
+    return result
+
+
+# --------------------------------------------------------------------------
+# fits
+# --------------------------------------------------------------------------
+
+def power_series(offsets, values, window, degree=5):
+    """Taylor coefficients about zero offset from a fit within +-window."""
+    inside = numpy.abs(offsets) <= window + 1e-12
+    if numpy.count_nonzero(inside) < degree + 3:
+        raise ModelError(f"too few points within {window} of the operating point")
+    return polynomial.polyfit(offsets[inside], values[inside], degree)
+
+
+def check(name, value, low, high):
+    if not (math.isfinite(value) and low < value < high):
+        raise ModelError(f"{name} = {value:g} is outside {low:g} to {high:g}: the block run is not at its operating point")
+    return value
+
+
+def fit_range(folder, header, netlist, design, low_gain):
+    """Operating point, DC sweeps, AC and noise of the core in one range."""
+    label = "low" if low_gain else "high"
+    dc_ohms = {"r_ls": design.series_ohms(design.ls), "r_ld": design.series_ohms(design.ld)}
+    log = run("core_op", folder, header, netlist, dict(low_gain=int(low_gain), **dc_ohms),
+              title=f"core_op_{label}")
+    point = printed(log, ["vg0", "vsrc0", "vout0", "vso0"])
+    params = dict(low_gain=int(low_gain), **point, c_out=design.cout)
+
+    run("core_dc", folder, header, netlist, params, title=f"core_dc_{label}")
+    gate = table(Path(folder) / "core_dc_gate.txt", ["v-sweep", "m1_a", "out_a", "gate_a"])
+    source = table(Path(folder) / "core_dc_source.txt", ["v-sweep", "m1_a"])
+    Path(folder, "core_dc_gate.txt").rename(Path(folder, f"core_dc_gate_{label}.txt"))
+    Path(folder, "core_dc_source.txt").rename(Path(folder, f"core_dc_source_{label}.txt"))
+    series = power_series(gate["v-sweep"], gate["m1_a"], GATE_WINDOW)
+    out_slope = power_series(gate["v-sweep"], gate["out_a"], GATE_WINDOW)[1]
+    gate_slope = power_series(gate["v-sweep"], gate["gate_a"], GATE_WINDOW, degree=1)[1]
+    source_slope = power_series(source["v-sweep"], source["m1_a"], SOURCE_WINDOW, degree=3)[1]
+    gm = check("gm1", series[1], 1e-3, 1.0)
+    share = check("share", out_slope / gm, 0.05, 1.05)
+    rb = check("rb", 1 / gate_slope, 1e3, 1e5)
+
+    run("core_ac", folder, header, netlist, params, title=f"core_ac_{label}")
+    names = ["y_gate", "y_source_gate", "y_gate_source", "y_source", "y_m1", "y_out", "y_follower", "y_so"]
+    grids = []
+    for grid in ("low", "band", "double"):
+        grids.append(complex_table(Path(folder) / f"core_ac_{grid}.txt", names))
+        Path(folder, f"core_ac_{grid}.txt").rename(Path(folder, f"core_ac_{grid}_{label}.txt"))
+    ac = {name: numpy.concatenate([grid[name] for grid in grids]) for name in ["frequency"] + names}
+    if numpy.any(numpy.diff(ac["frequency"]) <= 0):
+        raise ModelError("the AC grids do not rise")
+    band = grids[1]["frequency"]
+
+    run("core_noise", folder, header, netlist, params, title=f"core_noise_{label}")
+    drain = table(Path(folder) / "noise_drain.txt", ["frequency", "onoise_spectrum"])
+    drain_low = table(Path(folder) / "noise_drain_low.txt", ["frequency", "onoise_spectrum"])
+    follower = table(Path(folder) / "noise_follower.txt", ["frequency", "onoise_spectrum"])
+    for name in ("noise_drain", "noise_drain_low", "noise_follower"):
+        Path(folder, f"{name}.txt").rename(Path(folder, f"{name}_{label}.txt"))
+
+    core = Range(
+        gm=float(gm), a2=float(series[2]), a3=float(series[3]),
+        gmb=float(-source_slope - gm), share=float(share),
+        gate_offset=[float(v) for v in gate["v-sweep"]],
+        m1_current=[float(v) for v in gate["m1_a"]],
+        frequency=[float(v) for v in ac["frequency"]],
+        y_gate=[complex(v) for v in ac["y_gate"]],
+        y_source_gate=[complex(v) for v in ac["y_source_gate"]],
+        y_gate_source=[complex(v) for v in ac["y_gate_source"]],
+        y_source=[complex(v) for v in ac["y_source"]],
+        y_m1=[complex(v) for v in ac["y_m1"]],
+        y_out=[complex(v) for v in ac["y_out"]],
+        y_follower=[complex(v) for v in ac["y_follower"]],
+        y_so=[complex(v) for v in ac["y_so"]],
+        noise_drain=[float(v) ** 2 for v in drain["onoise_spectrum"]],
+        noise_drain_low=float(drain_low["onoise_spectrum"][0]) ** 2,
+        noise_follower=[float(v) ** 2 for v in follower["onoise_spectrum"]],
+    )
+    if not numpy.allclose(drain["frequency"], band) or not numpy.allclose(follower["frequency"], band):
+        raise ModelError("the noise runs are not on the band of the AC run")
+    return core, point, rb
+
+
+def fit(folder, header, netlist, corner, temp_c, design=Design()):
+    """Every block run at one corner, fitted into Parameters."""
+    folder = Path(folder)
+    high, point, rb = fit_range(folder, header, netlist, design, low_gain=False)
+    low, _, _ = fit_range(folder, header, netlist, design, low_gain=True)
+
+    params = dict(low_gain=0, **point, c_out=design.cout)
+    run("follower_dc", folder, header, netlist, params)
+    follower = table(folder / "follower_dc.txt", ["v-sweep", "short_a", "load_v"])
+    gm4 = check("gm4", power_series(follower["v-sweep"], follower["short_a"], FOLLOWER_WINDOW)[1], 1e-3, 1.0)
+    load_voltage = follower["load_v"] - point["vso0"]
+    series = power_series(follower["v-sweep"], load_voltage, FOLLOWER_WINDOW)
+    check("follower gain", series[1], 0.2, 1.0)
+
+    run("load_ac", folder, header, netlist, {}, includes=OUTSIDE_CORE)
+    load = complex_table(folder / "load_ac.txt", ["y_load"])
+    load_noise = table(folder / "noise_load.txt", ["frequency", "onoise_spectrum"])
+    if not numpy.allclose(load["frequency"], load_noise["frequency"]):
+        raise ModelError("the load's AC and noise runs are not on one frequency grid")
+
+    return Parameters(
+        corner=corner, temp_c=float(temp_c), rb=float(rb), gm4=float(gm4),
+        b1=float(series[1]), b3=float(series[3]),
+        out_offset=[float(v) for v in follower["v-sweep"]],
+        short_current=[float(v) for v in follower["short_a"]],
+        load_voltage=[float(v) for v in load_voltage],
+        frequency=[float(v) for v in load["frequency"]],
+        y_load=[complex(v) for v in load["y_load"]],
+        noise_load=[float(v) ** 2 for v in load_noise["onoise_spectrum"]],
+        high=high, low=low,
+    )
+
+
+# --------------------------------------------------------------------------
+# the whole circuit
+# --------------------------------------------------------------------------
+
+def top_without_core(folder):
+    """lna_top.sp with its includes left out, so the core of the netlist stands in."""
+    text = (ROOT / "ip" / "lna_top.sp").read_text()
+    kept = [line for line in text.split("\n") if not re.match(r"(?i)^\s*\.include\b", line)]
+    path = Path(folder) / "lna_top_joined.sp"
+    path.write_text("\n".join(kept))
+    return path
+
+
+def run_whole(folder, header, netlist, low_gain):
+    """S-parameters and noise of lna_top on transistors, both read from files."""
+    folder = Path(folder)
+    label = "low" if low_gain else "high"
+    includes = OUTSIDE_CORE + [top_without_core(folder)]
+    run("ip_sp", folder, header, netlist, {"low_gain": int(low_gain)}, includes, title=f"ip_sp_{label}")
+    (folder / "ip_sp.s2p").rename(folder / f"ip_sp_{label}.s2p")
+    run("ip_noise", folder, header, netlist, {"low_gain": int(low_gain)}, includes, title=f"ip_noise_{label}")
+    (folder / "ip_noise.txt").rename(folder / f"ip_noise_{label}.txt")
+    return folder / f"ip_sp_{label}.s2p", folder / f"ip_noise_{label}.txt"

@@ -1,0 +1,144 @@
+# ==========================================================================
+# datasheet.py    electrical characteristics from a sign-off run
+# ==========================================================================
+"""Types the datasheet's tables of characteristics and model figures.
+
+    python3 -m lna.datasheet build/signoff/lna "signoff run signoff/lna.toml" doc/linearity_points.csv
+
+Rows come from the run's spec/values.csv: minimum and maximum over the
+corners (and over the mismatch samples where a row has them), typical at
+tt. Model figures come from each corner's model_figures.json, and the
+large-signal table sets the model at tt beside the transistor points.
+"""
+
+import json
+import sys
+from pathlib import Path
+
+import numpy
+
+from lna import model
+from lna.plots import read_points
+from lna.results import CORNERS, limits, read_rows
+
+MODEL_FIGURES = [
+    ("model_hg_s21_db", "ip_hg_s21_db", "S21, high gain, 2.44 GHz", "dB"),
+    ("model_lg_s21_db", "ip_lg_s21_db", "S21, low gain, 2.44 GHz", "dB"),
+    ("model_hg_s11_db", "ip_hg_s11_db", "S11, high gain, 2.44 GHz", "dB"),
+    ("model_lg_s11_db", "ip_lg_s11_db", "S11, low gain, 2.44 GHz", "dB"),
+    ("model_hg_nf_db", "ip_hg_nf_db", "NF, high gain, worst in band", "dB"),
+    ("model_lg_nf_db", "ip_lg_nf_db", "NF, low gain, worst in band", "dB"),
+    ("model_hg_iip3_dbm", "row:hg_iip3_stretch", "IIP3, high gain", "dBm"),
+    ("model_lg_iip3_dbm", "row:lg_iip3", "IIP3, low gain", "dBm"),
+    ("model_hg_p1db_dbm", None, "input P1dB, high gain", "dBm"),
+    ("model_lg_p1db_dbm", None, "input P1dB, low gain", "dBm"),
+    ("model_hg_blocker_1db_dbm", None, "blocker for 1 dB desensitisation, high gain", "dBm"),
+    ("model_hg_blocker_3db_dbm", None, "blocker for 3 dB desensitisation, high gain", "dBm"),
+    ("model_lg_blocker_1db_dbm", None, "blocker for 1 dB desensitisation, low gain", "dBm"),
+    ("model_lg_blocker_3db_dbm", None, "blocker for 3 dB desensitisation, low gain", "dBm"),
+]
+
+
+def characteristics(run, label):
+    rows = read_rows(Path(run) / "spec" / "values.csv")
+    lines = ["| Row | Min | Typ (tt) | Max | Limit | Unit | Netlist |", "|---|---|---|---|---|---|---|"]
+    for name, (bound, unit, stretch) in limits().items():
+        found = rows.get(name)
+        if not found:
+            lines.append(f"| {name} | not run | | | {bound} | {unit} | |")
+            continue
+        values = [value for corner in CORNERS for value, _ in found.get(corner, [])]
+        netlists = sorted({netlist for corner in CORNERS for _, netlist in found.get(corner, [])})
+        typical = found.get("tt", [])
+        typ = f"{typical[0][0]:.2f}" if len(typical) == 1 else ""
+        label_name = f"{name} (stretch)" if stretch else name
+        lines.append(f"| {label_name} | {min(values):.2f} | {typ} | {max(values):.2f} | {bound} | {unit} | "
+                     f"{', '.join(netlists)} |")
+    lines += ["", f"Run: `{label}`; typed by `lna/datasheet.py` from its `spec/values.csv`."]
+    return "\n".join(lines)
+
+
+def model_table(run, label):
+    rows = read_rows(Path(run) / "spec" / "values.csv")
+    figures = {}
+    for corner in CORNERS:
+        path = Path(run) / "spec" / "model" / corner / "model_figures.json"
+        figures[corner] = json.loads(path.read_text())
+    lines = ["| Figure | Unit | " + " | ".join(CORNERS) + " |", "|---|---|" + "---|" * len(CORNERS)]
+    for name, transistors, text, unit in MODEL_FIGURES:
+        cells = []
+        for corner in CORNERS:
+            cell = f"{figures[corner][name]:.2f}"
+            if transistors and transistors.startswith("row:"):
+                cell += f" ({rows[transistors[4:]][corner][0][0]:.2f})"
+            elif transistors:
+                cell += f" ({figures[corner][transistors]:.2f})"
+            cells.append(cell)
+        lines.append(f"| {text} | {unit} | " + " | ".join(cells) + " |")
+    lines += ["", f"Run: `{label}`, bench model; typed by `lna/datasheet.py` from each corner's "
+              "`model_figures.json`. In brackets: lna_top on transistors (extracted core), from the same bench, "
+              "or for IIP3 from the two-tone benches `iip3_hg` and `iip3_lg` of the same run."]
+    return "\n".join(lines)
+
+
+def transistor_level(points, reference, drop):
+    """Level at which the transistor gain has fallen by drop dB, between two points."""
+    levels = [level for level, _ in points]
+    gains = [gain for _, gain in points]
+    try:
+        return model.level_for_drop(levels, gains, reference, drop)
+    except model.ModelError:
+        return None
+
+
+def large_signal(run, label, points_path):
+    parameters = model.load(Path(run) / "spec" / "model" / "tt" / "model_parameters.json")
+    design = model.Design()
+    points = read_points(points_path)
+    lines = ["| Curve | Range | Level (dBm) | Transistors (dB) | Model (dB) | Model less transistors (dB) |",
+             "|---|---|---|---|---|---|"]
+    levels = {}
+    for (curve, name), found in sorted(points.items()):
+        core = parameters.range(name == "low")
+        gain = model.compressed_gain_db if curve == "compression" else model.desensitised_gain_db
+        for level, measured in sorted(found):
+            predicted = gain(design, parameters, core, level)
+            lines.append(f"| {curve} | {name} | {level:g} | {measured:.2f} | {predicted:.2f} | {predicted - measured:+.2f} |")
+    lines += ["", "The levels at which the gain has fallen by 1 dB (and 3 dB under a blocker) follow. The "
+              "transistor figure is interpolated between two of its three points, with the lowest point of "
+              "the range's compression curve as its small-signal gain; a dash marks a drop beyond the last point.", "",
+              "| Figure | Range | Transistors (dBm) | Model (dBm) | Model less transistors (dB) |", "|---|---|---|---|---|"]
+    grid = numpy.arange(-40.0, 5.01, 0.5)
+    for name in ("high", "low"):
+        core = parameters.range(name == "low")
+        small = model.compressed_gain_db(design, parameters, core, grid[0])
+        reference = min(points[("compression", name)])[1]
+        for curve, drop, text in (("compression", 1.0, "input P1dB"), ("desense", 1.0, "blocker, 1 dB"),
+                                  ("desense", 3.0, "blocker, 3 dB")):
+            gain = model.compressed_gain_db if curve == "compression" else model.desensitised_gain_db
+            swept, gains = model.sweep(lambda level: gain(design, parameters, core, level), grid, small, drop + 0.5)
+            predicted = model.level_for_drop(swept, gains, small, drop)
+            measured = transistor_level(sorted(points[(curve, name)]), reference, drop)
+            if measured is None:
+                lines.append(f"| {text} | {name} | - | {predicted:.1f} | |")
+            else:
+                lines.append(f"| {text} | {name} | {measured:.1f} | {predicted:.1f} | {predicted - measured:+.1f} |")
+    lines += ["", f"Model: bench model of `{label}` at tt. Transistors: `make linearity` ({points_path}). "
+              "Typed by `lna/datasheet.py`."]
+    return "\n".join(lines)
+
+
+def main(argv):
+    if len(argv) != 4:
+        print(__doc__.strip().split("\n")[2].strip(), file=sys.stderr)
+        return 2
+    print(characteristics(argv[1], argv[2]))
+    print()
+    print(model_table(argv[1], argv[2]))
+    print()
+    print(large_signal(argv[1], argv[2], argv[3]))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

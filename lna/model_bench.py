@@ -1,0 +1,92 @@
+# ==========================================================================
+# model_bench.py    the model against the transistors at one corner
+# ==========================================================================
+"""Command bench of sign-off: block runs, fit, model, whole-circuit run.
+
+Prints s21_err_db, the high-gain S21 of the model less that of lna_top on
+transistors at 2.44 GHz, with the model's own figures (model_*) and the
+transistors' figures of the same runs (ip_*) beside it. Exits 1 when any
+run or fit fails.
+"""
+
+import json
+import os
+import sys
+from pathlib import Path
+
+import numpy
+
+from lna import blocks, model
+from lna.measure import MeasureError, noise_factor, read_table, read_touchstone
+
+BAND = numpy.linspace(2.40e9, 2.48e9, 9)
+LEVELS = numpy.arange(-40.0, 5.01, 0.5)
+
+
+def environment():
+    names = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_TEMP"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise model.ModelError(f"not run by sign-off: {', '.join(missing)} unset")
+    return {name: os.environ[name] for name in names}
+
+
+def transistor_figures(folder, header, netlist):
+    figures = {}
+    for low_gain, label in ((False, "hg"), (True, "lg")):
+        sp_path, noise_path = blocks.run_whole(folder, header, netlist, low_gain)
+        frequency, s = read_touchstone(sp_path)
+        centre = int(numpy.argmin(numpy.abs(frequency - model.CENTRE)))
+        figures[f"ip_{label}_s21_db"] = float(model.decibels(s[centre, 1, 0]))
+        figures[f"ip_{label}_s11_db"] = float(model.decibels(s[centre, 0, 0]))
+        noise = read_table(noise_path, ["frequency", "inoise_spectrum"])
+        band = (noise["frequency"] > 2.40e9 - 1) & (noise["frequency"] < 2.48e9 + 1)
+        figure = 10 * numpy.log10(noise_factor(noise["inoise_spectrum"][band], 50.0))
+        figures[f"ip_{label}_nf_db"] = float(numpy.max(figure))
+    return figures
+
+
+def model_figures(design, parameters):
+    figures = {}
+    for low_gain, label in ((False, "hg"), (True, "lg")):
+        core = parameters.range(low_gain)
+        figures[f"model_{label}_s21_db"] = float(model.decibels(model.s21(design, parameters, core, model.CENTRE)))
+        figures[f"model_{label}_s11_db"] = float(model.decibels(model.reflection(design, parameters, core, model.CENTRE)))
+        figures[f"model_{label}_nf_db"] = model.worst(model.noise_figure_db(design, parameters, core, BAND))
+        figures[f"model_{label}_iip3_dbm"] = model.iip3_dbm(design, parameters, core)
+        small = model.compressed_gain_db(design, parameters, core, LEVELS[0])
+        levels, gains = model.sweep(lambda level: model.compressed_gain_db(design, parameters, core, level),
+                                    LEVELS, small, 1.5)
+        figures[f"model_{label}_p1db_dbm"] = model.level_for_drop(levels, gains, small, 1.0)
+        levels, blocked = model.sweep(lambda level: model.desensitised_gain_db(design, parameters, core, level),
+                                      LEVELS, small, 3.5)
+        figures[f"model_{label}_blocker_1db_dbm"] = model.level_for_drop(levels, blocked, small, 1.0)
+        figures[f"model_{label}_blocker_3db_dbm"] = model.level_for_drop(levels, blocked, small, 3.0)
+    figures["model_step_db"] = figures["model_hg_s21_db"] - figures["model_lg_s21_db"]
+    for name, value in model.noise_terms(design, parameters, parameters.high, model.CENTRE).items():
+        figures[f"model_hg_noise_{name}"] = float(value)
+    return figures
+
+
+def main():
+    try:
+        env = environment()
+        folder = Path(env["SIGNOFF_DIR"])
+        design = model.Design()
+        parameters = blocks.fit(folder, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"],
+                                env["SIGNOFF_CORNER"], float(env["SIGNOFF_TEMP"]), design)
+        model.save(parameters, folder / "model_parameters.json")
+        figures = model_figures(design, parameters)
+        figures.update(transistor_figures(folder, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]))
+    except (model.ModelError, MeasureError, RuntimeError, OSError) as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        return 1
+    figures["s21_err_db"] = abs(figures["model_hg_s21_db"] - figures["ip_hg_s21_db"])
+    (folder / "model_figures.json").write_text(json.dumps(figures, indent=1))
+    for name, value in figures.items():
+        print(f"{name} = {value:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,237 @@
+# ==========================================================================
+# test_model.py    known-answer tests of lna/model.py
+# ==========================================================================
+import json
+import math
+import sys
+from dataclasses import replace
+from pathlib import Path
+
+import numpy
+import pytest
+
+from lna import model
+
+CASES = Path(__file__).resolve().parent / "cases"
+sys.path.insert(0, str(CASES))
+import ideal_core  # noqa: E402
+
+F0 = 2.44e9
+W0 = 2 * math.pi * F0
+GM, CT, LS = 0.03, 0.8e-12, 1.5e-9
+
+# lossless parts, Cin and Cout shorts, no line loads, Lg tuning Ct with Ls
+LOSSLESS = model.Design(lg=1 / (W0 ** 2 * CT) - LS, ls=LS, ld=4e-9, cin=1.0, cout=1.0, q=1e12,
+                        line_gi=0.0, line_gl=0.0, line_sl=0.0, line_out=0.0)
+
+
+def ideal(**changes):
+    tank = 1 / (W0 ** 2 * LOSSLESS.ld)
+    return ideal_core.ideal_parameters(LOSSLESS, rp=500.0, ct_tank=tank, **changes)
+
+
+# cascades
+
+def test_friis_two_stages():
+    # 10 dB and F = 2, then F = 5: 2 + 4 / 10
+    assert model.friis([(10.0, 2.0), (100.0, 5.0)]) == pytest.approx(2.4)
+
+
+def test_friis_order_matters():
+    assert model.friis([(100.0, 5.0), (10.0, 2.0)]) == pytest.approx(5.01)
+
+
+def test_iip3_cascade():
+    assert model.cascade_iip3(1.0, 2.0) == pytest.approx(1 / math.sqrt(1.25))
+    assert model.cascade_iip3(2.0, 1.0) == pytest.approx(1 / math.sqrt(1.25))
+    assert model.cascade_iip3(1.0, 2.0) < 1.0
+
+
+def test_iip3_cascade_refuses_nonpositive():
+    with pytest.raises(model.ModelError):
+        model.cascade_iip3(1.0, 0.0)
+
+
+def test_cubic_iip3_amplitude():
+    assert model.cubic_iip3_amplitude(1.0, -0.75) == pytest.approx(math.sqrt(4 / 3 / 0.75))
+
+
+# large signals of a known cubic
+
+def cubic_transfer(a1=1.0, a3=-0.1):
+    offsets = numpy.linspace(-3, 3, 3001)
+    return model.curve(offsets, a1 * offsets + a3 * offsets ** 3)
+
+
+def test_cubic_p1db_is_iip3_less_9_64_db():
+    transfer = cubic_transfer(a3=-1.0)
+    levels = numpy.linspace(-30, 5, 701)
+    gains = [20 * math.log10(model.describing_gain(transfer, model.emf_amplitude(level))) for level in levels]
+    p1db = model.level_for_drop(levels, gains, 0.0, 1.0)
+    iip3 = model.available_dbm(model.cubic_iip3_amplitude(1.0, -1.0))
+    assert p1db - iip3 == pytest.approx(-9.64, abs=0.02)
+
+
+def test_describing_gain_of_cubic():
+    transfer = cubic_transfer()
+    assert model.describing_gain(transfer, 1.2) == pytest.approx(1 - 0.75 * 0.1 * 1.44, rel=1e-4)
+
+
+def test_blocker_gain_drop_of_cubic():
+    # small-signal slope under a blocker B: a1 + 3/2 a3 B^2
+    transfer = cubic_transfer()
+    blocker = 1.5
+    expected = 1 - 1.5 * 0.1 * blocker ** 2
+    assert model.incremental_gain(transfer, blocker) == pytest.approx(expected, rel=1e-4)
+    drop = -20 * math.log10(model.incremental_gain(transfer, blocker))
+    assert drop == pytest.approx(-20 * math.log10(expected), abs=1e-3)
+
+
+def test_swing_beyond_curve_fails():
+    with pytest.raises(model.ModelError):
+        model.describing_gain(cubic_transfer(), 3.5)
+
+
+def test_level_for_drop_interpolates_first_crossing():
+    levels = [-30, -20, -10, 0]
+    gains = [10.0, 9.5, 8.5, 5.0]
+    assert model.level_for_drop(levels, gains, 10.0, 1.0) == pytest.approx(-15.0)
+
+
+def test_level_for_drop_never_reached_fails():
+    with pytest.raises(model.ModelError):
+        model.level_for_drop([-30, -20], [10.0, 9.9], 10.0, 1.0)
+
+
+# the worst of unequal values, in both orders
+
+@pytest.mark.parametrize("values", [[2.1, 2.7, 2.4], [2.4, 2.7, 2.1], [2.7, 2.4, 2.1], [2.1, 2.4, 2.7]])
+def test_worst_noise_figure_any_order(values):
+    assert model.worst(values) == 2.7
+    assert model.worst(values, larger_is_worse=False) == 2.1
+
+
+def test_worst_refuses_nan():
+    with pytest.raises(model.ModelError):
+        model.worst([2.0, float("nan")])
+
+
+# the textbook input stage
+
+def test_input_real_part_is_gm_ls_over_ct():
+    parameters = ideal(gm=GM, ct=CT)
+    z = model.core_input_impedance(LOSSLESS, parameters, parameters.high, F0)
+    assert z.real == pytest.approx(GM * LS / CT, rel=1e-6)
+    assert z.imag == pytest.approx(W0 * LS - 1 / (W0 * CT), rel=1e-6)
+
+
+def test_matched_gain():
+    # gm Ls / Ct = 50 ohm: ig = vs / 100, id = gm ig / (w Ct), out = id Rp, unity follower
+    ls = 50 * CT / GM
+    design = replace(LOSSLESS, ls=ls, lg=1 / (W0 ** 2 * CT) - ls)
+    tank = 1 / (W0 ** 2 * design.ld)
+    parameters = ideal_core.ideal_parameters(design, rp=500.0, ct_tank=tank, gm=GM, ct=CT, b3=-1e-9)
+    assert abs(model.reflection(design, parameters, parameters.high, F0)) < 1e-6
+    expected = 2 * 500.0 * GM / (100 * W0 * CT)
+    assert abs(model.s21(design, parameters, parameters.high, F0)) == pytest.approx(expected, rel=1e-4)
+
+
+def test_matched_drain_noise_term():
+    # at the match the degeneration halves the drain noise current at the output
+    ls = 50 * CT / GM
+    design = replace(LOSSLESS, ls=ls, lg=1 / (W0 ** 2 * CT) - ls)
+    tank = 1 / (W0 ** 2 * design.ld)
+    parameters = ideal_core.ideal_parameters(design, rp=500.0, ct_tank=tank, gm=GM, ct=CT, b3=-1e-9)
+    terms = model.noise_terms(design, parameters, parameters.high, F0)
+    signal = (GM / (100 * W0 * CT)) ** 2
+    expected = 1e-22 * 0.25 / (4 * model.BOLTZMANN * model.T0 * 50 * signal)
+    assert terms["m1"] == pytest.approx(expected, rel=1e-4)
+
+
+def test_matched_iip3_of_m1():
+    ls = 50 * CT / GM
+    design = replace(LOSSLESS, ls=ls, lg=1 / (W0 ** 2 * CT) - ls)
+    tank = 1 / (W0 ** 2 * design.ld)
+    parameters = ideal_core.ideal_parameters(design, rp=500.0, ct_tank=tank, gm=GM, ct=CT, a3=-0.2, b3=-1e-12)
+    vgs = 1 / (100 * W0 * CT)
+    amplitude = math.sqrt(4 / 3 * GM / (0.2 * 0.5 * vgs ** 2))
+    assert model.iip3_dbm(design, parameters, parameters.high) == pytest.approx(model.available_dbm(amplitude), abs=0.01)
+
+
+def test_feedback_at_low_frequency_is_degeneration():
+    # at 10 MHz the gate hardly moves: F = -R / (1 + gm R), R the loss of Ls
+    design = replace(LOSSLESS, q=8.0)
+    parameters = ideal_core.ideal_parameters(design, gm=GM, ct=CT)
+    resistance = design.series_ohms(design.ls)
+    feedback = model.gate_feedback(design, parameters, parameters.high, 10e6)
+    assert feedback.real == pytest.approx(-resistance / (1 + GM * resistance), rel=0.02)
+
+
+def test_second_order_interaction_adds_to_a3():
+    parameters = ideal(gm=GM, ct=CT, a2=0.1, a3=-0.2)
+    core = parameters.high
+    share = model.second_order_share(LOSSLESS, parameters, core, 20e6, 20e6, 2 * F0)
+    expected = 2 / 3 * 0.01 * (2 * model.gate_feedback(LOSSLESS, parameters, core, 20e6)
+                               + model.gate_feedback(LOSSLESS, parameters, core, 2 * F0))
+    assert share == pytest.approx(expected)
+    assert model.two_tone_a3(LOSSLESS, parameters, core) == pytest.approx(-0.2 + expected)
+
+
+# parameter files
+
+def saved(tmp_path, parameters):
+    path = tmp_path / "parameters.json"
+    model.save(parameters, path)
+    return path
+
+
+def test_parameters_round_trip(tmp_path):
+    parameters = ideal(gm=GM, ct=CT)
+    again = model.load(saved(tmp_path, parameters))
+    assert again.high.y_gate == pytest.approx(parameters.high.y_gate)
+    assert again.rb == parameters.rb
+
+
+def test_missing_parameter_fails(tmp_path):
+    path = saved(tmp_path, ideal())
+    data = json.loads(path.read_text())
+    del data["high"]["a3"]
+    path.write_text(json.dumps(data))
+    with pytest.raises(model.ModelError, match="a3"):
+        model.load(path)
+
+
+def test_garbled_parameter_fails(tmp_path):
+    path = saved(tmp_path, ideal())
+    data = json.loads(path.read_text())
+    data["gm4"] = "fast"
+    path.write_text(json.dumps(data))
+    with pytest.raises(model.ModelError, match="gm4"):
+        model.load(path)
+
+
+def test_nonfinite_parameter_fails(tmp_path):
+    path = saved(tmp_path, ideal())
+    text = path.read_text().replace('"rb": 1000000000.0', '"rb": NaN')
+    path.write_text(text)
+    with pytest.raises(model.ModelError, match="rb"):
+        model.load(path)
+
+
+def test_truncated_file_fails(tmp_path):
+    path = saved(tmp_path, ideal())
+    path.write_text(path.read_text()[:200])
+    with pytest.raises(model.ModelError):
+        model.load(path)
+
+
+def test_frequency_beyond_runs_fails():
+    parameters = ideal()
+    with pytest.raises(model.ModelError, match="outside"):
+        model.s21(LOSSLESS, parameters, parameters.high, 6.0e9)
+
+
+def test_frequency_between_run_bands_fails():
+    parameters = ideal()
+    with pytest.raises(model.ModelError, match="between"):
+        model.s21(LOSSLESS, parameters, parameters.high, 3.0e9)
