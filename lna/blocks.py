@@ -17,7 +17,7 @@ from numpy.polynomial import polynomial
 
 from lna import spice
 from lna.measure import MeasureError, read_table
-from lna.model import Design, ModelError, Parameters, Range
+from lna.model import Design, ModelError, Parameters, Range, tank_parts
 
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "model"
@@ -183,14 +183,18 @@ def fit(folder, header, netlist, corner, temp_c, design=Design()):
     if not numpy.allclose(load["frequency"], load_noise["frequency"]):
         raise ModelError("the load's AC and noise runs are not on one frequency grid")
 
+    farads, ohms = tank_parts(design, load["frequency"], load["y_load"])
+    check("tank capacitance", farads, 1e-14, 1e-11)
+    check("tank shunt resistance", ohms, 10.0, 1e5)
+
     return Parameters(
         corner=corner, temp_c=float(temp_c), rb=float(rb), gm4=float(gm4),
         b1=float(series[1]), b3=float(series[3]),
         out_offset=[float(v) for v in follower["v-sweep"]],
         short_current=[float(v) for v in follower["short_a"]],
         load_voltage=[float(v) for v in load_voltage],
+        tank_farads=farads, tank_ohms=ohms,
         frequency=[float(v) for v in load["frequency"]],
-        y_load=[complex(v) for v in load["y_load"]],
         noise_load=[float(v) ** 2 for v in load_noise["onoise_spectrum"]],
         high=high, low=low,
     )

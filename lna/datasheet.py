@@ -13,6 +13,7 @@ large-signal table sets the model at tt beside the transistor points.
 
 import json
 import sys
+from dataclasses import replace
 from pathlib import Path
 
 import numpy
@@ -128,6 +129,33 @@ def large_signal(run, label, points_path):
     return "\n".join(lines)
 
 
+def sensitivity(run, label):
+    """S21, S11 and NF at 2.44 GHz in high gain with one outside part 10 % off, from the model at tt."""
+    parameters = model.load(Path(run) / "spec" / "model" / "tt" / "model_parameters.json")
+    design = model.Design()
+    core = parameters.high
+
+    def figures(changed):
+        return (float(model.decibels(model.s21(changed, parameters, core, model.CENTRE))),
+                float(model.decibels(model.reflection(changed, parameters, core, model.CENTRE))),
+                float(model.noise_figure_db(changed, parameters, core, model.CENTRE)))
+
+    base = figures(design)
+    lines = ["| Part | Change | S21 (dB) | S11 (dB) | NF (dB) |", "|---|---|---|---|---|",
+             f"| all at design values | | {base[0]:.2f} | {base[1]:.2f} | {base[2]:.2f} |"]
+    changes = [(name, factor) for name in ("lg", "ls", "ld", "cin", "cout") for factor in (0.9, 1.1)]
+    changes += [("q", 6 / 8), ("q", 10 / 8)]
+    for name, factor in changes:
+        changed = replace(design, **{name: getattr(design, name) * factor})
+        shown = f"Q = {changed.q:g}" if name == "q" else f"{factor - 1:+.0%}"
+        values = figures(changed)
+        lines.append(f"| {name.capitalize() if name != 'q' else 'every inductor'} | {shown} | "
+                     + " | ".join(f"{value - reference:+.2f}" for value, reference in zip(values, base)) + " |")
+    lines += ["", f"Model at tt with the block runs of `{label}`; typed by `lna/datasheet.py`. "
+              "The changes are given against the first line."]
+    return "\n".join(lines)
+
+
 def main(argv):
     if len(argv) != 4:
         print(__doc__.strip().split("\n")[2].strip(), file=sys.stderr)
@@ -137,6 +165,8 @@ def main(argv):
     print(model_table(argv[1], argv[2]))
     print()
     print(large_signal(argv[1], argv[2], argv[3]))
+    print()
+    print(sensitivity(argv[1], argv[2]))
     return 0
 
 

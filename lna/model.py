@@ -89,8 +89,9 @@ class Parameters:
     out_offset:      list
     short_current:   list
     load_voltage:    list
+    tank_farads:     float
+    tank_ohms:       float
     frequency:       list
-    y_load:          list
     noise_load:      list
     high:            Range
     low:             Range
@@ -268,15 +269,16 @@ def cascode_transfer(core, frequency):
     return at(frequency, core.frequency, core.y_m1) / rf
 
 
-def tank_parts(design, parameters):
+def tank_parts(design, frequency, admittance):
     """Ct and Rp of lc_load: its admittance less that of Ld, averaged over the run's band."""
-    rest = numpy.asarray(parameters.y_load) - 1 / inductor(design, design.ld, parameters.frequency)
-    return float(numpy.mean(rest.imag / omega(parameters.frequency))), float(1 / numpy.mean(rest.real))
+    rest = numpy.asarray(admittance) - 1 / inductor(design, design.ld, frequency)
+    return float(numpy.mean(rest.imag / omega(frequency))), float(1 / numpy.mean(rest.real))
 
 
 def tank_admittance(design, parameters, frequency):
-    capacitance, shunt = tank_parts(design, parameters)
-    return 1 / inductor(design, design.ld, frequency) + 1j * omega(frequency) * capacitance + 1 / shunt
+    """Ld of design with the Ct and Rp of the load's block run."""
+    return (1 / inductor(design, design.ld, frequency) + 1j * omega(frequency) * parameters.tank_farads
+            + 1 / parameters.tank_ohms)
 
 
 def drain_node_impedance(design, parameters, core, frequency):
@@ -651,7 +653,7 @@ def save(parameters, path):
         json.dump(data, stream, indent=1)
 
 
-COMPLEX = {"y_gate", "y_source_gate", "y_gate_source", "y_source", "y_m1", "y_out", "y_follower", "y_so", "y_load"}
+COMPLEX = {"y_gate", "y_source_gate", "y_gate_source", "y_source", "y_m1", "y_out", "y_follower", "y_so"}
 
 
 def _read(cls, data):

@@ -27,7 +27,7 @@ LOSSLESS = model.Design(lg=1 / (W0 ** 2 * CT) - LS, ls=LS, ld=4e-9, cin=1.0, cou
 
 def ideal(**changes):
     tank = 1 / (W0 ** 2 * LOSSLESS.ld)
-    return ideal_core.ideal_parameters(LOSSLESS, rp=500.0, ct_tank=tank, **changes)
+    return ideal_core.ideal_parameters(rp=500.0, ct_tank=tank, **changes)
 
 
 # cascades
@@ -130,7 +130,7 @@ def test_matched_gain():
     ls = 50 * CT / GM
     design = replace(LOSSLESS, ls=ls, lg=1 / (W0 ** 2 * CT) - ls)
     tank = 1 / (W0 ** 2 * design.ld)
-    parameters = ideal_core.ideal_parameters(design, rp=500.0, ct_tank=tank, gm=GM, ct=CT, b3=-1e-9)
+    parameters = ideal_core.ideal_parameters(rp=500.0, ct_tank=tank, gm=GM, ct=CT, b3=-1e-9)
     assert abs(model.reflection(design, parameters, parameters.high, F0)) < 1e-6
     expected = 2 * 500.0 * GM / (100 * W0 * CT)
     assert abs(model.s21(design, parameters, parameters.high, F0)) == pytest.approx(expected, rel=1e-4)
@@ -141,7 +141,7 @@ def test_matched_drain_noise_term():
     ls = 50 * CT / GM
     design = replace(LOSSLESS, ls=ls, lg=1 / (W0 ** 2 * CT) - ls)
     tank = 1 / (W0 ** 2 * design.ld)
-    parameters = ideal_core.ideal_parameters(design, rp=500.0, ct_tank=tank, gm=GM, ct=CT, b3=-1e-9)
+    parameters = ideal_core.ideal_parameters(rp=500.0, ct_tank=tank, gm=GM, ct=CT, b3=-1e-9)
     terms = model.noise_terms(design, parameters, parameters.high, F0)
     signal = (GM / (100 * W0 * CT)) ** 2
     expected = 1e-22 * 0.25 / (4 * model.BOLTZMANN * model.T0 * 50 * signal)
@@ -152,7 +152,7 @@ def test_matched_iip3_of_m1():
     ls = 50 * CT / GM
     design = replace(LOSSLESS, ls=ls, lg=1 / (W0 ** 2 * CT) - ls)
     tank = 1 / (W0 ** 2 * design.ld)
-    parameters = ideal_core.ideal_parameters(design, rp=500.0, ct_tank=tank, gm=GM, ct=CT, a3=-0.2, b3=-1e-12)
+    parameters = ideal_core.ideal_parameters(rp=500.0, ct_tank=tank, gm=GM, ct=CT, a3=-0.2, b3=-1e-12)
     vgs = 1 / (100 * W0 * CT)
     amplitude = math.sqrt(4 / 3 * GM / (0.2 * 0.5 * vgs ** 2))
     assert model.iip3_dbm(design, parameters, parameters.high) == pytest.approx(model.available_dbm(amplitude), abs=0.01)
@@ -161,7 +161,7 @@ def test_matched_iip3_of_m1():
 def test_feedback_at_low_frequency_is_degeneration():
     # at 10 MHz the gate hardly moves: F = -R / (1 + gm R), R the loss of Ls
     design = replace(LOSSLESS, q=8.0)
-    parameters = ideal_core.ideal_parameters(design, gm=GM, ct=CT)
+    parameters = ideal_core.ideal_parameters(gm=GM, ct=CT)
     resistance = design.series_ohms(design.ls)
     feedback = model.gate_feedback(design, parameters, parameters.high, 10e6)
     assert feedback.real == pytest.approx(-resistance / (1 + GM * resistance), rel=0.02)

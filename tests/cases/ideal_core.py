@@ -10,7 +10,7 @@ the cubic gm v + a3 v^3 and the follower's b1 v + b3 v^3.
 """
 import numpy
 
-from lna.model import Parameters, Range, inductor
+from lna.model import Parameters, Range
 
 BAND = list(numpy.linspace(2.40e9, 2.56e9, 17))
 FREQUENCY = list(numpy.linspace(10e6, 80e6, 8)) + BAND + list(numpy.linspace(4.80e9, 5.12e9, 17))
@@ -41,10 +41,8 @@ def ideal_range(gm=0.03, ct=0.8e-12, a2=0.0, a3=-0.2, share=1.0, rb=1e9):
     )
 
 
-def ideal_parameters(design, rp=500.0, ct_tank=0.5e-12, b1=1.0, b3=-0.5, **core):
-    """Unity follower: gm4 is huge and y_so is gm4, so so follows out.
-    The load run sees Ld of design with Ct and Rp across it."""
-    omega = 2 * numpy.pi * numpy.array(BAND)
+def ideal_parameters(rp=500.0, ct_tank=0.5e-12, b1=1.0, b3=-0.5, **core):
+    """Unity follower: gm4 is huge and y_so is gm4, so so follows out."""
     rb = core.get("rb", 1e9)
     offsets = list(numpy.linspace(-1.0, 1.0, 1001))
     high = ideal_range(**core)
@@ -52,9 +50,8 @@ def ideal_parameters(design, rp=500.0, ct_tank=0.5e-12, b1=1.0, b3=-0.5, **core)
     return Parameters(
         corner="ideal", temp_c=16.85, rb=rb, gm4=1e6, b1=b1, b3=b3,
         out_offset=offsets, short_current=[1e6 * v for v in offsets], load_voltage=cubic(offsets, b1, b3),
+        tank_farads=ct_tank, tank_ohms=rp,
         frequency=BAND,
-        y_load=[1 / inductor(design, design.ld, f) + complex(1 / rp, w * ct_tank)
-                for f, w in zip(BAND, omega)],
         noise_load=[0.0 for _ in BAND],
         high=high, low=high,
     )
