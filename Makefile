@@ -14,6 +14,7 @@ LG_TONE    := -20,-12,-8
 HG_BLOCKER := -28,-22,-18
 LG_BLOCKER := -18,-12,-8
 SIGNED    := build/signoff/lna
+SIGNED_BY ?= signoff run signoff/lna.toml
 export PYTHON_EXE ?= /opt/eda/bin/python3
 
 .PHONY: all venv tables sizing unit gds rules signoff test typical powerup crossings linearity ripple datasheet layout-png clean
@@ -81,8 +82,8 @@ ripple: gds
 
 # curves and tables of the datasheet, from the last signoff run of lna.toml
 datasheet: venv
-	$(PYTHON) -m lna.plots $(SIGNED) "signoff run signoff/lna.toml" doc/linearity_points.csv
-	$(PYTHON) -m lna.datasheet $(SIGNED) "signoff run signoff/lna.toml" doc/linearity_points.csv
+	$(PYTHON) -m lna.plots $(SIGNED) "$(SIGNED_BY)" doc/linearity_points.csv
+	$(PYTHON) -m lna.datasheet $(SIGNED) "$(SIGNED_BY)" doc/linearity_points.csv
 
 # picture of the drawn core
 layout-png: gds

@@ -80,7 +80,7 @@ finding whose part is not built yet says so in its last column.
      - ``noise_hg`` at every corner (``hg_nf``, ``hg_nf_stretch``). The
        bench ``model`` prints the model's noise terms of the high-gain
        range (Lg, gate resistance, M1, Ls and Rb, cascode, load, follower)
-       at every corner, and the datasheet lists them at tt.
+       at every corner, and the datasheet lists them at the four corners.
    * - DR-8
      - One multi-finger rfmode=1 M1 carries about 42 ohm of gate
        resistance and adds 0.5 dB of NF.

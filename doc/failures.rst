@@ -149,7 +149,7 @@ of the whole circuit, as each row says.
      - The fault stays in, aimed at ``hg_s11``. A second joining fault,
        Ls typed as 3.17 nH, moves S21 by about 4 dB (model at tt) and is
        the one that ``model_agreement`` must catch.
-   * - The model's compression and blocker levels came out 3 to 6 dB
+   * - The model's compression and blocker levels came out 3.6 to 6.9 dB
        above the transistor points at tt
      - The follower was taken with a DC-coupled 50 ohm load and M1 from its
        static curve alone, so the sink current set no limit on the mean
@@ -157,6 +157,6 @@ of the whole circuit, as each row says.
        were missing (model against ``make linearity``).
      - The follower now carries an AC-coupled load whose mean current is
        zero, and the a2 products at DC, the difference and the sum
-       frequencies are added to a3. The model is still 1.5 to 3.3 dB
-       above the transistors at the 1 dB points (datasheet, section 4).
-       The cause of the rest was not found.
+       frequencies are added to a3. The model is still 1.6 to 4.0 dB
+       above the transistors at the 1 dB and 3 dB levels (datasheet,
+       section 4.2). The cause of the rest was not found.

@@ -82,6 +82,22 @@ def model_table(run, label):
     return "\n".join(lines)
 
 
+NOISE_TERMS = [("lg", "Lg"), ("gate_resistance", "gate resistance"), ("m1", "M1"), ("ls_rb", "Ls and Rb"),
+               ("cascode", "cascode"), ("load", "load (Ld and Rp)"), ("follower", "follower and sink")]
+
+
+def noise_table(run, label):
+    figures = {corner: json.loads((Path(run) / "spec" / "model" / corner / "model_figures.json").read_text())
+               for corner in CORNERS}
+    lines = ["| Term of F - 1 | " + " | ".join(CORNERS) + " |", "|---|" + "---|" * len(CORNERS)]
+    for key, text in NOISE_TERMS:
+        lines.append(f"| {text} | " + " | ".join(f"{figures[c][f'model_hg_noise_{key}']:.3f}" for c in CORNERS) + " |")
+    totals = [sum(figures[c][f"model_hg_noise_{key}"] for key, _ in NOISE_TERMS) for c in CORNERS]
+    lines.append("| sum, F - 1 | " + " | ".join(f"{total:.3f}" for total in totals) + " |")
+    lines += ["", f"High gain at 2.44 GHz, model of the bench model of `{label}`; typed by `lna/datasheet.py`."]
+    return "\n".join(lines)
+
+
 def transistor_level(points, reference, drop):
     """Level at which the transistor gain has fallen by drop dB, between two points."""
     levels = [level for level, _ in points]
@@ -163,6 +179,8 @@ def main(argv):
     print(characteristics(argv[1], argv[2]))
     print()
     print(model_table(argv[1], argv[2]))
+    print()
+    print(noise_table(argv[1], argv[2]))
     print()
     print(large_signal(argv[1], argv[2], argv[3]))
     print()

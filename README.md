@@ -4,7 +4,8 @@ lna2g4 is a 2.4 GHz low-noise amplifier with two gain ranges, hard IP on IHP SG1
 receiver of an industrial wireless sensor node. It uses sg13_lv MOS only, from 1.08 to 1.32 V
 and from −40 to 85 °C. The high-gain range gives at least 12 dB of S21 and sets the sensitivity.
 The low-gain range takes about 10 dB of gain away while the input match is kept, so the receiver
-stays out of compression when a nearby transmitter shares the band.
+stays out of compression when a nearby transmitter shares the band. The datasheet is
+[`doc/datasheet.md`](doc/datasheet.md).
 
 ## 1. Design
 
@@ -71,13 +72,15 @@ The ports of `lna_top` are listed below.
 The table below gives the worst figure of each row of the specification at each corner. Every
 figure comes from the extracted core: `lna_core` drawn by `layout/core.py` and extracted with its
 wiring capacitance, inside the schematic's inductors, load and RF capacitors. It was simulated by
-`signoff run signoff/lna.toml` on 2026-12-24 on the netlists of this commit and typed from that
-run's `spec/values.csv` by `lna/results.py`. The figure in brackets is the move from the
-schematic of the same commit (`signoff sim --schematic` of the same benches, mismatch left out).
-The corners are tt (1.20 V, 27 °C), ss_hot (1.08 V, 85 °C), ss_cold (1.08 V, −40 °C) and ff_cold
+`signoff run --release signoff/lna.toml` on 2026-12-24 on the netlists and layout of commit
+e873e0b and typed from that run's `spec/values.csv` by `lna/results.py`. The figure in brackets
+is the move from the schematic of the same circuits (`signoff sim --schematic` of the same
+benches, mismatch left out, made before the model existed, so `model_agreement` has none). The
+corners are tt (1.20 V, 27 °C), ss_hot (1.08 V, 85 °C), ss_cold (1.08 V, −40 °C) and ff_cold
 (1.32 V, −40 °C), with the passives at their matching corners. The mismatch rows hold 30
-fixed-seed samples at tt. The verdict of that run is SIGNOFF OPEN: `model_agreement` has no model
-to judge yet and stands in `signoff/pending`.
+fixed-seed samples at tt. The verdict of that run is SIGNOFF PASS, with its release bars. The
+datasheet gives the same figures as minimum, typical and maximum, with the model's figures
+beside the transistors'.
 
 | Row | Limit | Unit | tt | ss_hot | ss_cold | ff_cold | Netlist |
 |---|---|---|---|---|---|---|---|
@@ -99,11 +102,11 @@ to judge yet and stands in `signoff/pending`.
 | function | >= 12 | dB | 15.68 (+0.81) | 14.99 (+1.05) | 16.14 (+1.07) | 16.00 (+0.55) | extracted |
 | function_step_tt | >= 8 and <= 12 | dB | 10.47 (+0.22) |  |  |  | extracted |
 | function_step | >= 8 and <= 12 | dB | 10.47 (+0.22) | 10.18 (+0.33) | 10.17 (+0.30) | 10.62 (+0.08) | extracted |
-| model_agreement | <= 1 | dB | not run | not run | not run | not run | |
+| model_agreement | <= 1 | dB | 0.11 | 0.17 | 0.11 | 0.08 | extracted |
 | hg_nf_stretch (stretch) | <= 3.5 | dB | 2.52 (-0.26) |  |  |  | extracted |
 | hg_iip3_stretch (stretch) | >= -10 | dBm | -9.64 (-0.60) | -9.73 (-0.91) | -11.90 (-0.82) | -9.37 (-0.23) | extracted |
 
-Run: `signoff run signoff/lna.toml`; values typed by `lna/results.py` from its `spec/values.csv`.
+Run: `signoff run --release signoff/lna.toml`; values typed by `lna/results.py` from its `spec/values.csv`.
 In brackets: the move from the schematic run of the same benches.
 
 Lg, Ct and Rp were retuned on the extracted core, so the schematic now sits off its match, which
@@ -117,7 +120,8 @@ is listed in `signoff/pending`.
 
 `signoff run signoff/core.toml` holds the core alone: DRC finds no violation, LVS matches 181
 devices and 8 ports, the extraction gives 698 fF of wiring, and `core_hg_s21` is met at all four
-corners. Its verdict is SIGNOFF PASS.
+corners. Its verdict with the release bars (`signoff run --release signoff/core.toml`, on the
+same commit) is SIGNOFF PASS.
 
 The transient testbench `tran` of the same run also prints the currents and the headroom after
 the range switch. M1's current is read in Ls. The buffer has no supply node of its own inside the
@@ -159,8 +163,10 @@ The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed o
 means that everything that failed is listed in `signoff/pending`, which CI prints. Other targets
 are `make gds` (the drawn core), `make tables` (gm/ID tables), `make sizing` (the gm/ID sweep,
 outside CI), `make crossings` (the crossings of the ranges, outside CI), `make layout-png` (the
-picture of the core) and `make powerup` (the supply before the reference, once at tt, outside
-CI).
+picture of the core), `make powerup` (the supply before the reference, once at tt, outside CI),
+`make linearity` (compression and blocker transients at tt, outside CI), `make ripple` (the
+low-gain gain under supply ripple at tt, outside CI) and `make datasheet` (the curves and tables
+of the datasheet from the last `signoff run signoff/lna.toml`).
 
 The supply before the reference was run once with `make powerup` on 2026-12-24 (`tran_vdd_first`
 at tt, extracted core): the reference is turned on at 110 to 120 ns after vdd has settled, and
@@ -236,6 +242,13 @@ source has 50 Ω and every edge a finite rise time, the reference has a 1 MΩ sh
 | `iip3_lg`, `iip3_hg` | two tones at 2.44 and 2.46 GHz, −25 dBm (−35 dBm in high gain) available each, 70 ns at a 5 ps step, read from 20 to 70 ns | `iip3_dbm` (the worse side) |
 | `tran` | reference on from the start, vdd ramped from 20 to 120 ns, a −30 dBm tone from 200 ns, high gain read from 480 ns, lg switched at 525 ns with a 1 ns edge through 1 kΩ, low gain read from 740 ns | `hg_gain_db`, `step_db`, `power_mw`, `core_hg_ma`, `core_lg_ma`, `core_shift_pct`, `buffer_bias_hg_ma`, `x_hg`, `x_lg`, `vcas_min`, `x_min` |
 | `tran_vdd_first` | as `tran`, with the reference turned on after vdd (`make powerup`) | the same |
+| `model` | a command (`lna/model_bench.py`): DC, AC and .noise runs of the core alone, the fit of the model, and .sp and .noise of `lna_top` in both ranges | `s21_err_db`, the model's figures (`model_*`) and the transistors' (`ip_*`) |
+
+Three configurations outside `signoff/` hold the benches that run once outside CI, at tt on the
+extracted core: `linearity/linearity.toml` (`compress` and `desense`, one tone or a wanted tone
+and a blocker 80 MHz above it, 70 ns at a 5 ps step, read from 20 to 70 ns, `lna/linearity.py`),
+`ripple/ripple.toml` (`ripple_lg`, 10 mV of 10 MHz ripple on vdd in the low-gain range, read
+from 600 to 700 ns, `lna/ripple.py`) and `crossings/crossings.toml`.
 
 `core_shift_pct` is 100·(`core_lg_ma`/`core_hg_ma` − 1), M1's current read in Ls in both ranges.
 The time steps were chosen at tt on the schematic, while Ct was still being tuned, by the runs
@@ -259,7 +272,48 @@ because it damps the tone. `tran` therefore runs with trapezoidal integration an
 Its timing was later moved (the readings at 480 and 740 ns), because the low-gain gain was still
 settling at the ss corners (`doc/failures.rst`).
 
-## 7. Layout
+## 7. Model
+
+`lna/model.py` holds the amplifier as equations, one short function a quantity: the input
+impedance of the degenerated stage with Cin, Lg, Ls, Ct and their losses, the drain current that
+it delivers, the cascode's share at out, the tank, and the follower into Cout and the 50 Ω load.
+The noise factor is a sum of named terms (Lg, gate resistance, M1, Ls and Rb, cascode, load,
+follower), each carried to the load by the same equations. IIP3 cascades M1's a3, with the a2
+products that Ls and the input network return to the gate, and the follower's b3. Compression
+and blocker desensitisation use M1's DC curve and the follower's shorted DC curve with an
+AC-coupled load, whose mean current is zero, so the sink current bounds the negative swing.
+
+The design values of Cin, Lg, Ls, Ld, Cout and the line loads are the model's own inputs
+(`Design`). Everything else comes from runs of the blocks at the corner, made by the bench
+`model` through `lna/blocks.py` with the decks of `benches/model/` on the extracted core: the
+operating point, DC sweeps of M1 (gm1, a2, a3, gmb, the steering share, Rb) and of the follower
+(gm4, b1, b3, its large-signal curves), AC runs of the core driven at each port in turn (Ct, the
+gate's and source's capacitance to ground, gm1's phase, rg, the cascode's loss, the admittances at
+out and so), .noise runs of the core, and the AC and .noise runs of `lc_load` alone (Ct and Rp of
+the tank). The same bench then runs `lna_top` on transistors at the same corner and prints
+`s21_err_db`, the difference of the high-gain S21 at 2.44 GHz, which the row `model_agreement`
+holds within 1 dB. The model's own figures are printed beside it as `model_*`, and the
+transistors' as `ip_*`. `tests/test_model.py` checks the equations against known answers.
+
+Three planted faults change the way `lna_top` joins the blocks or a block outside the core, as
+listed below. Each is a patch that `signoff run` applies to a copy of the project.
+
+| Patch | Slip | Caught by |
+|---|---|---|
+| `tests/faults/tank_to_ground.patch` | Ld returned to vss inside `lc_load` | `hg_s21` |
+| `tests/faults/ls_digits_swapped.patch` | Ls typed as 3.17 nH in `lna_top` | `model_agreement` |
+| `tests/faults/lg_digits_swapped.patch` | Lg typed as 2.5 nH in `lna_top` | `hg_s11` (not `model_agreement`, see `doc/failures.rst`) |
+| `tests/faults/vss_on_vdd_pads.patch` | vss drops landed on the buffer's vdd pads in the layout | LVS (`signoff/core.toml`) |
+
+In the run of section 3 the model holds the high-gain S21 within 0.08 to 0.17 dB of the
+transistors at the four corners, and the Ls fault moves the difference to 3.4 to 3.9 dB. Its noise
+figure reads 0.19 to 0.21 dB above the transistors, and its high-gain IIP3 2.5 to 3.1 dB above
+the two-tone benches. Its compression and blocker levels at tt are 1.6 to 4.0 dB above the
+transistor points of `make linearity`, so the transistor figures are the ones to design with. The
+datasheet (sections 4 and 5) gives the model's figures, its noise terms and the large-signal
+points, and `doc/failures.rst` records how the model was brought to this.
+
+## 8. Layout
 
 The core is drawn by `layout/core.py` with gdstk, which places the kit's devices (made one at a
 time through KLayout's PCells by `layout/pcells.py`) and draws the wiring as rectangles. `make
@@ -292,13 +346,16 @@ The drawn core is shown below (`make layout-png`).
 
 ![lna_core layout](doc/layout.png)
 
-## 8. Open items
+## 9. Open items
 
-`signoff/pending` lists every row that is not met yet and every part that is not built yet. The
-model and its bench, the datasheet and the planted fault in the way `lna_top` joins the blocks are
-not built yet. `model_agreement` therefore has no figure.
+`signoff/pending` lists what is not met or not built, and CI prints it. It holds two rows, and
+neither gates a release. The stretch row `hg_iip3_stretch` is missed at ss_cold (−11.90 dBm
+against −10 dBm), where the buffer's 3.5 mA sets it. `rx_extracted` is a tool row: signoff does
+not rename a probe two levels into the extracted core, so the replica node is read from operating
+points of the schematic. Every row of the specification is met at every corner, and every part
+is built.
 
-## 9. References
+## 10. References
 
 - J. Chung and A. A. Iliadis, "Novel Approach and Methods for Optimizing Highly Sensitive Low Noise
   Amplifier CMOS IC Design for Congested RF Environments", Electronics 11 (2022) 976: the gm/ID
