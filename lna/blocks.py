@@ -160,14 +160,14 @@ def fit_range(folder, header, netlist, design, low_gain):
     )
     if not numpy.allclose(drain["frequency"], band) or not numpy.allclose(follower["frequency"], band):
         raise ModelError("the noise runs are not on the band of the AC run")
-    return core, point, rb
+    return core, point, rb, band
 
 
 def fit(folder, header, netlist, corner, temp_c, design=Design()):
     """Every block run at one corner, fitted into Parameters."""
     folder = Path(folder)
-    high, point, rb = fit_range(folder, header, netlist, design, low_gain=False)
-    low, _, _ = fit_range(folder, header, netlist, design, low_gain=True)
+    high, point, rb, band = fit_range(folder, header, netlist, design, low_gain=False)
+    low, _, _, _ = fit_range(folder, header, netlist, design, low_gain=True)
 
     params = dict(low_gain=0, **point, c_out=design.cout)
     run("follower_dc", folder, header, netlist, params)
@@ -182,6 +182,8 @@ def fit(folder, header, netlist, corner, temp_c, design=Design()):
     load_noise = table(folder / "noise_load.txt", ["frequency", "onoise_spectrum"])
     if not numpy.allclose(load["frequency"], load_noise["frequency"]):
         raise ModelError("the load's AC and noise runs are not on one frequency grid")
+    if load["frequency"].shape != band.shape or not numpy.allclose(load["frequency"], band):
+        raise ModelError("the load's runs are not on the band of the core's noise runs")
 
     farads, ohms = tank_parts(design, load["frequency"], load["y_load"])
     check("tank capacitance", farads, 1e-14, 1e-11)

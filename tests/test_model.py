@@ -3,6 +3,8 @@
 # ==========================================================================
 import json
 import math
+import os
+import subprocess
 import sys
 from dataclasses import replace
 from pathlib import Path
@@ -10,9 +12,10 @@ from pathlib import Path
 import numpy
 import pytest
 
-from lna import model
+from lna import blocks, model
 
-CASES = Path(__file__).resolve().parent / "cases"
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(CASES))
 import ideal_core  # noqa: E402
 
@@ -235,3 +238,33 @@ def test_frequency_between_run_bands_fails():
     parameters = ideal()
     with pytest.raises(model.ModelError, match="between"):
         model.s21(LOSSLESS, parameters, parameters.high, 3.0e9)
+
+
+# the bench and its tables
+
+def test_bench_outside_signoff_fails():
+    environment = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}
+    done = subprocess.run([sys.executable, "-m", "lna.model_bench"], cwd=ROOT, env=environment,
+                          capture_output=True, text=True)
+    assert done.returncode == 1
+    assert "SIGNOFF_DIR" in done.stderr
+    assert "s21_err_db" not in done.stdout
+
+
+def test_complex_table_reads_pairs(tmp_path):
+    path = tmp_path / "ac.txt"
+    path.write_text(" frequency y_gate y_gate\n 2.44e9 1e-3 2e-2\n 2.45e9 2e-3 3e-2\n")
+    table = blocks.complex_table(path, ["y_gate"])
+    assert table["y_gate"][1] == complex(2e-3, 3e-2)
+
+
+@pytest.mark.parametrize("text", [
+    " frequency y_gate\n 2.44e9 1e-3\n",
+    " frequency y_gate y_gate\n 2.44e9 1e-3 oops\n",
+    " frequency y_out y_out\n 2.44e9 1e-3 2e-2\n",
+])
+def test_complex_table_refuses_garbled(tmp_path, text):
+    path = tmp_path / "ac.txt"
+    path.write_text(text)
+    with pytest.raises(model.ModelError):
+        blocks.complex_table(path, ["y_gate"])
