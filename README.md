@@ -174,11 +174,12 @@ the IP comes up with 15.67 dB of high-gain transducer gain, a 10.46 dB step and 
 15.68 dB, 10.47 dB and 7.55 mW with the reference first (`tran`). M1 reads 2.486 mA at 480 ns
 against 2.492 mA, because its gate starts to charge only when the reference turns on.
 
-`.ci/run` prints its own wall time as its last line. On 2026-12-24 it took 488 s on a clean
-clone of this commit's circuits and layout, with an empty HOME, on an 8-core machine that ran
-nothing else at the time (438 s of it in the spec check of `signoff run signoff/lna.toml`),
-against an aim of 30 minutes. Its verdicts were SIGNOFF PASS for `signoff/core.toml` and SIGNOFF
-OPEN for `signoff/lna.toml`, and every figure of that run equals the table of section 3.
+`.ci/run` prints its own wall time as its last line. On 2026-12-24 it took 1136 s on a clean
+clone of commit 2b5d86c, with an empty HOME, on an 8-core machine that ran nothing else at the
+time, against an aim of 30 minutes. Of that, the spec check of `signoff run signoff/lna.toml`
+took 570 s and its planted faults 506 s, most of it the model bench at four corners under the Ls
+fault. Both configurations ended SIGNOFF PASS, and every figure of that run equals the table of
+section 3.
 
 ## 5. Sizing by gm/ID
 
