@@ -12,6 +12,7 @@ large-signal table sets the model at tt beside the transistor points.
 """
 
 import json
+import math
 import sys
 from dataclasses import replace
 from pathlib import Path
@@ -172,6 +173,23 @@ def sensitivity(run, label):
     return "\n".join(lines)
 
 
+def receiver_table(run, label, following_db=(6.0, 10.0, 14.0)):
+    """Noise figure of the IP with a following stage, by Friis, from the transistor figures at tt."""
+    figures = json.loads((Path(run) / "spec" / "model" / "tt" / "model_figures.json").read_text())
+    lines = ["| Range | S21 (dB) | NF (dB) | " + " | ".join(f"after a {nf:g} dB stage" for nf in following_db) + " |",
+             "|---|---|---|" + "---|" * len(following_db)]
+    for name, label_range in (("hg", "high gain"), ("lg", "low gain")):
+        gain_db, nf_db = figures[f"ip_{name}_s21_db"], figures[f"ip_{name}_nf_db"]
+        cells = []
+        for following in following_db:
+            factor = model.friis([(10 ** (gain_db / 10), 10 ** (nf_db / 10)), (1.0, 10 ** (following / 10))])
+            cells.append(f"{10 * math.log10(factor):.2f}")
+        lines.append(f"| {label_range} | {gain_db:.2f} | {nf_db:.2f} | " + " | ".join(cells) + " |")
+    lines += ["", f"S21 at 2.44 GHz and NF (worst in band) of `lna_top` on transistors at tt, bench model of "
+              f"`{label}`; receiver NF by Friis, typed by `lna/datasheet.py`."]
+    return "\n".join(lines)
+
+
 def main(argv):
     if len(argv) != 4:
         print(__doc__.strip().split("\n")[2].strip(), file=sys.stderr)
@@ -185,6 +203,8 @@ def main(argv):
     print(large_signal(argv[1], argv[2], argv[3]))
     print()
     print(sensitivity(argv[1], argv[2]))
+    print()
+    print(receiver_table(argv[1], argv[2]))
     return 0
 
 

@@ -286,6 +286,21 @@ the compression of both ranges, and the low-gain range buys its step of input P1
 more. A blocker 80 MHz above the wanted signal desensitises the IP by 1 dB at a level 2.7 to
 2.9 dB below the input P1dB of the same range.
 
+### 6.6 Receiver noise figure
+
+The stage after the IP adds its noise divided by the IP's gain. The table below gives the noise
+figure of the IP followed by a stage of 6, 10 or 14 dB of noise figure at tt, with S21 taken as
+the available gain. In the high-gain range a following stage of 10 dB adds about 0.5 dB. In the
+low-gain range the IP's own 7.6 dB sets most of the receiver's noise figure, and the following
+stage adds 0.6 to 3.6 dB, which is the price of the range's 10 dB of input headroom.
+
+| Range | S21 (dB) | NF (dB) | after a 6 dB stage | after a 10 dB stage | after a 14 dB stage |
+|---|---|---|---|---|---|
+| high gain | 15.74 | 2.52 | 2.71 | 3.07 | 3.86 |
+| low gain | 5.15 | 7.61 | 8.25 | 9.31 | 11.19 |
+
+S21 at 2.44 GHz and NF (worst in band) of `lna_top` on transistors at tt, bench model of `signoff run --release signoff/lna.toml`; receiver NF by Friis, typed by `lna/datasheet.py`.
+
 ## 7. Verification
 
 ### 7.1 Sign-off
