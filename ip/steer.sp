@@ -15,9 +15,11 @@ XM3    vdd   vst   x     vss   sg13_lv_nmos  w=110u   l=0.13u  ng=22
 * filter from the vcas decoupling would pull the cascode gate down on a
 * switch. Nothing draws DC current from vsth, vsh or vst, so both gates sit
 * at vdd like vcas.
-* 1.0 kohm, Rs*Cs = 3 ns
+* 1.0 kohm and 3.0 pF, Rs*Cs = 3 ns
+* Cs is the inverters' local supply. The gate filters behind the inverters
+* (20 ns) set the ripple on vsh and vst, so vsth needs no slower pole, and
+* Rs refills Cs within a few ns while a 4.4 pF gate filter charges.
 XRs    vdd   vsth  vss         rppd          w=1u     l=3.6u
-* 3.0 pF
 XCs    vsth  vss               cap_cmim      w=44.7u  l=44.7u
 
 * range inverters

@@ -43,9 +43,17 @@ def deck_text(name, header, netlist, parameters, includes=()):
 
 
 def run(name, folder, header, netlist, parameters, includes=(), title=None):
+    """Run one deck; a failed operating point fails the run.
+
+    ngspice falls back to a transient operating point when gmin and source
+    stepping fail, and a parameter fitted from that point would be wrong.
+    """
     title = title or name
     text = deck_text(name, header, netlist, parameters, includes)
-    return spice.run_text(text, folder, title)
+    log = spice.run_text(text, folder, title)
+    if re.search(r"(?i)transient op started", log):
+        raise ModelError(f"{title}: the operating point did not converge (ngspice fell back to a transient one)")
+    return log
 
 
 def printed(log, names):

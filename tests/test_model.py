@@ -268,3 +268,12 @@ def test_complex_table_refuses_garbled(tmp_path, text):
     path.write_text(text)
     with pytest.raises(model.ModelError):
         blocks.complex_table(path, ["y_gate"])
+
+
+def test_transient_operating_point_fails(tmp_path, monkeypatch):
+    # ngspice's fall-back when gmin and source stepping fail
+    monkeypatch.setattr(blocks.spice, "run_text",
+                        lambda text, folder, title: "source stepping failed\nTransient op started\nvg0 = 0.5\n")
+    monkeypatch.setattr(blocks, "deck_text", lambda *arguments: "")
+    with pytest.raises(model.ModelError, match="operating point"):
+        blocks.run("core_op", tmp_path, "header.spice", "cells.spice", {})
