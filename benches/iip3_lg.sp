@@ -11,6 +11,8 @@ Iref   0     iref  dc 50u
 Rshunt iref  0     1Meg
 Vlg    lgd   0     dc {low_gain*vdd}
 Rlg    lgd   lg    1k
+Vlg2   lg2   0     dc 0
+Ven    en    0     dc {vdd}
 
 * two tones through 50 ohm, 50 ohm load
 V1     t1     0      dc 0 sin(0 {tone} 2.44G)
@@ -18,7 +20,7 @@ V2     t2     t1     dc 0 sin(0 {tone} 2.46G)
 Rsrc   t2     rfin   50
 Rload  rfout  0      50
 
-Xdut   rfin  rfout  lg  iref  vdd  0  lna_top
+Xdut   rfin  rfout  lg  lg2  en  iref  vdd  0  lna_top
 
 .options method=gear reltol=1e-4
 .control

@@ -8,6 +8,8 @@ Iref   0     iref  dc 50u
 Rshunt iref  0     1Meg
 Vlg    lgd   0     dc 0
 Rlg    lgd   lg    1k
+Vlg2   lg2   0     dc 0
+Ven    en    0     dc {vdd}
 
 * source and load
 * Both are noiseless: F is referred to 4kT0Rs with T0 = 290 K afterwards,
@@ -16,7 +18,7 @@ Vsrc   src    0      dc 0 ac 1
 Rsrc   src    rfin   50  noisy=0
 Rload  rfout  0      50  noisy=0
 
-Xdut   rfin  rfout  lg  iref  vdd  0  lna_top
+Xdut   rfin  rfout  lg  lg2  en  iref  vdd  0  lna_top
 
 .options sparse
 .control

@@ -9,12 +9,14 @@ Iref   0     iref  dc 50u
 Rshunt iref  0     1Meg
 Vlg    lgd   0     dc {low_gain*vdd}
 Rlg    lgd   lg    1k
+Vlg2   lg2   0     dc 0
+Ven    en    0     dc {vdd}
 
 * ports, 50 ohm each
 Vp1    rfin   0  dc 0 ac 1 portnum 1 z0 50
 Vp2    rfout  0  dc 0 ac 1 portnum 2 z0 50
 
-Xdut   rfin  rfout  lg  iref  vdd  0  lna_top
+Xdut   rfin  rfout  lg  lg2  en  iref  vdd  0  lna_top
 
 .control
 sp lin 9 2.40G 2.48G

@@ -16,6 +16,9 @@ Vdd    vdd   0     pwl(0 0  10n 0  110n {vdd})
 * as vst nears vsth, with about 30 ns a time constant at the ss corners.
 Vlg    lgd   0     pwl(0 0  525n 0  526n {vdd})
 Rlg    lgd   lg    1k
+Vlg2   lg2   0     dc 0
+* enable follows the supply, as a pin tied to vdd
+Een    en    0     vdd  0  1
 
 * tone through 50 ohm, 50 ohm load
 * The tone starts at 200 ns, once the supply ramp is over, so the ramp
@@ -25,7 +28,7 @@ Vsrc   src    0      dc 0 sin(0 {tone} 2.44G 200n)
 Rsrc   src    rfin   50
 Rload  rfout  0      50
 
-Xdut   rfin  rfout  lg  iref  vdd  0  lna_top
+Xdut   rfin  rfout  lg  lg2  en  iref  vdd  0  lna_top
 
 * Trapezoidal integration with a free step reads the gain within 0.05 dB
 * of gear at 5 ps, where gear with a free step damps the tone by 0.9 dB.

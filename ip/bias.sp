@@ -1,7 +1,11 @@
 * ==========================================================================
 * bias.sp    reference mirrors, M1 and M5 replicas, cascode gate
 * ==========================================================================
-.subckt bias iref g vcas nb vdd vss
+.subckt bias iref g vcas nb en enb vdd vss
+
+* enable inverter, on vdd
+XMen   enb   en    vss   vss   sg13_lv_nmos  w=1u     l=0.13u  ng=1
+XMep   enb   en    vdd   vdd   sg13_lv_pmos  w=2u     l=0.13u  ng=1
 
 * reference diode
 * Two 25 uA units take the 50 uA reference. L is 4 um because the drain of

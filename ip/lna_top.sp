@@ -5,7 +5,7 @@
 .include lc_load.sp
 .include lna_core.sp
 
-.subckt lna_top rfin rfout lg iref vdd vss
+.subckt lna_top rfin rfout lg lg2 en iref vdd vss
 
 * input network
 * Ls from gm1 Ls/Ct = 50 ohm less the losses (gm/ID step 14 of
@@ -20,7 +20,7 @@ XLs    sl    vss   ind_q8    l=1.37n
 Xload  out   vdd   vss  lc_load
 
 * core
-Xcore  gl  sl  out  so  lg  iref  vdd  vss  lna_core
+Xcore  gl  sl  out  so  lg  lg2  en  iref  vdd  vss  lna_core
 
 * output coupling, 5 pF, 13 ohm at 2.44 GHz against the 50 ohm load
 XCout  so    rfout  cap_cmim  w=57.7u  l=57.7u

@@ -1,7 +1,7 @@
 * ==========================================================================
 * sf_buffer.sp    source follower and sink for the 50 ohm output
 * ==========================================================================
-.subckt sf_buffer out so nb vdd vss
+.subckt sf_buffer out so nb en vdd vss
 
 * follower, 50 x 5u / 0.13u
 * 250u gives gm/ID = 11.2 S/V at 3.6 mA (tt), so gm*50 ohm is about 2.

@@ -1,14 +1,14 @@
 * ==========================================================================
 * steer.sp    switched cascode group and its range driver
 * ==========================================================================
-.subckt steer x out lg vdd vss
+.subckt steer x out vdump lg lg2 enb vdd vss
 
 * switched cascode group
 * M2s and M3 have the same 22 fingers, so the width on x is the same in
 * both ranges and M1's Vds, bias and match stay put. With the 10 fingers
 * of M2 the step is 20*log10(32/10) = 10.1 dB.
 XM2s   out   vsh   x     vss   sg13_lv_nmos  w=110u   l=0.13u  ng=22
-XM3    vdd   vst   x     vss   sg13_lv_nmos  w=110u   l=0.13u  ng=22
+XM3    vdump vst   x     vss   sg13_lv_nmos  w=110u   l=0.13u  ng=22
 
 * driver supply
 * The inverters run from vsth and never from vcas, because charging a gate

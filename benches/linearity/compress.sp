@@ -14,6 +14,8 @@ Iref   0     iref  dc 50u
 Rshunt iref  0     1Meg
 Vlg    lgd   0     dc {low_gain*vdd}
 Rlg    lgd   lg    1k
+Vlg2   lg2   0     dc 0
+Ven    en    0     dc {vdd}
 
 * one tone through 50 ohm, 50 ohm load
 * emf amplitude sqrt(8 * 50 ohm * P)
@@ -21,7 +23,7 @@ V1     emf    0      dc 0 sin(0 {sqrt(8*50*1e-3*pow(10,tone_dbm/10))} 2.44G)
 Rsrc   emf    rfin   50
 Rload  rfout  0      50
 
-Xdut   rfin  rfout  lg  iref  vdd  0  lna_top
+Xdut   rfin  rfout  lg  lg2  en  iref  vdd  0  lna_top
 
 .options method=gear reltol=1e-4
 .control

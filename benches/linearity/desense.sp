@@ -16,6 +16,8 @@ Iref   0     iref  dc 50u
 Rshunt iref  0     1Meg
 Vlg    lgd   0     dc {low_gain*vdd}
 Rlg    lgd   lg    1k
+Vlg2   lg2   0     dc 0
+Ven    en    0     dc {vdd}
 
 * wanted tone and blocker through 50 ohm, 50 ohm load
 * emf amplitude sqrt(8 * 50 ohm * P)
@@ -24,7 +26,7 @@ V2     emf    t1     dc 0 sin(0 {sqrt(8*50*1e-3*pow(10,blocker_dbm/10))} 2.52G)
 Rsrc   emf    rfin   50
 Rload  rfout  0      50
 
-Xdut   rfin  rfout  lg  iref  vdd  0  lna_top
+Xdut   rfin  rfout  lg  lg2  en  iref  vdd  0  lna_top
 
 .options method=gear reltol=1e-4
 .control

@@ -11,6 +11,8 @@ core_ac    small-signal admittances of lna_core at its operating point
 Vdd    vdd    0     {vdd}
 Vlg    lgd    0     dc {low_gain*vdd}
 Rlg    lgd    lg    1k
+Vlg2   lg2   0     dc 0
+Ven    en    0     dc {vdd}
 
 * gate driven
 Iref1  0      iref1 dc 50u
@@ -20,7 +22,7 @@ Vs1    s1     0     dc {vsrc0}
 Vo1    o1     0     dc {vout0}
 Cl1    so1    l1    {c_out}
 Rl1    l1     0     50
-X1  g1  s1  o1  so1  lg  iref1  vdd  0  lna_core
+X1  g1  s1  o1  so1  lg  lg2  en  iref1  vdd  0  lna_core
 
 * drain node driven
 Iref2  0      iref2 dc 50u
@@ -30,7 +32,7 @@ Vs2    s2     0     dc {vsrc0}
 Vo2    o2     0     dc {vout0} ac 1
 Cl2    so2    l2    {c_out}
 Rl2    l2     0     50
-X2  g2  s2  o2  so2  lg  iref2  vdd  0  lna_core
+X2  g2  s2  o2  so2  lg  lg2  en  iref2  vdd  0  lna_core
 
 * follower into a short
 Iref3  0      iref3 dc 50u
@@ -39,7 +41,7 @@ Vg3    g3     0     dc {vg0}
 Vs3    s3     0     dc {vsrc0}
 Vo3    o3     0     dc {vout0} ac 1
 Vso3   so3    0     dc {vso0}
-X3  g3  s3  o3  so3  lg  iref3  vdd  0  lna_core
+X3  g3  s3  o3  so3  lg  lg2  en  iref3  vdd  0  lna_core
 
 * follower output driven
 Iref4  0      iref4 dc 50u
@@ -48,7 +50,7 @@ Vg4    g4     0     dc {vg0}
 Vs4    s4     0     dc {vsrc0}
 Vo4    o4     0     dc {vout0}
 Vso4   so4    0     dc {vso0} ac 1
-X4  g4  s4  o4  so4  lg  iref4  vdd  0  lna_core
+X4  g4  s4  o4  so4  lg  lg2  en  iref4  vdd  0  lna_core
 
 * source driven
 Iref5  0      iref5 dc 50u
@@ -58,7 +60,7 @@ Vs5    s5     0     dc {vsrc0} ac 1
 Vo5    o5     0     dc {vout0}
 Cl5    so5    l5    {c_out}
 Rl5    l5     0     50
-X5  g5  s5  o5  so5  lg  iref5  vdd  0  lna_core
+X5  g5  s5  o5  so5  lg  lg2  en  iref5  vdd  0  lna_core
 
 .control
 set wr_singlescale

@@ -8,6 +8,8 @@ Iref   0     iref  dc 50u
 Rshunt iref  0     1Meg
 Vlg    lgd   0     dc {low_gain*vdd}
 Rlg    lgd   lg    1k
+Vlg2   lg2   0     dc 0
+Ven    en    0     dc {vdd}
 
 * held nodes
 Vgbias   gbias  0      dc {vg0}
@@ -17,7 +19,7 @@ Vsource  src    sbias  dc 0
 Vobias   obias  0      dc {vout0}
 Vdrain   out    obias  dc 0
 
-Xcore  g  src  out  so  lg  iref  vdd  0  lna_core
+Xcore  g  src  out  so  lg  lg2  en  iref  vdd  0  lna_core
 
 .control
 set wr_singlescale

@@ -7,6 +7,8 @@ core_noise    drain noise current and follower noise of lna_core
 Vdd    vdd    0     {vdd}
 Vlg    lgd    0     dc {low_gain*vdd}
 Rlg    lgd    lg    1k
+Vlg2   lg2   0     dc 0
+Ven    en    0     dc {vdd}
 
 * drain noise current
 Iref1  0      iref1 dc 50u
@@ -17,7 +19,7 @@ Vo1    o1     0     dc {vout0}
 Hsense n1     0     Vo1  1
 Cl1    so1    l1    {c_out}
 Rl1    l1     0     50  noisy=0
-X1  g1  s1  o1  so1  lg  iref1  vdd  0  lna_core
+X1  g1  s1  o1  so1  lg  lg2  en  iref1  vdd  0  lna_core
 
 * follower noise at the load
 Iref2  0      iref2 dc 50u
@@ -27,7 +29,7 @@ Vs2    s2     0     dc {vsrc0}
 Vo2    o2     0     dc {vout0} ac 1
 Cl2    so2    l2    {c_out}
 Rl2    l2     0     50  noisy=0
-X2  g2  s2  o2  so2  lg  iref2  vdd  0  lna_core
+X2  g2  s2  o2  so2  lg  lg2  en  iref2  vdd  0  lna_core
 
 .options sparse
 .control

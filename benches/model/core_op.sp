@@ -8,12 +8,14 @@ Iref   0     iref  dc 50u
 Rshunt iref  0     1Meg
 Vlg    lgd   0     dc {low_gain*vdd}
 Rlg    lgd   lg    1k
+Vlg2   lg2   0     dc 0
+Ven    en    0     dc {vdd}
 
 * inductors at DC
 Rls    src   0     {r_ls}
 Rld    out   vdd   {r_ld}
 
-Xcore  g  src  out  so  lg  iref  vdd  0  lna_core
+Xcore  g  src  out  so  lg  lg2  en  iref  vdd  0  lna_core
 
 .control
 op

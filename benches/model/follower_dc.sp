@@ -11,6 +11,8 @@ Iref2  0      iref2 dc 50u
 Rsh2   iref2  0     1Meg
 Vlg    lgd    0     dc {low_gain*vdd}
 Rlg    lgd    lg    1k
+Vlg2   lg2   0     dc 0
+Ven    en    0     dc {vdd}
 
 * held nodes
 Vg     g      0      dc {vg0}
@@ -23,8 +25,8 @@ Vshort so1    0      dc {vso0}
 Rload  so2    sref   50
 Vsref  sref   0      dc {vso0}
 
-X1  g  src  out  so1  lg  iref1  vdd  0  lna_core
-X2  g  src  out  so2  lg  iref2  vdd  0  lna_core
+X1  g  src  out  so1  lg  lg2  en  iref1  vdd  0  lna_core
+X2  g  src  out  so2  lg  lg2  en  iref2  vdd  0  lna_core
 
 .control
 set wr_singlescale

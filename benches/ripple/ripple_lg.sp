@@ -17,13 +17,16 @@ Vrip   vdd   vramp dc 0 sin(0 {ripple} 10Meg 120n)
 * The pin follows the supply ramp, so that lg never stands above vdd.
 Vlg    lgd   0     pwl(0 0  20n 0  120n {vdd})
 Rlg    lgd   lg    1k
+Vlg2   lg2   0     dc 0
+* enable follows the supply, as a pin tied to vdd
+Een    en    0     vdd  0  1
 
 * tone through 50 ohm, 50 ohm load
 Vsrc   src    0      dc 0 sin(0 {tone} 2.44G 120n)
 Rsrc   src    rfin   50
 Rload  rfout  0      50
 
-Xdut   rfin  rfout  lg  iref  vdd  0  lna_top
+Xdut   rfin  rfout  lg  lg2  en  iref  vdd  0  lna_top
 
 * Trapezoidal integration with a free step, as in the tran testbench,
 * because gear with a free step damps the tone.
