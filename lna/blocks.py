@@ -23,6 +23,11 @@ ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "model"
 OUTSIDE_CORE = [ROOT / "ip" / "ind_q8.sp", ROOT / "ip" / "lc_load.sp"]
 
+# range pins of each gain range
+PINS = {"high": {"low_gain": 0, "third": 0},
+        "low": {"low_gain": 1, "third": 0},
+        "third": {"low_gain": 0, "third": 1}}
+
 # fit windows
 GATE_WINDOW = 0.04
 SOURCE_WINDOW = 0.02
@@ -108,14 +113,13 @@ def check(name, value, low, high):
     return value
 
 
-def fit_range(folder, header, netlist, design, low_gain):
+def fit_range(folder, header, netlist, design, label):
     """Operating point, DC sweeps, AC and noise of the core in one range."""
-    label = "low" if low_gain else "high"
     dc_ohms = {"r_ls": design.series_ohms(design.ls), "r_ld": design.series_ohms(design.ld)}
-    log = run("core_op", folder, header, netlist, dict(low_gain=int(low_gain), **dc_ohms),
+    log = run("core_op", folder, header, netlist, dict(**PINS[label], **dc_ohms),
               title=f"core_op_{label}")
     point = printed(log, ["vg0", "vsrc0", "vout0", "vso0"])
-    params = dict(low_gain=int(low_gain), **point, c_out=design.cout)
+    params = dict(**PINS[label], **point, c_out=design.cout)
 
     run("core_dc", folder, header, netlist, params, title=f"core_dc_{label}")
     gate = table(Path(folder) / "core_dc_gate.txt", ["v-sweep", "m1_a", "out_a", "gate_a"])
@@ -174,10 +178,11 @@ def fit_range(folder, header, netlist, design, low_gain):
 def fit(folder, header, netlist, corner, temp_c, design=Design()):
     """Every block run at one corner, fitted into Parameters."""
     folder = Path(folder)
-    high, point, rb, band = fit_range(folder, header, netlist, design, low_gain=False)
-    low, _, _, _ = fit_range(folder, header, netlist, design, low_gain=True)
+    high, point, rb, band = fit_range(folder, header, netlist, design, "high")
+    low, _, _, _ = fit_range(folder, header, netlist, design, "low")
+    third, _, _, _ = fit_range(folder, header, netlist, design, "third")
 
-    params = dict(low_gain=0, **point, c_out=design.cout)
+    params = dict(**PINS["high"], **point, c_out=design.cout)
     run("follower_dc", folder, header, netlist, params)
     follower = table(folder / "follower_dc.txt", ["v-sweep", "short_a", "load_v"])
     gm4 = check("gm4", power_series(follower["v-sweep"], follower["short_a"], FOLLOWER_WINDOW)[1], 1e-3, 1.0)
@@ -206,7 +211,7 @@ def fit(folder, header, netlist, corner, temp_c, design=Design()):
         tank_farads=farads, tank_ohms=ohms,
         frequency=[float(v) for v in load["frequency"]],
         noise_load=[float(v) ** 2 for v in load_noise["onoise_spectrum"]],
-        high=high, low=low,
+        high=high, low=low, third=third,
     )
 
 
@@ -223,13 +228,12 @@ def top_without_core(folder):
     return path
 
 
-def run_whole(folder, header, netlist, low_gain):
+def run_whole(folder, header, netlist, label):
     """S-parameters and noise of lna_top on transistors, both read from files."""
     folder = Path(folder)
-    label = "low" if low_gain else "high"
     includes = OUTSIDE_CORE + [top_without_core(folder)]
-    run("ip_sp", folder, header, netlist, {"low_gain": int(low_gain)}, includes, title=f"ip_sp_{label}")
+    run("ip_sp", folder, header, netlist, PINS[label], includes, title=f"ip_sp_{label}")
     (folder / "ip_sp.s2p").rename(folder / f"ip_sp_{label}.s2p")
-    run("ip_noise", folder, header, netlist, {"low_gain": int(low_gain)}, includes, title=f"ip_noise_{label}")
+    run("ip_noise", folder, header, netlist, PINS[label], includes, title=f"ip_noise_{label}")
     (folder / "ip_noise.txt").rename(folder / f"ip_noise_{label}.txt")
     return folder / f"ip_sp_{label}.s2p", folder / f"ip_noise_{label}.txt"

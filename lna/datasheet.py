@@ -117,7 +117,7 @@ def large_signal(run, label, points_path):
              "|---|---|---|---|---|---|"]
     levels = {}
     for (curve, name), found in sorted(points.items()):
-        core = parameters.range(name == "low")
+        core = parameters.range(name)
         gain = model.compressed_gain_db if curve == "compression" else model.desensitised_gain_db
         for level, measured in sorted(found):
             predicted = gain(design, parameters, core, level)
@@ -128,7 +128,7 @@ def large_signal(run, label, points_path):
               "| Figure | Range | Transistors (dBm) | Model (dBm) | Model less transistors (dB) |", "|---|---|---|---|---|"]
     grid = numpy.arange(-40.0, 5.01, 0.5)
     for name in ("high", "low"):
-        core = parameters.range(name == "low")
+        core = parameters.range(name)
         small = model.compressed_gain_db(design, parameters, core, grid[0])
         reference = min(points[("compression", name)])[1]
         for curve, drop, text in (("compression", 1.0, "input P1dB"), ("desense", 1.0, "blocker, 1 dB"),

@@ -95,9 +95,13 @@ class Parameters:
     noise_load:      list
     high:            Range
     low:             Range
+    third:           Range
 
-    def range(self, low_gain):
-        return self.low if low_gain else self.high
+    def range(self, name):
+        return {"high": self.high, "low": self.low, "third": self.third}[name]
+
+
+RANGES = ("high", "low", "third")
 
 
 # --------------------------------------------------------------------------
@@ -646,7 +650,7 @@ def _plain(value):
 
 def save(parameters, path):
     data = asdict(parameters)
-    for key in ("high", "low"):
+    for key in RANGES:
         data[key] = {name: _plain(value) for name, value in data[key].items()}
     data = {name: _plain(value) for name, value in data.items()}
     with open(path, "w") as stream:
@@ -668,7 +672,7 @@ def _read(cls, data):
     for name in known:
         value = data[name]
         try:
-            if name in ("high", "low"):
+            if name in RANGES:
                 value = _read(Range, value)
             elif name == "corner":
                 value = str(value)

@@ -21,6 +21,7 @@ from lna.measure import MeasureError, noise_factor, read_table, read_touchstone
 
 BAND = numpy.linspace(2.40e9, 2.48e9, 9)
 LEVELS = numpy.arange(-40.0, 5.01, 0.5)
+LABELS = {"high": "hg", "low": "lg", "third": "vlg"}
 
 
 def environment():
@@ -33,8 +34,8 @@ def environment():
 
 def transistor_figures(folder, header, netlist):
     figures = {}
-    for low_gain, label in ((False, "hg"), (True, "lg")):
-        sp_path, noise_path = blocks.run_whole(folder, header, netlist, low_gain)
+    for name, label in LABELS.items():
+        sp_path, noise_path = blocks.run_whole(folder, header, netlist, name)
         frequency, s = read_touchstone(sp_path)
         centre = int(numpy.argmin(numpy.abs(frequency - model.CENTRE)))
         figures[f"ip_{label}_s21_db"] = float(model.decibels(s[centre, 1, 0]))
@@ -48,8 +49,8 @@ def transistor_figures(folder, header, netlist):
 
 def model_figures(design, parameters):
     figures = {}
-    for low_gain, label in ((False, "hg"), (True, "lg")):
-        core = parameters.range(low_gain)
+    for name, label in LABELS.items():
+        core = parameters.range(name)
         figures[f"model_{label}_s21_db"] = float(model.decibels(model.s21(design, parameters, core, model.CENTRE)))
         figures[f"model_{label}_s11_db"] = float(model.decibels(model.reflection(design, parameters, core, model.CENTRE)))
         figures[f"model_{label}_nf_db"] = model.worst(model.noise_figure_db(design, parameters, core, BAND))
@@ -63,6 +64,7 @@ def model_figures(design, parameters):
         figures[f"model_{label}_blocker_1db_dbm"] = model.level_for_drop(levels, blocked, small, 1.0)
         figures[f"model_{label}_blocker_3db_dbm"] = model.level_for_drop(levels, blocked, small, 3.0)
     figures["model_step_db"] = figures["model_hg_s21_db"] - figures["model_lg_s21_db"]
+    figures["model_vlg_step_db"] = figures["model_lg_s21_db"] - figures["model_vlg_s21_db"]
     for name, value in model.noise_terms(design, parameters, parameters.high, model.CENTRE).items():
         figures[f"model_hg_noise_{name}"] = float(value)
     return figures

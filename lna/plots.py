@@ -95,7 +95,7 @@ def linearity(run, label, points_path, out):
     levels = numpy.arange(-50.0, 5.01, 0.5)
     figure, (compression, blocker) = pyplot.subplots(1, 2, figsize=(8, 3.2))
     for low_gain, name, colour in ((False, "high", "tab:blue"), (True, "low", "tab:orange")):
-        core = parameters.range(low_gain)
+        core = parameters.range(name)
         small = model.compressed_gain_db(design, parameters, core, levels[0])
         x, y = model_curve(lambda level: model.compressed_gain_db(design, parameters, core, level), levels, small, 2.0)
         compression.plot(x, y, color=colour, label=f"{name} gain, model", linewidth=1)

@@ -11,7 +11,8 @@ core_ac    small-signal admittances of lna_core at its operating point
 Vdd    vdd    0     {vdd}
 Vlg    lgd    0     dc {low_gain*vdd}
 Rlg    lgd    lg    1k
-Vlg2   lg2   0     dc 0
+Vlg2   lg2d  0     dc {third*vdd}
+Rlg2   lg2d  lg2   1k
 Ven    en    0     dc {vdd}
 
 * gate driven

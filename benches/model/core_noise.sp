@@ -7,7 +7,8 @@ core_noise    drain noise current and follower noise of lna_core
 Vdd    vdd    0     {vdd}
 Vlg    lgd    0     dc {low_gain*vdd}
 Rlg    lgd    lg    1k
-Vlg2   lg2   0     dc 0
+Vlg2   lg2d  0     dc {third*vdd}
+Rlg2   lg2d  lg2   1k
 Ven    en    0     dc {vdd}
 
 * drain noise current

@@ -1,5 +1,5 @@
 core_op    operating point of lna_core as lna_top biases it
-* The model bench sets low_gain, r_ls and r_ld. The gate is left to Rb,
+* The model bench sets low_gain, third, r_ls and r_ld. The gate is left to Rb,
 * and Ls and Ld are their series resistances at DC.
 
 * supply, reference, range pin
@@ -8,7 +8,8 @@ Iref   0     iref  dc 50u
 Rshunt iref  0     1Meg
 Vlg    lgd   0     dc {low_gain*vdd}
 Rlg    lgd   lg    1k
-Vlg2   lg2   0     dc 0
+Vlg2   lg2d  0     dc {third*vdd}
+Rlg2   lg2d  lg2   1k
 Ven    en    0     dc {vdd}
 
 * inductors at DC

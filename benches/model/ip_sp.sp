@@ -5,7 +5,8 @@ Iref   0     iref  dc 50u
 Rshunt iref  0     1Meg
 Vlg    lgd   0     dc {low_gain*vdd}
 Rlg    lgd   lg    1k
-Vlg2   lg2   0     dc 0
+Vlg2   lg2d  0     dc {third*vdd}
+Rlg2   lg2d  lg2   1k
 Ven    en    0     dc {vdd}
 
 * ports, 50 ohm each

@@ -53,5 +53,5 @@ def ideal_parameters(rp=500.0, ct_tank=0.5e-12, b1=1.0, b3=-0.5, **core):
         tank_farads=ct_tank, tank_ohms=rp,
         frequency=BAND,
         noise_load=[0.0 for _ in BAND],
-        high=high, low=high,
+        high=high, low=high, third=high,
     )
