@@ -1,5 +1,5 @@
 # ==========================================================================
-# buffer_bias.py    output follower, sink, bias mirrors and range inverters
+# buffer_bias.py    output follower, sink and its switch, bias mirrors
 # ==========================================================================
 import gdstk
 
@@ -9,7 +9,8 @@ from layout import kit
 # floorplan (um)
 # --------------------------------------------------------------------------
 X_MID      = 20.0      # axis of the sink, follower and mirror rows
-Y_REF      = 2.2       # reference row and inverters, Activ top 6.2
+Y_SWITCH   = -5.7      # M5 source switch row, gate bar top -0.2
+Y_REF      = 2.2       # reference row, Activ top 6.2
 Y_SINK     = 8.6       # M5 row
 Y_FOLLOW   = 14.5      # M4 row
 Y_MIRROR   = 22.0      # PMOS row
@@ -35,13 +36,9 @@ DEVICES = {
     "bb_sink_1":   nmos("5u", "0.5u", "1"),
     "bb_ref":      nmos("4u", "4u", "1"),
     "bb_mirror":   pmos("16u", "2u", "1"),
-    "bb_inv_n1":   nmos("1u", "0.13u", "1"),
-    "bb_inv_n2":   nmos("2u", "0.13u", "1"),
-    "bb_inv_p2":   pmos("2u", "0.13u", "1"),
-    "bb_inv_p4":   pmos("4u", "0.13u", "1"),
+    "bb_switch":   nmos("350u", "0.13u", "70"),
     "bb_ptap":     ("ptap1", {"w": "37.2u", "l": "1u"}),
     "bb_ntap":     ("ntap1", {"w": "31.4u", "l": "1u"}),
-    "bb_ntap_inv": ("ntap1", {"w": "1u", "l": "4u"}),
 }
 
 # PMOS row from left to right, M8 at slot 0
@@ -140,10 +137,19 @@ def sink_row(cell, devices):
     kit.rect(cell, "Metal1", x_end, y - 0.5, X_NB + 0.6, y - 0.2)
     stack(cell, X_NB, y - 0.6, X_NB + 0.6, y)
 
-    # substrate tie and vss
+    # substrate tie on its own vss line
     place(cell, devices["bb_ptap"], 1.4, y - 1.8)
-    kit.rect(cell, "Metal2", 1.4, y - 1.8, 38.6, y + 2.25)
+    kit.rect(cell, "Metal2", 1.4, y - 1.8, 38.6, y - 0.8)
     vias(cell, "Via1", 1.63, y - 1.77, 38.37, y - 0.83)
+
+    # M5 sources on tail, in two parts about M5r, whose source stays on vss
+    source = diode + 0.15
+    kit.rect(cell, "Metal2", 1.4, y - 0.5, source - STRIP / 2 - 0.3, y + 2.25)
+    kit.rect(cell, "Metal2", source + STRIP / 2 + 0.3, y - 0.5, 38.6, y + 2.25)
+    kit.rect(cell, "Metal2", source - STRIP / 2, y - 1.0, source + STRIP / 2, y + 2.25)
+    for x in (source - 2.0, source + 1.4):
+        vias(cell, "Via2", x, y, x + 0.6, y + 0.6)
+    kit.rect(cell, "Metal3", source - 2.0, y, source + 2.0, y + 0.6)
     return left, end
 
 
@@ -236,78 +242,53 @@ def reference_row(cell, devices):
     bottom, top = gate_bar(cell, left + 0.34, left + 2 * pitch + 4.34, y, -1)
     kit.rect(cell, "Metal1", left + 0.34, bottom, left + 2 * pitch + 4.68, top)
 
-    # pb from the mirror down to the M7 drain
+    # M7 drain to its own port, pb down from the mirror to its port
+    # M7 copies into pb through the enable switch, which sits outside this block.
     stack(cell, drain - STRIP / 2, y + 1.8, drain + STRIP / 2, y + 2.4)
-    kit.rect(cell, "Metal3", drain - STRIP / 2, y + 1.8, X_PB + 0.6, y + 2.4)
+    copy = (drain - STRIP / 2, y + 1.8, drain + 0.9, y + 2.4)
+    kit.rect(cell, "Metal3", *copy)
     kit.rect(cell, "Metal3", X_PB, y + 1.8, X_PB + 0.6, Y_MIRROR + 16.5)
 
     # iref pad below the strap
     kit.rect(cell, "Metal1", 23.5, y - 1.4, 24.5, y - 0.2)
     iref = (23.5, y - 1.4, 24.5, y - 0.4)
     stack(cell, *iref)
-    return iref
+    return iref, copy
 
 
 # --------------------------------------------------------------------------
-# range inverters lg -> lgb -> drv on vsth
+# M5 source switch, 70 fingers on en
 # --------------------------------------------------------------------------
-def inverters(cell, devices):
-    top_n, top_p = Y_REF + 4.0, Y_REF + 3.5
-    n2, n1, p1, tap, p2 = 1.5, 2.81, 4.4, 5.71, 7.21
-    place(cell, devices["bb_inv_n2"], n2, top_n - 2)
-    place(cell, devices["bb_inv_n1"], n1, top_n - 1)
-    place(cell, devices["bb_inv_p2"], p1, top_p - 2)
-    place(cell, devices["bb_inv_p4"], p2, top_p - 4)
-    place(cell, devices["bb_ntap_inv"], tap, top_p - 4)
-    kit.rect(cell, "NWell", p1 - 0.31, top_p - 4.31, p2 + 1.12, top_p + 0.31)
+def switch_row(cell, devices):
+    y, left = Y_SWITCH, 2.0
+    place(cell, devices["bb_switch"], left, y)
 
-    # NMOS sources up to the tie, PMOS sources over the ntap
-    strip(cell, n2 + 0.66, top_n - 2, Y_SINK - 1.7)
-    strip(cell, n1 + 0.15, top_n - 1, Y_SINK - 1.7)
-    strip(cell, p1 + 0.66, top_p - 2, top_p + 0.35)
-    strip(cell, p2 + 0.15, top_p - 4, top_p + 0.35)
-    kit.rect(cell, "Metal1", p1 + 0.515, top_p + 0.05, p2 + 0.295, top_p + 0.35)
-    kit.rect(cell, "Metal1", tap + 0.08, top_p - 0.2, tap + 0.92, top_p + 0.35)
+    # sources down to the tie, drains on a tail plane
+    for k in range(71):
+        x = left + 0.15 + 0.51 * k
+        if k % 2:
+            strip(cell, x, y, y + 5)
+            strip_via(cell, x, y + 2.75, y + 5)
+        else:
+            strip(cell, x, y - 1.0, y + 2.25)
+    right = left + 0.3 + 0.51 * 70
+    kit.rect(cell, "Metal2", left, y + 2.75, right, y + 5)
+    place(cell, devices["bb_ptap"], 1.4, y - 1.8)
+    kit.rect(cell, "Metal2", 1.4, y - 1.8, 38.6, y - 0.8)
+    vias(cell, "Via1", 1.63, y - 1.77, 38.37, y - 0.83)
 
-    # lgb to the second inverter's gate pads
-    pad_y = (1.1, 1.4)
-    for gate in (n2 + 0.405, p2 + 0.405):
-        kit.contacts(cell, gate - 0.15, pad_y[0], gate + 0.15, pad_y[1], "GatPoly")
-        vias(cell, "Via1", gate - 0.15, pad_y[0], gate + 0.15, pad_y[1])
-        kit.rect(cell, "GatPoly", gate - 0.065, pad_y[0], gate + 0.065, top_p - 3.9)
-    kit.rect(cell, "GatPoly", n2 + 0.34, pad_y[0], n2 + 0.47, top_n - 2)
-    strip(cell, n1 + 0.66, 1.05, top_n)
-    strip(cell, p1 + 0.15, 1.05, top_p)
-    strip_via(cell, n1 + 0.66, *pad_y)
-    strip_via(cell, p1 + 0.15, *pad_y)
-    kit.rect(cell, "Metal2", n2 + 0.255, pad_y[0], p2 + 0.555, pad_y[1])
-    lgb = (5.6, 0.75, 6.6, 1.75)
-    kit.rect(cell, "Metal3", *lgb)
-    vias(cell, "Via2", lgb[0], pad_y[0], lgb[2], pad_y[1])
+    # tail up to the sink's sources on Metal3, left of the reference row
+    stack(cell, 2.2, y + 2.75, 5.2, y + 5, "Metal2")
+    kit.rect(cell, "Metal3", 2.2, y + 2.75, 5.2, Y_SINK + 2.25)
+    vias(cell, "Via2", 2.2, Y_SINK - 0.5, 5.2, Y_SINK + 2.25)
 
-    # lg poly bar across the first inverter
-    kit.rect(cell, "GatPoly", n1 + 0.34, 0.35, n1 + 0.47, top_n - 1)
-    kit.rect(cell, "GatPoly", p1 + 0.34, 0.35, p1 + 0.47, top_p - 2)
-    kit.contacts(cell, n1 + 0.34, 0.35, p1 + 0.47, 0.65, "GatPoly")
-    stack(cell, 3.5, 0.35, 4.5, 0.65, "Metal1", "Metal2")
-    lg = (3.5, 0.0, 4.5, 1.0)
-    kit.rect(cell, "Metal3", *lg)
-    vias(cell, "Via2", 3.5, 0.35, 4.5, 0.65)
-
-    # drv on Metal3
-    strip(cell, n2 + 0.15, top_n - 2, top_n)
-    strip(cell, p2 + 0.66, top_p - 4, top_p)
-    for x in (n2 + 0.15, p2 + 0.66):
-        stack(cell, x - STRIP / 2, 4.5, x + STRIP / 2, 5.1)
-    kit.rect(cell, "Metal3", n2 + 0.005, 4.4, p2 + 0.805, 5.4)
-    drv = (3.0, 4.4, 4.0, 5.4)
-
-    # vsth pad on the ntap
-    vsth = (5.7, 2.3, 6.7, 3.3)
-    stack(cell, tap + 0.08, 2.3, tap + 0.92, 3.3, "Metal1", "Metal2")
-    kit.rect(cell, "Metal3", *vsth)
-    vias(cell, "Via2", tap + 0.08, 2.3, tap + 0.92, 3.3)
-    return {"lg": [lg], "lgb": [lgb], "drv": [drv], "vsth": [vsth]}
+    # en gate bar on top, out to its port at the right
+    gate_bar(cell, left + 0.34, right - 0.34, y + 5, 1)
+    kit.rect(cell, "Metal1", right - 0.34, y + 5.2, right + 1.5, y + 5.5)
+    en = (right + 0.5, y + 4.5, right + 1.5, y + 5.5)
+    stack(cell, *en)
+    vss = [(x - 1.0, y - 1.8, x + 1.0, y - 0.8) for x in (8.0, 20.0, 32.0)]
+    return en, vss
 
 
 # --------------------------------------------------------------------------
@@ -320,8 +301,9 @@ def draw(devices_folder):
     sink_left, sink_right = sink_row(cell, devices)
     follow_left, follow_right, out = follower_row(cell, devices)
     rd = mirror_row(cell, devices)
-    iref = reference_row(cell, devices)
-    ports = inverters(cell, devices)
+    iref, copy = reference_row(cell, devices)
+    en, switch_vss = switch_row(cell, devices)
+    ports = {}
 
     # so between the sink drains and the follower sources
     kit.rect(cell, "Metal2", sink_left, Y_SINK + 2.75, sink_right, Y_FOLLOW - 0.1)
@@ -330,12 +312,14 @@ def draw(devices_folder):
     # port pads
     so = [(3.4, 11.6, 4.9, 13.1), (35.1, 11.6, 36.6, 13.1)]
     vdd = [(x - 1.0, 18.0, x + 1.0, 20.0) for x in (9.0, 20.0, 31.0)]
-    vss = [(x - 1.0, 7.2, x + 1.0, 9.2) for x in (6.0, 20.0, 34.0)]
+    vss = [(x - 1.0, Y_SINK - 1.8, x + 1.0, Y_SINK - 0.8) for x in (12.0, 20.0, 30.0)] + switch_vss
     for pad in so + vdd + vss:
         stack(cell, *pad, "Metal2")
+    pb = (X_PB, Y_REF + 1.8, X_PB + 0.6, Y_REF + 2.4)
+    nb = (X_NB, Y_SINK - 0.6, X_NB + 0.6, Y_SINK)
 
-    ports.update({"out": [out], "so": so, "vdd": vdd, "vss": vss,
-                  "rd": [rd], "iref": [iref]})
+    ports.update({"out": [out], "so": so, "vdd": vdd, "vss": vss, "rd": [rd], "iref": [iref],
+                  "copy": [copy], "pb": [pb], "nb": [nb], "en": [en]})
 
     # lower-left corner to the origin
     (x0, y0), _ = cell.bounding_box()

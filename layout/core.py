@@ -6,21 +6,51 @@ import sys
 
 import gdstk
 
-from layout import buffer_bias, input_stage, kit, passives
+from layout import buffer_bias, controls, input_stage, kit, passives, supply
 
-# block origins (um)
-INPUT_STAGE = (12.0, 0.0)
-BUFFER_BIAS = (82.0, 0.0)
-PASSIVES    = (12.0, 50.0)
+# --------------------------------------------------------------------------
+# floorplan (um)
+# --------------------------------------------------------------------------
+# The supply bank lies along the bottom. Above it sit the input stage, the
+# buffer and bias, the enable switches and the range logic, then a channel
+# of Metal5 tracks, then the bias passives and the third range's filters.
+ROW_GAP     = 12.0     # supply bank top to the signal row
+CHANNEL_GAP = 2.5      # signal row top to the first track
+X_STAGE     = 12.0
+X_BUFFER    = 82.0
+X_SWITCHES  = 135.0
+X_LOGIC     = 180.0
+X_PASSIVES  = 12.0
+X_FILTERS   = 150.0
+
+RISER  = 0.6           # Metal4 riser width
+TRACK  = 0.6           # Metal5 track width
+PITCH  = 1.2           # track pitch
+
+# channel tracks, bottom up
+TRACKS = ["vss", "vdd", "rd", "vcas", "g", "copy", "pb", "nb", "en", "enb", "rctop",
+          "vsth", "drvsh", "drvst", "drvah", "drvat", "lg2b", "lg2d"]
+
+# Metal4 spines left of the passives, from the channel up to their left ports
+SPINES = {"vdd": 0.5, "vss": 1.7, "vdump": 3.3, "g": 4.5, "rctop": 5.7,
+          "drvst": 6.9, "drvsh": 8.1}
+
+# spines left of the filters
+FILTER_SPINES = {"lg2b": 141.0, "drvah": 143.0, "drvat": 145.0}
 
 
-def place(cell, block, origin):
+def place(cell, block, origin, mirror=False):
+    """Place a block; with mirror its y axis is turned over (ports up)."""
     block_cell, ports = block
-    cell.add(gdstk.Reference(block_cell, origin))
+    cell.add(gdstk.Reference(block_cell, origin, x_reflection=mirror))
     shifted = {}
     for net, boxes in ports.items():
-        shifted[net] = [(x0 + origin[0], y0 + origin[1], x1 + origin[0], y1 + origin[1])
-                        for x0, y0, x1, y1 in boxes]
+        if mirror:
+            shifted[net] = [(x0 + origin[0], origin[1] - y1, x1 + origin[0], origin[1] - y0)
+                            for x0, y0, x1, y1 in boxes]
+        else:
+            shifted[net] = [(x0 + origin[0], y0 + origin[1], x1 + origin[0], y1 + origin[1])
+                            for x0, y0, x1, y1 in boxes]
     return shifted
 
 
@@ -31,9 +61,9 @@ def overlap(a, b):
     return box
 
 
-def land(cell, wire_layer, wire, port):
-    # vias from a Metal3 port up to the wire where the two overlap
-    kit.vias(cell, *overlap(wire, port), "Metal3", wire_layer)
+def land(cell, wire_layer, wire, port, port_layer="Metal3"):
+    # vias from a port up to the wire where the two overlap
+    kit.vias(cell, *overlap(wire, port), port_layer, wire_layer)
 
 
 def turn(cell, a, b):
@@ -43,148 +73,281 @@ def turn(cell, a, b):
 
 def wire(cell, layer, x0, y0, x1, y1):
     kit.rect(cell, layer, x0, y0, x1, y1)
-    return (x0, y0, x1, y1)
+    return (min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))
+
+
+class Channel:
+    """Metal5 tracks, each joined to Metal4 risers and drops of its net."""
+
+    def __init__(self, cell, bottom):
+        self.cell = cell
+        self.y = {net: bottom + PITCH * index for index, net in enumerate(TRACKS)}
+        self.spans = {}
+
+    def top(self):
+        return max(self.y.values()) + TRACK
+
+    def reach(self, net, x0, x1):
+        left, right = self.spans.get(net, (x0, x1))
+        self.spans[net] = (min(left, x0), max(right, x1))
+
+    def riser(self, net, port, x=None):
+        """Metal4 from a port below the channel up to the net's track."""
+        x0 = port[0] if x is None else x
+        y = self.y[net]
+        rise = wire(self.cell, "Metal4", x0, port[1], x0 + RISER, y + TRACK)
+        if x is None:
+            land(self.cell, "Metal4", rise, port)
+        self.reach(net, x0, x0 + RISER)
+        return rise
+
+    def drop(self, net, port, x=None):
+        """Metal4 from a port above the channel down to the net's track."""
+        x0 = port[0] if x is None else x
+        y = self.y[net]
+        fall = wire(self.cell, "Metal4", x0, y, x0 + RISER, port[3])
+        if x is None:
+            land(self.cell, "Metal4", fall, port)
+        self.reach(net, x0, x0 + RISER)
+        return fall
+
+    def draw(self):
+        self.tracks = {}
+        for net, (left, right) in self.spans.items():
+            y = self.y[net]
+            self.tracks[net] = wire(self.cell, "Metal5", left, y, right, y + TRACK)
+
+    def join(self, net, metal4):
+        turn(self.cell, metal4, self.tracks[net])
+
+
+def jog(cell, port, x, layer="Metal5"):
+    """Metal5 stub from a Metal3 port sideways to x, where a riser starts."""
+    stub = wire(cell, layer, min(port[0], x), port[1], max(port[2], x + RISER), port[3])
+    land(cell, layer, stub, port)
+    return (x, port[1], x + RISER, port[3]), stub
 
 
 def draw(folder):
     cell = gdstk.Cell("lna_core")
-    stage = place(cell, input_stage.draw(os.path.join(folder, "input_stage")), INPUT_STAGE)
-    buffer = place(cell, buffer_bias.draw(os.path.join(folder, "buffer_bias")), BUFFER_BIAS)
-    filters = place(cell, passives.draw(os.path.join(folder, "passives")), PASSIVES)
 
+    # ======================================================================
+    # blocks
+    # ======================================================================
+    bank = place(cell, supply.draw(os.path.join(folder, "supply")), (0.0, 0.0))
+    bank_top = max(box[3] for boxes in bank.values() for box in boxes)
+    ya = kit.snap(bank_top + ROW_GAP)
+    stage = place(cell, input_stage.draw(os.path.join(folder, "input_stage")), (X_STAGE, ya))
+    buffer = place(cell, buffer_bias.draw(os.path.join(folder, "buffer_bias")), (X_BUFFER, ya))
+    switch_cell = controls.draw(os.path.join(folder, "switches"), "switches", controls.SWITCHES)
+    logic_cell = controls.draw(os.path.join(folder, "logic"), "logic", controls.LOGIC)
+    switch_top = switch_cell[0].bounding_box()[1][1]
+    logic_top = logic_cell[0].bounding_box()[1][1]
+    switches = place(cell, switch_cell, (X_SWITCHES, ya + switch_top + 0.3), mirror=True)
+    logic = place(cell, logic_cell, (X_LOGIC, ya + logic_top + 0.3), mirror=True)
+    row_top = cell.bounding_box()[1][1]
+
+    channel = Channel(cell, kit.snap(row_top + CHANNEL_GAP))
+    yb = kit.snap(channel.top() + 3.0)
+    bias = place(cell, passives.draw(os.path.join(folder, "passives")), (X_PASSIVES, yb))
+    filters = place(cell, passives.draw(os.path.join(folder, "filters"), passives.FILTERS), (X_FILTERS, yb))
+
+    pieces = {}    # net: [Metal4 pieces to join to the track]
+
+    def add(net, piece):
+        pieces.setdefault(net, []).append(piece)
+
+    # ======================================================================
+    # signal row up into the channel
+    # ======================================================================
     # out, cascode drains to the follower gate
-    out = wire(cell, "Metal5", stage["out"][0][0], 15.6, buffer["out"][0][2], 16.6)
-    land(cell, "Metal5", out, stage["out"][0])
-    land(cell, "Metal5", out, buffer["out"][0])
+    port = stage["out"][0]
+    target = buffer["out"][0]
+    out = wire(cell, "Metal5", port[0], port[1], target[2], port[3])
+    land(cell, "Metal5", out, port)
+    rise = wire(cell, "Metal4", target[0], port[1], target[2], target[3])
+    land(cell, "Metal4", rise, target)
+    turn(cell, rise, out)
 
-    # vst, straight up to the filter's top edge
-    port = stage["vst"][0]
-    stub = wire(cell, "Metal5", port[0], port[1], 83.4, port[3])
-    land(cell, "Metal5", stub, port)
-    rise = wire(cell, "Metal4", 82.2, port[1], 83.4, filters["vst"][0][3])
-    turn(cell, rise, stub)
-    land(cell, "Metal4", rise, filters["vst"][0])
+    # input stage: vcas and rd jog clear of the gate risers and of out
+    start, _ = jog(cell, stage["vcas"][0], stage["vcas"][0][0] + 9.0)
+    rise = channel.riser("vcas", start, x=start[0])
+    kit.vias(cell, start[0], start[1], start[2], start[3], "Metal4", "Metal5")
+    add("vcas", rise)
+    start, _ = jog(cell, stage["rd"][0], stage["rd"][0][0] - 3.2)
+    rise = channel.riser("rd", start, x=start[0])
+    kit.vias(cell, start[0], start[1], start[2], start[3], "Metal4", "Metal5")
+    add("rd", rise)
+    start, _ = jog(cell, stage["g"][0], stage["g"][0][0] - 2.6)
+    rise = channel.riser("g", start, x=start[0])
+    kit.vias(cell, start[0], start[1], start[2], start[3], "Metal4", "Metal5")
+    add("g", rise)
 
-    # vsh, up its own column and over the top of the filters
-    port = stage["vsh"][0]
-    rise = wire(cell, "Metal4", port[0], port[1], port[2], 158.5)
+    # buffer and bias
+    add("rd", channel.riser("rd", buffer["rd"][0]))
+    # copy rises from the right of its pad, clear of the vdd bus's vias
+    port = buffer["copy"][0]
+    rise = channel.riser("copy", port, x=port[2] - RISER)
     land(cell, "Metal4", rise, port)
-    target = filters["vsh"][0]
-    over = wire(cell, "Metal5", target[0], 157.5, port[2], 158.5)
-    turn(cell, rise, over)
-    drop = wire(cell, "Metal4", target[0], target[1], target[2], 158.5)
-    turn(cell, drop, over)
-    land(cell, "Metal4", drop, target)
+    add("copy", rise)
+    add("pb", channel.riser("pb", buffer["pb"][0]))
+    add("nb", channel.riser("nb", buffer["nb"][0]))
+    start, _ = jog(cell, buffer["en"][0], buffer["en"][0][2] + 2.2)
+    rise = channel.riser("en", start, x=start[0])
+    kit.vias(cell, start[0], start[1], start[2], start[3], "Metal4", "Metal5")
+    add("en", rise)
 
-    # vcas
-    port = stage["vcas"][0]
-    target = filters["vcas"][0]
-    stub = wire(cell, "Metal5", port[0], port[1], 47.0, port[3])
-    land(cell, "Metal5", stub, port)
-    rise = wire(cell, "Metal4", 46.0, port[1], 47.0, 47.5)
-    turn(cell, rise, stub)
-    across = wire(cell, "Metal5", 46.0, 46.5, target[2], 47.5)
-    turn(cell, rise, across)
-    drop = wire(cell, "Metal4", target[0], 46.5, target[2], target[3])
-    turn(cell, drop, across)
-    land(cell, "Metal4", drop, target)
+    # buffer vdd on a Metal5 bus, up into the channel
+    pads = buffer["vdd"]
+    vdd_bus = wire(cell, "Metal5", pads[0][0], pads[0][1], pads[-1][2], pads[0][3])
+    for pad in pads:
+        land(cell, "Metal5", vdd_bus, pad)
+    x = (pads[1][2] + pads[2][0]) / 2
+    rise = channel.riser("vdd", (x, vdd_bus[1], x + RISER, vdd_bus[3]), x=x)
+    turn(cell, rise, vdd_bus)
+    add("vdd", rise)
 
-    # rd, replica node to the PMOS copies and to Rb and Cr
-    port = stage["rd"][0]
-    stub = wire(cell, "Metal5", port[0], port[1], 59.0, port[3])
-    land(cell, "Metal5", stub, port)
-    rise = wire(cell, "Metal4", 58.0, port[1], 59.0, 35.5)
-    turn(cell, rise, stub)
-    target = filters["rd"][0]
-    copies = buffer["rd"][0]
-    across = wire(cell, "Metal5", target[0], 34.5, copies[2], 35.5)
-    turn(cell, rise, across)
-    land(cell, "Metal5", across, copies)
-    drop = wire(cell, "Metal4", target[0], 34.5, target[2], target[3])
-    turn(cell, drop, across)
-    land(cell, "Metal4", drop, target)
+    # switches and logic, ports on their top edges already on Metal4
+    for net in ("vss", "enb", "vdd", "copy", "pb", "rd", "rctop", "nb", "vcas", "en"):
+        add(net, channel.riser(net, switches[net][0], x=switches[net][0][0]))
+    for net in ("vss", "vsth", "enb", "drvsh", "drvst", "drvah", "drvat", "lg2b", "lg2d"):
+        add(net, channel.riser(net, logic[net][0], x=logic[net][0][0]))
 
-    # g, from Rb to the input stage
-    port = stage["g"][0]
-    target = filters["g"][0]
-    rise = wire(cell, "Metal4", port[0], port[1], port[2], target[3])
-    land(cell, "Metal4", rise, port)
-    across = wire(cell, "Metal4", target[0], target[1], port[2], target[3])
-    land(cell, "Metal4", across, target)
+    # ======================================================================
+    # passives and filters down into the channel
+    # ======================================================================
+    for net in ("rd", "vcas", "vsth"):
+        add(net, channel.drop(net, bias[net][0]))
+    add("lg2d", channel.drop("lg2d", filters["lg2d"][0]))
 
-    # vdd bus over the top of the input stage and the buffer
-    bus = wire(cell, "Metal5", stage["vdd"][0][0], 19.05, buffer["vdd"][-1][2], 23.0)
-    for port in stage["vdd"] + buffer["vdd"]:
-        land(cell, "Metal5", bus, port)
-    rise = wire(cell, "Metal4", 70.5, bus[1], 71.5, 31.0)
-    turn(cell, rise, bus)
-    target = filters["vdd"][0]
-    spine = left_spine(cell, 3.5, 30.0, rise, target)
+    # left spines of the passives
+    for net in ("g", "rctop", "drvst", "drvsh"):
+        x = SPINES[net]
+        port = bias[net][0]
+        stub = wire(cell, "Metal5", x, port[1], port[2], port[3])
+        land(cell, "Metal5", stub, port)
+        spine = wire(cell, "Metal4", x, channel.y[net], x + RISER, port[3])
+        turn(cell, spine, stub)
+        channel.reach(net, x, x + RISER)
+        add(net, spine)
+    for net, x in FILTER_SPINES.items():
+        port = filters[net][0]
+        stub = wire(cell, "Metal5", x, port[1], port[2], port[3])
+        land(cell, "Metal5", stub, port)
+        spine = wire(cell, "Metal4", x, channel.y[net], x + RISER, port[3])
+        turn(cell, spine, stub)
+        channel.reach(net, x, x + RISER)
+        add(net, spine)
 
-    # vss bus under the blocks, and up the left side
-    bus = wire(cell, "Metal5", 0.0, -5.0, buffer["vss"][-1][2], -1.0)
-    for port in stage["vss"]:
-        if port[1] < 5.0:
+    # ======================================================================
+    # cascode gates straight up over the passives
+    # ======================================================================
+    top_bias = yb + passives.BIAS.height
+    top_filters = yb + passives.FILTERS.height
+    for net, target, height in (("vsh", bias["vsh"][0], top_bias + 1.5),
+                                ("vst", bias["vst"][0], top_bias + 2.7),
+                                ("vah", filters["vah"][0], top_filters + 1.5),
+                                ("vat", filters["vat"][0], top_filters + 2.7)):
+        port = stage[net][0]
+        rise = wire(cell, "Metal4", port[0], port[1], port[2], height + TRACK)
+        land(cell, "Metal4", rise, port)
+        across = wire(cell, "Metal5", min(port[0], target[0]), height,
+                      max(port[2], target[2]), height + TRACK)
+        turn(cell, rise, across)
+        drop = wire(cell, "Metal4", target[0], target[1], target[2], height + TRACK)
+        turn(cell, drop, across)
+        land(cell, "Metal4", drop, target)
+
+    # ======================================================================
+    # supply: vss bus, vdd and vdump spines
+    # ======================================================================
+    bus = wire(cell, "Metal5", 0.0, bank_top + 2.0, max(b[2] for b in logic["vss"]) + 2.0, bank_top + 6.0)
+    for port in bank["vss"]:
+        if port[3] >= bank_top - 0.01:
+            kit.rect(cell, "Metal5", port[0], port[1], port[2], bus[1])
+    for block in (stage, buffer):
+        for port in block["vss"]:
+            if port[1] < ya + 2.0:
+                drop = wire(cell, "Metal4", port[0], bus[1], port[2], port[3])
+                land(cell, "Metal4", drop, port)
+                turn(cell, drop, bus)
+    for port in buffer["vss"]:
+        if ya + 10.0 < port[1] < ya + 20.0:
             drop = wire(cell, "Metal4", port[0], bus[1], port[2], port[3])
             land(cell, "Metal4", drop, port)
             turn(cell, drop, bus)
-    for port in buffer["vss"][1:]:
-        drop = wire(cell, "Metal4", port[0], bus[1], port[2], port[3])
-        land(cell, "Metal4", drop, port)
-        turn(cell, drop, bus)
-    spine = wire(cell, "Metal4", 0.0, bus[1], 2.0, max(p[3] for p in filters["vss"]))
+
+    # vss spine up the left edge to the channel and the passives
+    vss_top = max(p[3] for p in bias["vss"] if p[0] < X_PASSIVES + 2.0)
+    spine = wire(cell, "Metal4", SPINES["vss"], bus[1], SPINES["vss"] + 1.0, vss_top)
     turn(cell, spine, bus)
-    for port in filters["vss"]:
-        if port[0] < 20.0:
-            stub = wire(cell, "Metal5", 0.0, port[1], port[2], port[3])
+    channel.reach("vss", SPINES["vss"], SPINES["vss"] + 1.0)
+    add("vss", spine)
+    for port in bias["vss"]:
+        if port[0] < X_PASSIVES + 2.0:
+            stub = wire(cell, "Metal5", SPINES["vss"], port[1], port[2], port[3])
             land(cell, "Metal5", stub, port)
             turn(cell, spine, stub)
 
-    # range driver outputs to the gate filters
-    for net, track, channel in (("drv", 7.5, 26.0), ("lgb", 5.5, 28.0)):
-        port = buffer[net][0]
-        column = 77.0 if net == "drv" else 79.0
-        stub = wire(cell, "Metal5", column, port[1], port[2], port[3])
-        land(cell, "Metal5", stub, port)
-        rise = wire(cell, "Metal4", column, port[1], column + 1.0, channel + 1.0)
-        turn(cell, rise, stub)
-        left_spine(cell, track, channel, rise, filters[net][0])
+    # passives right edge to the filters' left edge
+    for port in bias["vss"]:
+        if port[0] > X_PASSIVES + 2.0:
+            match = [p for p in filters["vss"] if p[0] < X_FILTERS + 2.0 and abs(p[1] - port[1]) < 0.01]
+            if match:
+                kit.rect(cell, "Metal3", port[0], port[1], match[0][2], port[3])
 
-    # driver supply vsth
-    port = buffer["vsth"][0]
-    target = filters["vsth"][0]
-    stub = wire(cell, "Metal5", port[0], port[1], target[2], port[3])
-    land(cell, "Metal5", stub, port)
-    rise = wire(cell, "Metal4", target[0], port[1], target[2], target[3])
-    turn(cell, rise, stub)
-    land(cell, "Metal4", rise, target)
+    # vdd from the bank up the left edge to the channel and the passives
+    port = bank["vdd"][0]
+    x = SPINES["vdd"]
+    pad = wire(cell, "Metal5", 0.0, port[1], 2.5, port[3])
+    kit.vias(cell, *overlap(pad, port), "Metal5", "TopMetal1")
+    target = bias["vdd"][0]
+    spine = wire(cell, "Metal4", x, port[1], x + RISER, target[3])
+    turn(cell, spine, pad)
+    stub = wire(cell, "Metal5", x, target[1], target[2], target[3])
+    land(cell, "Metal5", stub, target)
+    turn(cell, spine, stub)
+    channel.reach("vdd", x, x + RISER)
+    add("vdd", spine)
 
+    # vdump from the bank up to a Metal5 bus over the input stage
+    port = bank["vdump"][0]
+    x = SPINES["vdump"]
+    pads = stage["vdump"]
+    dump_bus = wire(cell, "Metal5", x, pads[0][1], pads[-1][2], pads[0][3])
+    for pad in pads:
+        land(cell, "Metal5", dump_bus, pad)
+    spine = wire(cell, "Metal4", x, port[1], x + RISER, dump_bus[3])
+    turn(cell, spine, dump_bus)
+    foot = wire(cell, "Metal5", min(x, port[0]), port[1], max(x + RISER, port[2]), port[1] + 2.0)
+    turn(cell, spine, foot)
+
+    # ======================================================================
+    # channel tracks
+    # ======================================================================
+    channel.draw()
+    for net, items in pieces.items():
+        for piece in items:
+            channel.join(net, piece)
+
+    # ======================================================================
     # port labels
+    # ======================================================================
     labels = {
-        "g":    ("Metal4", stage["g"][0]),
+        "g":    ("Metal3", stage["g"][0]),
         "src":  ("Metal3", stage["src"][0]),
         "out":  ("Metal5", out),
         "so":   ("Metal3", buffer["so"][0]),
-        "lg":   ("Metal3", buffer["lg"][0]),
+        "lg":   ("Metal3", logic["lg"][0]),
+        "lg2":  ("Metal3", logic["lg2"][0]),
+        "en":   ("Metal3", buffer["en"][0]),
         "iref": ("Metal3", buffer["iref"][0]),
-        "vdd":  ("Metal5", (stage["vdd"][0][0], 19.05, stage["vdd"][0][2], 23.0)),
-        "vss":  ("Metal5", (0.0, -5.0, 2.0, -1.0)),
+        "vdd":  ("Metal5", vdd_bus),
+        "vss":  ("Metal5", bus),
     }
     for net, (layer, box) in labels.items():
         kit.label(cell, layer, (box[0] + box[2]) / 2, (box[1] + box[3]) / 2, net)
     return cell
-
-
-def left_spine(cell, track, channel, rise, target):
-    """Metal5 along a channel to a Metal4 track at the left, up to a port."""
-    across = wire(cell, "Metal5", track, channel, rise[2], channel + 1.0)
-    turn(cell, rise, across)
-    spine = wire(cell, "Metal4", track, channel, track + 1.0, target[3])
-    turn(cell, spine, across)
-    stub = wire(cell, "Metal5", track, target[1], target[2], target[3])
-    turn(cell, spine, stub)
-    land(cell, "Metal5", stub, target)
-    return spine
 
 
 def main(path):

@@ -15,9 +15,25 @@ M1_FINGERS      = 60      # two islands of half each
 REPLICA_FINGERS = 3
 M2R_W           = 8.0     # um, total
 M2R_FINGERS     = 2
-M2_UNITS        = 5       # 2-finger units S-g-D-g-S
-M3_UNITS        = 11
-M2S_UNITS       = 11      # split over the two row ends
+
+# --------------------------------------------------------------------------
+# cascode row, left to right
+# --------------------------------------------------------------------------
+# Units of two fingers share a drain. M2s sits at both ends with its drains
+# shared, and M2 and the pair of seven are interleaved about the centre. A
+# unit may pair two groups that drain into the same net. The 29 fingers that
+# drain into vdump are odd in number, so one M3a finger ends the row alone.
+GATES  = {"M2": "vcas", "M2a": "vah", "M2s": "vsh", "M3": "vst", "M3a": "vat"}
+DRAINS = {"M2": "out", "M2a": "out", "M2s": "out", "M3": "vdump", "M3a": "vdump"}
+FINGERS = {"M2": 3, "M2a": 7, "M2s": 22, "M3": 22, "M3a": 7}
+MIDDLE = ["M3", "M3a", "M3", "M3", "M2a", "M3", "M2a", "M3", "M2", "M3",
+          ("M2a", "M2"), "M3", "M3", "M3", "M2a", "M3a", "M3", "M3a", "M3"]
+ROW = ["M2s"] * 6 + MIDDLE + ["M2s"] * 5
+TAIL = "M3a"
+
+# gate bars above the row, bottom up; vcas has its bar below
+LEVELS = {"vst": 0, "vat": 1, "vah": 2, "vsh": 3}
+LEVEL_STEP = 0.52
 
 # --------------------------------------------------------------------------
 # grid and floorplan (um)
@@ -70,22 +86,23 @@ def ptap(width, length):
     return ("ptap1", {"w": f"{round(width, 2):g}u", "l": f"{round(length, 2):g}u"})
 
 
-def cascode_groups():
-    units = M2_UNITS + M3_UNITS + M2S_UNITS
-    left = math.ceil(M2S_UNITS / 2)
-    middle = range(left, units - (M2S_UNITS - left))
-    centre = (units - 1) / 2
-    step = len(middle) // M2_UNITS
-    fixed = {round(centre + (i - (M2_UNITS - 1) / 2) * step) for i in range(M2_UNITS)}
-    assert fixed <= set(middle), "M2 units do not fit between the M2s ends"
-    return ["M2" if u in fixed else "M3" if u in middle else "M2s" for u in range(units)]
+def cascode_fingers():
+    fingers = []
+    for unit in ROW:
+        fingers += list(unit) if isinstance(unit, tuple) else [unit, unit]
+    fingers.append(TAIL)
+    for left, right in zip(fingers[0::2], fingers[1::2]):
+        assert DRAINS[left] == DRAINS[right], f"{left} and {right} share a drain"
+    counts = {group: fingers.count(group) for group in FINGERS}
+    assert counts == FINGERS, f"cascode row holds {counts}"
+    return fingers
 
 
 def draw(devices_folder):
     half = M1_FINGERS // 2
     m2r_finger = M2R_W / M2R_FINGERS
-    groups = cascode_groups()
-    units = len(groups)
+    fingers = cascode_fingers()
+    count = len(fingers)
 
     # finger positions along the rows
     k_m1a = 3
@@ -94,7 +111,7 @@ def draw(devices_folder):
     k_m1b = k_m2r + M2R_FINGERS + 1
     k_end = k_m1b + half
     centre = (k_m1a + k_m1b + half) // 2
-    k_cascode = centre - units
+    k_cascode = centre - count // 2
 
     At = A0 + FINGER_W
     C0 = At + BAND
@@ -109,7 +126,7 @@ def draw(devices_folder):
         "input_stage_replica": nmos(FINGER_W * REPLICA_FINGERS, REPLICA_FINGERS),
         "input_stage_m2r":     nmos(M2R_W, M2R_FINGERS),
         "input_stage_dummy":   nmos(FINGER_W * 2, 2),
-        "input_stage_cascode": nmos(FINGER_W * 2 * units, 2 * units),
+        "input_stage_cascode": nmos(FINGER_W * count, count),
         "input_stage_tie_row": ptap(x_tie + 1.0 - 0.2, 1),
         "input_stage_tie_col": ptap(1, Ct + 4.0 - (A0 - 3.6)),
         "input_stage_tie_rep": ptap(tie_width, 1),
@@ -235,56 +252,70 @@ def draw(devices_folder):
     # cascode row
     # ======================================================================
     place("input_stage_cascode", X0 + PITCH * k_cascode, C0)
-    bridges = {"M2": [], "M3": [], "M2s": []}
-    out_columns = []
-    for u, group in enumerate(groups):
-        first, last = gate(k_cascode + 2 * u)[0], gate(k_cascode + 2 * u + 1)[1]
-        if group == "M2":
+
+    # gate pads, one for a unit of one group, one a finger otherwise
+    bars = {net: [] for net in GATES.values()}
+    j = 0
+    while j < count:
+        span = 2 if j % 2 == 0 and j + 1 < count and fingers[j] == fingers[j + 1] else 1
+        net = GATES[fingers[j]]
+        first, last = gate(k_cascode + j)[0], gate(k_cascode + j + span - 1)[1]
+        if span == 1:
+            middle = (first + last) / 2
+            first, last = middle - 0.15, middle + 0.15
+        if net == "vcas":
             kit.contacts(cell, first, C0 - 0.48, last, C0 - 0.18, "GatPoly")
         else:
-            kit.contacts(cell, first, Ct + 0.18, last, Ct + 0.48, "GatPoly")
-        if group == "M2s":
-            kit.rect(cell, "Metal1", first, Ct + 0.18, last, Ct + 0.96)
-        bridges[group].append((first, last))
+            y = Ct + 0.18 + LEVEL_STEP * LEVELS[net]
+            for finger in range(j, j + span):
+                poly = gate(k_cascode + finger)
+                kit.rect(cell, "GatPoly", poly[0], Ct + 0.1, poly[1], y + 0.1)
+            kit.contacts(cell, first, y, last, y + 0.3, "GatPoly")
+        bars[net].append((first, last))
+        j += span
 
-        drain = k_cascode + 2 * u + 1
-        if group == "M3":
-            strip(cell, drain, Ct - 2.35, Ct - 0.15)
-            metal(cell, "Metal2", drain, Ct - 0.15, Ct + 1.25)
-        else:
-            strip(cell, drain, Ct - 1.5, Ct - 0.1, "Metal3")
-            out_columns.append(drain)
-
-    for j in range(0, 2 * units + 1, 2):
+    # sources down to the x bus
+    for j in range(0, count + 1, 2):
         s = k_cascode + j
         strip(cell, s, C0 + 0.15, C0 + 2.35)
         metal(cell, "Metal2", s, At + 0.95, C0 + 0.15)
 
-    # gate bars: vcas below, vst and vsh above
-    x_port = X0 + 2.8
-    kit.rect(cell, "Metal1", x_port, C0 - 0.48, bridges["M2"][-1][1], C0 - 0.18)
+    # drains: out on Metal3 over the row, vdump up on Metal2
+    out_columns = []
+    for j in range(1, count + 1, 2):
+        drain = k_cascode + j
+        if DRAINS[fingers[j - 1]] == "vdump":
+            strip(cell, drain, Ct - 2.35, Ct - 0.15)
+            metal(cell, "Metal2", drain, Ct - 0.15, Ct + 2.4)
+        else:
+            strip(cell, drain, Ct - 1.5, Ct - 0.1, "Metal3")
+            out_columns.append(drain)
+
+    # vcas bar below the row
+    x_port = X0 + 1.6
+    kit.rect(cell, "Metal1", x_port, C0 - 0.48, bars["vcas"][-1][1], C0 - 0.18)
     stack(cell, x_port, C0 - 0.2, x_port + 1.0, C0 + 0.8, "Metal1", "Metal3")
     port("vcas", x_port, C0 - 0.2, x_port + 1.0, C0 + 0.8)
-    kit.rect(cell, "Metal1", bridges["M3"][0][0], Ct + 0.18, bridges["M3"][-1][1], Ct + 0.48)
-    kit.rect(cell, "Metal1", x_port, Ct + 0.66, bridges["M2s"][-1][1], Ct + 0.96)
-    stack(cell, x_port, Ct + 0.2, x_port + 1.0, Ct + 1.2, "Metal1", "Metal3")
-    port("vsh", x_port, Ct + 0.2, x_port + 1.0, Ct + 1.2)
 
+    # switched gate bars above the row, each with its port at the left end
+    for net, level in LEVELS.items():
+        y = Ct + 0.18 + LEVEL_STEP * level
+        x = X0 + 2.9 - 1.1 * level
+        kit.rect(cell, "Metal1", x, y, bars[net][-1][1], y + 0.3)
+        stack(cell, x, y, x + 0.8, y + 0.3, "Metal1", "Metal3")
+        port(net, x, y, x + 0.8, y + 0.3)
+
+    # out bus over the drains, vdump bus above the gate bars
     x = column(centre)
-    stack(cell, x - STRIP / 2, Ct + 0.18, x + STRIP / 2, Ct + 0.48, "Metal1", "Metal3")
-    metal(cell, "Metal2", centre, Ct + 0.18, Ct + 0.68)
-    port("vst", x - 0.5, Ct + 0.18, x + 0.5, Ct + 1.18)
-
-    # out bus over the drains, vdd bus above the gate bars
     kit.rect(cell, "Metal3", column(out_columns[0]) - STRIP / 2, Ct - 1.5,
              column(out_columns[-1]) + STRIP / 2, Ct - 0.1)
     port("out", x - 0.7, Ct - 1.5, x + 0.7, Ct - 0.1)
     row_left = X0 + PITCH * k_cascode
-    row_right = column(k_cascode + 2 * units) + STRIP / 2
-    kit.rect(cell, "Metal2", row_left, Ct + 1.2, row_right, Ct + 3.7)
+    row_right = column(k_cascode + count) + STRIP / 2
+    kit.rect(cell, "Metal2", row_left, Ct + 2.3, row_right, Ct + 3.7)
     for x in (row_left + 0.5, (row_left + row_right) / 2 - 1.0, row_right - 2.5):
-        stack(cell, x, Ct + 1.45, x + 2.0, Ct + 3.7, "Metal2", "Metal3")
-        port("vdd", x, Ct + 1.45, x + 2.0, Ct + 3.7)
+        stack(cell, x, Ct + 2.5, x + 2.0, Ct + 3.7, "Metal2", "Metal3")
+        port("vdump", x, Ct + 2.5, x + 2.0, Ct + 3.7)
 
     # ======================================================================
     # substrate ties
