@@ -36,7 +36,7 @@ Xdut   rfin  rfout  lg  lg2  en  iref  vdd  0  lna_top
 .control
 set wr_singlescale
 set wr_vecnames
-save v(rfout) v(vdd) i(vdd) v(xdut.xcore.vcas) v(xdut.xcore.x) l.xdut.xls.l1#branch
+save v(rfout) v(vdd) i(vdd) v(iref) v(xdut.xcore.vcas) v(xdut.xcore.x) l.xdut.xls.l1#branch
 tran 1n 790n
 
 * supply power, the higher of the two ranges
@@ -65,6 +65,9 @@ meas tran x_lg avg v(xdut.xcore.x) from=740n to=781n
 * headroom after the switch
 meas tran vcas_min min v(xdut.xcore.vcas) from=525n to=790n
 meas tran x_min min v(xdut.xcore.x) from=525n to=790n
+
+* highest reference pin voltage, gate oxide
+meas tran iref_max max v(iref)
 
 wrdata tran.txt v(rfout)
 .endc

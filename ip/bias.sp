@@ -16,8 +16,16 @@ XM6b   iref  iref  vss   vss   sg13_lv_nmos  w=4u   l=4u     ng=1
 
 * copy into the PMOS diode
 * one unit, 25 uA, so the PMOS side costs half the reference
-XM7    pb    iref  vss   vss   sg13_lv_nmos  w=4u   l=4u     ng=1
+XM7    copy  iref  vss   vss   sg13_lv_nmos  w=4u   l=4u     ng=1
 XM8    pb    pb    vdd   vdd   sg13_lv_pmos  w=16u  l=2u     ng=1
+
+* power-down switches of the PMOS side
+* The switch sits in M7's drain and never in M6's source, because M6 must
+* give the reference a path while vdd is still low (iref stays below 1.32 V).
+* 10u/0.13u, a few mV at 25 uA with pb as low as 0.4 V
+XMs7   pb    en    copy  vss   sg13_lv_nmos  w=10u    l=0.13u  ng=1
+* pull-up, holds every PMOS copy off
+XMpb   pb    en    vdd   vdd   sg13_lv_pmos  w=1u     l=0.13u  ng=1
 
 * PMOS copies to the M1 replica
 * five units, 125 uA, one twentieth of M1's 2.5 mA
@@ -48,6 +56,10 @@ XCr    rd    vss               cap_cmim      w=25.8u  l=25.8u
 * 7.5 kohm, so Rb*(Cin + Ct) is 44 ns with 5.9 pF at the gate
 XRb    rd    g     vss         rppd          w=1u     l=28.6u
 
+* replica pull-down, holds M1 off through Rb
+* minimum width, it only discharges Cr and the gate of M1
+XMrd   rd    enb   vss   vss   sg13_lv_nmos  w=1u     l=0.13u  ng=1
+
 * PMOS copies to the M5 diode
 * four units, 100 uA
 XM10a  nb    pb    vdd   vdd   sg13_lv_pmos  w=16u  l=2u     ng=1
@@ -57,11 +69,27 @@ XM10d  nb    pb    vdd   vdd   sg13_lv_pmos  w=16u  l=2u     ng=1
 
 * M5 replica
 * one M5 finger at 100 uA, so the 35 fingers of M5 take 3.5 mA
-XM5r   nb    nb    vss   vss   sg13_lv_nmos  w=5u   l=0.5u   ng=1
+XM5r   nb    nb    tail  vss   sg13_lv_nmos  w=5u   l=0.5u   ng=1
+
+* replica of the sink switch
+* one 35th of M5's 350 um switch, so both drop the same and the 35:1
+* ratio holds
+XMs5r  tail  en    vss   vss   sg13_lv_nmos  w=10u    l=0.13u  ng=2
+
+* nb pull-down, holds M5 off
+* minimum width, it only discharges nb
+XMnb   nb    enb   vss   vss   sg13_lv_nmos  w=1u     l=0.13u  ng=1
 
 * cascode gate
 * 10 kohm and 2 pF (33 ohm at 2.44 GHz), no DC current, so vcas is vdd
-XRc    vdd   vcas  vss         rppd          w=1u     l=38.2u
+XRc    rctop vcas  vss         rppd          w=1u     l=38.2u
 XCc    vcas  vss               cap_cmim      w=36.5u  l=36.5u
+
+* cascode gate in power-down
+* vcas is pulled low to stack M1 under its cascode, and the top of Rc is
+* switched off at the same time, so no DC current flows in power-down.
+* Both carry no DC current when on, so 2u and 1u at minimum length suffice.
+XMrc   rctop enb   vdd   vdd   sg13_lv_pmos  w=2u     l=0.13u  ng=1
+XMvc   vcas  enb   vss   vss   sg13_lv_nmos  w=1u     l=0.13u  ng=1
 
 .ends bias

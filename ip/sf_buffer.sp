@@ -63,40 +63,52 @@ XM4_50  vdd  out  so   vss  sg13_lv_nmos  w=5u  l=0.13u  ng=1  rfmode=1
 * sink, 35 x 5u / 0.5u
 * Each finger mirrors the one-finger diode on nb (100 uA, rfmode off like it), so 35
 * fingers sink 3.5 mA for an output IP3 of +6 dBm. Vds - Vdsat stays above 0.2 V at ss.
-XM5_01  so   nb   vss  vss  sg13_lv_nmos  w=5u  l=0.5u   ng=1
-XM5_02  so   nb   vss  vss  sg13_lv_nmos  w=5u  l=0.5u   ng=1
-XM5_03  so   nb   vss  vss  sg13_lv_nmos  w=5u  l=0.5u   ng=1
-XM5_04  so   nb   vss  vss  sg13_lv_nmos  w=5u  l=0.5u   ng=1
-XM5_05  so   nb   vss  vss  sg13_lv_nmos  w=5u  l=0.5u   ng=1
-XM5_06  so   nb   vss  vss  sg13_lv_nmos  w=5u  l=0.5u   ng=1
-XM5_07  so   nb   vss  vss  sg13_lv_nmos  w=5u  l=0.5u   ng=1
-XM5_08  so   nb   vss  vss  sg13_lv_nmos  w=5u  l=0.5u   ng=1
-XM5_09  so   nb   vss  vss  sg13_lv_nmos  w=5u  l=0.5u   ng=1
-XM5_10  so   nb   vss  vss  sg13_lv_nmos  w=5u  l=0.5u   ng=1
-XM5_11  so   nb   vss  vss  sg13_lv_nmos  w=5u  l=0.5u   ng=1
-XM5_12  so   nb   vss  vss  sg13_lv_nmos  w=5u  l=0.5u   ng=1
-XM5_13  so   nb   vss  vss  sg13_lv_nmos  w=5u  l=0.5u   ng=1
-XM5_14  so   nb   vss  vss  sg13_lv_nmos  w=5u  l=0.5u   ng=1
-XM5_15  so   nb   vss  vss  sg13_lv_nmos  w=5u  l=0.5u   ng=1
-XM5_16  so   nb   vss  vss  sg13_lv_nmos  w=5u  l=0.5u   ng=1
-XM5_17  so   nb   vss  vss  sg13_lv_nmos  w=5u  l=0.5u   ng=1
-XM5_18  so   nb   vss  vss  sg13_lv_nmos  w=5u  l=0.5u   ng=1
-XM5_19  so   nb   vss  vss  sg13_lv_nmos  w=5u  l=0.5u   ng=1
-XM5_20  so   nb   vss  vss  sg13_lv_nmos  w=5u  l=0.5u   ng=1
-XM5_21  so   nb   vss  vss  sg13_lv_nmos  w=5u  l=0.5u   ng=1
-XM5_22  so   nb   vss  vss  sg13_lv_nmos  w=5u  l=0.5u   ng=1
-XM5_23  so   nb   vss  vss  sg13_lv_nmos  w=5u  l=0.5u   ng=1
-XM5_24  so   nb   vss  vss  sg13_lv_nmos  w=5u  l=0.5u   ng=1
-XM5_25  so   nb   vss  vss  sg13_lv_nmos  w=5u  l=0.5u   ng=1
-XM5_26  so   nb   vss  vss  sg13_lv_nmos  w=5u  l=0.5u   ng=1
-XM5_27  so   nb   vss  vss  sg13_lv_nmos  w=5u  l=0.5u   ng=1
-XM5_28  so   nb   vss  vss  sg13_lv_nmos  w=5u  l=0.5u   ng=1
-XM5_29  so   nb   vss  vss  sg13_lv_nmos  w=5u  l=0.5u   ng=1
-XM5_30  so   nb   vss  vss  sg13_lv_nmos  w=5u  l=0.5u   ng=1
-XM5_31  so   nb   vss  vss  sg13_lv_nmos  w=5u  l=0.5u   ng=1
-XM5_32  so   nb   vss  vss  sg13_lv_nmos  w=5u  l=0.5u   ng=1
-XM5_33  so   nb   vss  vss  sg13_lv_nmos  w=5u  l=0.5u   ng=1
-XM5_34  so   nb   vss  vss  sg13_lv_nmos  w=5u  l=0.5u   ng=1
-XM5_35  so   nb   vss  vss  sg13_lv_nmos  w=5u  l=0.5u   ng=1
+XM5_01  so   nb   tail vss  sg13_lv_nmos  w=5u  l=0.5u   ng=1
+XM5_02  so   nb   tail vss  sg13_lv_nmos  w=5u  l=0.5u   ng=1
+XM5_03  so   nb   tail vss  sg13_lv_nmos  w=5u  l=0.5u   ng=1
+XM5_04  so   nb   tail vss  sg13_lv_nmos  w=5u  l=0.5u   ng=1
+XM5_05  so   nb   tail vss  sg13_lv_nmos  w=5u  l=0.5u   ng=1
+XM5_06  so   nb   tail vss  sg13_lv_nmos  w=5u  l=0.5u   ng=1
+XM5_07  so   nb   tail vss  sg13_lv_nmos  w=5u  l=0.5u   ng=1
+XM5_08  so   nb   tail vss  sg13_lv_nmos  w=5u  l=0.5u   ng=1
+XM5_09  so   nb   tail vss  sg13_lv_nmos  w=5u  l=0.5u   ng=1
+XM5_10  so   nb   tail vss  sg13_lv_nmos  w=5u  l=0.5u   ng=1
+XM5_11  so   nb   tail vss  sg13_lv_nmos  w=5u  l=0.5u   ng=1
+XM5_12  so   nb   tail vss  sg13_lv_nmos  w=5u  l=0.5u   ng=1
+XM5_13  so   nb   tail vss  sg13_lv_nmos  w=5u  l=0.5u   ng=1
+XM5_14  so   nb   tail vss  sg13_lv_nmos  w=5u  l=0.5u   ng=1
+XM5_15  so   nb   tail vss  sg13_lv_nmos  w=5u  l=0.5u   ng=1
+XM5_16  so   nb   tail vss  sg13_lv_nmos  w=5u  l=0.5u   ng=1
+XM5_17  so   nb   tail vss  sg13_lv_nmos  w=5u  l=0.5u   ng=1
+XM5_18  so   nb   tail vss  sg13_lv_nmos  w=5u  l=0.5u   ng=1
+XM5_19  so   nb   tail vss  sg13_lv_nmos  w=5u  l=0.5u   ng=1
+XM5_20  so   nb   tail vss  sg13_lv_nmos  w=5u  l=0.5u   ng=1
+XM5_21  so   nb   tail vss  sg13_lv_nmos  w=5u  l=0.5u   ng=1
+XM5_22  so   nb   tail vss  sg13_lv_nmos  w=5u  l=0.5u   ng=1
+XM5_23  so   nb   tail vss  sg13_lv_nmos  w=5u  l=0.5u   ng=1
+XM5_24  so   nb   tail vss  sg13_lv_nmos  w=5u  l=0.5u   ng=1
+XM5_25  so   nb   tail vss  sg13_lv_nmos  w=5u  l=0.5u   ng=1
+XM5_26  so   nb   tail vss  sg13_lv_nmos  w=5u  l=0.5u   ng=1
+XM5_27  so   nb   tail vss  sg13_lv_nmos  w=5u  l=0.5u   ng=1
+XM5_28  so   nb   tail vss  sg13_lv_nmos  w=5u  l=0.5u   ng=1
+XM5_29  so   nb   tail vss  sg13_lv_nmos  w=5u  l=0.5u   ng=1
+XM5_30  so   nb   tail vss  sg13_lv_nmos  w=5u  l=0.5u   ng=1
+XM5_31  so   nb   tail vss  sg13_lv_nmos  w=5u  l=0.5u   ng=1
+XM5_32  so   nb   tail vss  sg13_lv_nmos  w=5u  l=0.5u   ng=1
+XM5_33  so   nb   tail vss  sg13_lv_nmos  w=5u  l=0.5u   ng=1
+XM5_34  so   nb   tail vss  sg13_lv_nmos  w=5u  l=0.5u   ng=1
+XM5_35  so   nb   tail vss  sg13_lv_nmos  w=5u  l=0.5u   ng=1
+
+* sink switch, 7 x 50u / 0.13u
+* Off in power-down, it stacks M5 under so, which M4 holds near vdd, and
+* cuts M5's leakage. 350 um drops under 10 mV at the 3.5 mA, and the
+* replica's own switch of 10 um drops the same at 100 uA.
+XMs5_1  tail en   vss  vss  sg13_lv_nmos  w=50u l=0.13u  ng=10
+XMs5_2  tail en   vss  vss  sg13_lv_nmos  w=50u l=0.13u  ng=10
+XMs5_3  tail en   vss  vss  sg13_lv_nmos  w=50u l=0.13u  ng=10
+XMs5_4  tail en   vss  vss  sg13_lv_nmos  w=50u l=0.13u  ng=10
+XMs5_5  tail en   vss  vss  sg13_lv_nmos  w=50u l=0.13u  ng=10
+XMs5_6  tail en   vss  vss  sg13_lv_nmos  w=50u l=0.13u  ng=10
+XMs5_7  tail en   vss  vss  sg13_lv_nmos  w=50u l=0.13u  ng=10
 
 .ends
