@@ -5,6 +5,7 @@
 
     python3 -m lna.measure sp WIDE.s2p BAND.s2p
     python3 -m lna.measure step HIGH.s2p LOW.s2p
+    python3 -m lna.measure supply high low third
     python3 -m lna.measure noise NOISE.txt --source-ohms 50
     python3 -m lna.measure iip3 TRAN.txt --pin-dbm -25 --f1 2.44e9 --f2 2.46e9 --start 20e-9 --stop 70e-9
     python3 -m lna.measure tran TRAN.txt --f0 2.44e9 --emf 0.02 --high 380e-9 --low 520e-9 --cycles 100
@@ -132,6 +133,59 @@ def step_figures(high_path, low_path):
         raise MeasureError("the two ranges were not run on one frequency grid")
     step = decibels(high[:, 1, 0]) - decibels(low[:, 1, 0])
     return {"step_min_db": float(numpy.min(step)), "step_max_db": float(numpy.max(step))}
+
+
+def supply_figures(ranges, locate=Path):
+    """S21 and step shifts of a supply line against an ideal supply, and K and |Delta| with it.
+
+    Each range NAME is read from NAME_ideal.s2p and NAME_line.s2p (the band)
+    and NAME_line_wide.s2p. The steps are taken between neighbouring ranges
+    in the order given.
+    """
+    if not ranges:
+        raise MeasureError("no range named")
+    band = {}
+    stable = []
+    grid = None
+    for name in ranges:
+        ideal_frequency, ideal = read_touchstone(locate(f"{name}_ideal.s2p"))
+        line_frequency, line = read_touchstone(locate(f"{name}_line.s2p"))
+        _, wide = read_touchstone(locate(f"{name}_line_wide.s2p"))
+        grid = ideal_frequency if grid is None else grid
+        for frequency in (ideal_frequency, line_frequency):
+            if len(frequency) != len(grid) or numpy.any(numpy.abs(frequency - grid) > 1):
+                raise MeasureError(f"the {name} range was not run on the grid of the others, with and without the line")
+        band[name] = (decibels(ideal[:, 1, 0]), decibels(line[:, 1, 0]))
+        stable.append(numpy.concatenate([wide, line]))
+
+    figures = {}
+    worst_shift = 0.0
+    for name, (ideal_db, line_db) in band.items():
+        shift = line_db - ideal_db
+        worst = shift[int(numpy.argmax(numpy.abs(shift)))]
+        figures[f"{name}_s21_ideal_db"] = float(numpy.min(ideal_db))
+        figures[f"{name}_s21_line_db"] = float(numpy.min(line_db))
+        figures[f"{name}_s21_shift_db"] = float(worst)
+        worst_shift = max(worst_shift, abs(float(worst)))
+    figures["s21_shift_db"] = worst_shift
+
+    worst_step = 0.0
+    for upper, lower in zip(ranges, ranges[1:]):
+        ideal_step = band[upper][0] - band[lower][0]
+        line_step = band[upper][1] - band[lower][1]
+        shift = line_step - ideal_step
+        worst = shift[int(numpy.argmax(numpy.abs(shift)))]
+        figures[f"{upper}_{lower}_step_ideal_db"] = float(numpy.min(ideal_step))
+        figures[f"{upper}_{lower}_step_line_db"] = float(numpy.min(line_step))
+        figures[f"{upper}_{lower}_step_shift_db"] = float(worst)
+        worst_step = max(worst_step, abs(float(worst)))
+    if len(ranges) > 1:
+        figures["step_shift_db"] = worst_step
+
+    both = numpy.concatenate(stable)
+    figures["k_min"] = float(numpy.min(rollett_k(both)))
+    figures["delta_max"] = float(numpy.max(delta(both)))
+    return figures
 
 
 # --------------------------------------------------------------------------
@@ -266,6 +320,8 @@ def main(argv=None):
     step = commands.add_parser("step")
     step.add_argument("high")
     step.add_argument("low")
+    supply = commands.add_parser("supply")
+    supply.add_argument("ranges", nargs="+")
     noise = commands.add_parser("noise")
     noise.add_argument("table")
     noise.add_argument("--source-ohms", type=float, default=50.0)
@@ -290,6 +346,8 @@ def main(argv=None):
             figures = sp_figures(in_run_folder(arguments.wide), in_run_folder(arguments.band))
         elif arguments.command == "step":
             figures = step_figures(in_run_folder(arguments.high), in_run_folder(arguments.low))
+        elif arguments.command == "supply":
+            figures = supply_figures(arguments.ranges, in_run_folder)
         elif arguments.command == "noise":
             figures = noise_figures(in_run_folder(arguments.table), arguments.source_ohms)
         elif arguments.command == "iip3":

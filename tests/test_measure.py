@@ -62,6 +62,73 @@ def test_step_needs_one_grid():
         measure.step_figures(CASES / "step_high.s2p", CASES / "step_low_other_grid.s2p")
 
 
+
+# supply line against ideal supply
+
+def write_s2p(path, rows):
+    lines = ["! two-port case", "# Hz S RI R 50"]
+    for frequency, s11, s21, s12, s22 in rows:
+        lines.append(f"{frequency:.4e}  {s11} 0  {s21} 0  {s12} 0  {s22} 0")
+    path.write_text("\n".join(lines) + "\n")
+
+
+def supply_case(folder, s21, grid=(2.40e9, 2.44e9, 2.48e9)):
+    # s21[range][supply] lists S21 over the band; the wide file is flat and stable
+    for name, cases in s21.items():
+        for supply, values in cases.items():
+            write_s2p(folder / f"{name}_{supply}.s2p",
+                      [(frequency, 0.1, value, 0.01, 0.2) for frequency, value in zip(grid, values)])
+        write_s2p(folder / f"{name}_line_wide.s2p",
+                  [(frequency, 0.1, 1.0, 0.01, 0.2) for frequency in (1e8, 1e9, 1e10)])
+
+
+def test_supply_shifts(tmp_path):
+    supply_case(tmp_path, {
+        "high":  {"ideal": [10, 10, 10], "line": [10, 9, 10]},
+        "low":   {"ideal": [3, 3, 3],    "line": [3, 3, 3.3]},
+        "third": {"ideal": [1, 1, 1],    "line": [1, 1, 1]},
+    })
+    figures = measure.supply_figures(["high", "low", "third"], lambda name: tmp_path / name)
+    assert figures["high_s21_shift_db"] == pytest.approx(db(0.9), abs=1e-6)
+    assert figures["low_s21_shift_db"] == pytest.approx(db(1.1), abs=1e-6)
+    assert figures["third_s21_shift_db"] == pytest.approx(0, abs=1e-9)
+    assert figures["s21_shift_db"] == pytest.approx(-db(0.9), abs=1e-6)
+    assert figures["high_s21_line_db"] == pytest.approx(db(9), abs=1e-6)
+    assert figures["high_s21_ideal_db"] == pytest.approx(db(10), abs=1e-6)
+    # at 2.44 GHz the high-to-low step loses db(0.9); at 2.48 GHz the low-to-third step gains db(1.1)
+    assert figures["high_low_step_shift_db"] == pytest.approx(db(0.9), abs=1e-6)
+    assert figures["low_third_step_shift_db"] == pytest.approx(db(1.1), abs=1e-6)
+    assert figures["step_shift_db"] == pytest.approx(-db(0.9), abs=1e-6)
+    assert figures["high_low_step_ideal_db"] == pytest.approx(db(10 / 3), abs=1e-6)
+
+
+def test_supply_stability_covers_band_and_wide(tmp_path):
+    supply_case(tmp_path, {"high": {"ideal": [10, 10, 10], "line": [10, 10, 10]}})
+    # an unstable point in the band file with the line must be seen
+    write_s2p(tmp_path / "high_line.s2p",
+              [(2.40e9, 0.1, 10, 0.01, 0.2), (2.44e9, 0.9, 2, 0.1, 0.9), (2.48e9, 0.1, 10, 0.01, 0.2)])
+    figures = measure.supply_figures(["high"], lambda name: tmp_path / name)
+    assert figures["delta_max"] == pytest.approx(0.61, rel=1e-6)
+    assert figures["k_min"] == pytest.approx(-0.24790 / 0.4, rel=1e-6)
+    assert "step_shift_db" not in figures
+
+
+def test_supply_needs_one_grid(tmp_path):
+    supply_case(tmp_path, {"high": {"ideal": [10, 10, 10], "line": [10, 10, 10]}})
+    supply_case(tmp_path, {"low": {"ideal": [3, 3, 3], "line": [3, 3, 3]}}, grid=(2.40e9, 2.45e9, 2.48e9))
+    with pytest.raises(measure.MeasureError, match="grid"):
+        measure.supply_figures(["high", "low"], lambda name: tmp_path / name)
+
+
+def test_supply_missing_case_fails(tmp_path, monkeypatch, capsys):
+    supply_case(tmp_path, {"high": {"ideal": [10, 10, 10], "line": [10, 10, 10]}})
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["supply", "high", "low"]) == 2
+    output = capsys.readouterr()
+    assert "low_ideal.s2p" in output.err
+    assert " = " not in output.out
+
+
 # noise figure
 
 def test_noise_factor_of_two():
