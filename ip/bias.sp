@@ -1,7 +1,7 @@
 * ==========================================================================
 * bias.sp    reference mirrors, M1 and M5 replicas, cascode gate
 * ==========================================================================
-.subckt bias iref g vcas nb en enb vdd vss
+.subckt bias iref g vcas nb tail en enb vdd vss
 
 * enable inverter, on vdd
 XMen   enb   en    vss   vss   sg13_lv_nmos  w=1u     l=0.13u  ng=1
@@ -69,12 +69,10 @@ XM10d  nb    pb    vdd   vdd   sg13_lv_pmos  w=16u  l=2u     ng=1
 
 * M5 replica
 * one M5 finger at 100 uA, so the 35 fingers of M5 take 3.5 mA
+* Its source shares M5's tail above the sink switch, so the 35:1 ratio
+* holds through the switch's drop.
 XM5r   nb    nb    tail  vss   sg13_lv_nmos  w=5u   l=0.5u   ng=1
 
-* replica of the sink switch
-* one 35th of M5's 350 um switch, so both drop the same and the 35:1
-* ratio holds
-XMs5r  tail  en    vss   vss   sg13_lv_nmos  w=10u    l=0.13u  ng=2
 
 * nb pull-down, holds M5 off
 * minimum width, it only discharges nb

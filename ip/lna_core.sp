@@ -12,10 +12,10 @@
 * signal path
 Xcs     g    src  x      out  vcas  vss  cs_cascode
 Xsteer  x    out  vdump  lg   lg2   enb  vdd  vss  steer
-Xbuf    out  so   nb     en   vdd   vss        sf_buffer
+Xbuf    out  so   nb     tail  en   vdd  vss   sf_buffer
 
 * bias
-Xbias   iref  g  vcas  nb  en  enb  vdd  vss   bias
+Xbias   iref  g  vcas  nb  tail  en  enb  vdd  vss   bias
 
 * dump node and supply decoupling
 Xsupply vdump  vdd  vss                        supply

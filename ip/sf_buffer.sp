@@ -1,7 +1,7 @@
 * ==========================================================================
 * sf_buffer.sp    source follower and sink for the 50 ohm output
 * ==========================================================================
-.subckt sf_buffer out so nb en vdd vss
+.subckt sf_buffer out so nb tail en vdd vss
 
 * follower, 50 x 5u / 0.13u
 * 250u gives gm/ID = 11.2 S/V at 3.6 mA (tt), so gm*50 ohm is about 2.
@@ -101,8 +101,8 @@ XM5_35  so   nb   tail vss  sg13_lv_nmos  w=5u  l=0.5u   ng=1
 
 * sink switch, 7 x 50u / 0.13u
 * Off in power-down, it stacks M5 under so, which M4 holds near vdd, and
-* cuts M5's leakage. 350 um drops under 10 mV at the 3.5 mA, and the
-* replica's own switch of 10 um drops the same at 100 uA.
+* cuts M5's leakage. 350 um drops under 10 mV at the 3.6 mA. M5r's source
+* sits on tail as well, so the replica sees exactly the sink's drop.
 XMs5_1  tail en   vss  vss  sg13_lv_nmos  w=50u l=0.13u  ng=10
 XMs5_2  tail en   vss  vss  sg13_lv_nmos  w=50u l=0.13u  ng=10
 XMs5_3  tail en   vss  vss  sg13_lv_nmos  w=50u l=0.13u  ng=10

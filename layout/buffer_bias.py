@@ -142,14 +142,8 @@ def sink_row(cell, devices):
     kit.rect(cell, "Metal2", 1.4, y - 1.8, 38.6, y - 0.8)
     vias(cell, "Via1", 1.63, y - 1.77, 38.37, y - 0.83)
 
-    # M5 sources on tail, in two parts about M5r, whose source stays on vss
-    source = diode + 0.15
-    kit.rect(cell, "Metal2", 1.4, y - 0.5, source - STRIP / 2 - 0.3, y + 2.25)
-    kit.rect(cell, "Metal2", source + STRIP / 2 + 0.3, y - 0.5, 38.6, y + 2.25)
-    kit.rect(cell, "Metal2", source - STRIP / 2, y - 1.0, source + STRIP / 2, y + 2.25)
-    for x in (source - 2.0, source + 1.4):
-        vias(cell, "Via2", x, y, x + 0.6, y + 0.6)
-    kit.rect(cell, "Metal3", source - 2.0, y, source + 2.0, y + 0.6)
+    # M5 and M5r sources on tail, above the sink switch
+    kit.rect(cell, "Metal2", 1.4, y - 0.5, 38.6, y + 2.25)
     return left, end
 
 
