@@ -4,10 +4,11 @@
 PYTHON   := .venv/bin/python
 SYSTEM_PYTHON ?= /usr/bin/python3
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES  := sp_hg sp_lg step noise_hg iip3_lg iip3_hg tran
+BENCHES  := sp_hg sp_lg step noise_hg iip3_lg iip3_hg tran powerdown wake supply sp_vlg step_vlg iip3_vlg
 JOBS     ?= $(shell nproc)
 GDS      := build/gds/lna_core.gds
-CROSSINGS := ss_cold_fastrc,ss_hot_fastrc,ff_cold_slowrc,ff_hot_lowvdd
+CROSSINGS := ss_cold_fastrc,ss_hot_fastrc,ff_cold_slowrc,ff_hot_lowvdd,ff_hot_highvdd
+CROSSING_BENCHES := sp_hg sp_lg step noise_hg tran powerdown step_vlg supply
 LINEARITY := build/linearity
 HG_TONE    := -30,-22,-18
 LG_TONE    := -20,-12,-8
@@ -65,8 +66,8 @@ typical: gds
 
 # crossings of the ranges, once outside CI
 crossings: gds
-	signoff sim -j 3 --out build/crossings crossings/crossings.toml sp_hg sp_lg step noise_hg tran --corner $(CROSSINGS) --samples 0
-	$(PYTHON) -m lna.crossings build/crossings/spec doc/crossings.rst "make crossings"
+	signoff sim -j 3 --out build/crossings crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0
+	$(PYTHON) -m lna.crossings build/crossings/spec doc/crossings.rst "make crossings" $$(git rev-parse --short HEAD) $$(date +%Y-%m-%d)
 
 # compression and blocker points at tt, once outside CI
 linearity: gds

@@ -68,7 +68,7 @@ MARGIN  = 0.9      # row edge to the first track
 PAD     = 0.3      # gate contact pad
 PORT    = 1.0      # port pad side
 WELL    = 0.31     # NWell around PMOS Activ
-TIE_EVERY = 8      # devices between tie columns
+TIE_EVERY = 6      # devices between tie columns
 
 
 def nmos(width, length):

@@ -3,7 +3,7 @@
 # ==========================================================================
 """Types doc/crossings.rst from the runs of make crossings.
 
-    python3 -m lna.crossings build/crossings/spec doc/crossings.rst "make crossings"
+    python3 -m lna.crossings build/crossings/spec doc/crossings.rst "make crossings" COMMIT DATE
 """
 
 import re
@@ -17,8 +17,9 @@ CORNERS = {
     "ss_hot_fastrc":  "ss, 1.08 V, 85 C, res and cap bcs",
     "ff_cold_slowrc": "ff, 1.32 V, -40 C, res and cap wcs",
     "ff_hot_lowvdd":  "ff, 1.08 V, 85 C, res and cap typical",
+    "ff_hot_highvdd": "ff, 1.32 V, 85 C, res and cap typical (the worst leakage)",
 }
-BENCHES = ["sp_hg", "sp_lg", "step", "noise_hg", "tran"]
+BENCHES = ["sp_hg", "sp_lg", "step", "noise_hg", "tran", "powerdown", "step_vlg", "supply"]
 EXTRA = ["tran.core_hg_ma", "tran.core_shift_pct", "tran.x_min", "tran.vcas_min"]
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)(\s|$)")
 
@@ -38,8 +39,9 @@ def figures(folder):
 
 
 def rows():
-    limits = tomllib.loads((ROOT / "signoff" / "lna.limits.toml").read_text())
-    for row in limits["spec"]:
+    specification = tomllib.loads((ROOT / "signoff" / "lna.limits.toml").read_text())["spec"]
+    own = tomllib.loads((ROOT / "signoff" / "lna.toml").read_text()).get("spec", [])
+    for row in specification + own:
         if row.get("samples") or row.get("corners") or row.get("stretch"):
             continue
         if row["figure"].split(".")[0] not in BENCHES:
@@ -66,7 +68,7 @@ def bound(row):
     return " and ".join(parts)
 
 
-def table(spec, run):
+def table(spec, run, commit="", date=""):
     values = {}
     for corner in CORNERS:
         for bench in spec.iterdir():
@@ -79,10 +81,10 @@ def table(spec, run):
         "lna2g4 at the crossings of ranges",
         "=================================",
         "",
-        "The benches ``sp_hg``, ``sp_lg``, ``step``, ``noise_hg`` and ``tran`` were run",
-        f"once on the extracted core by ``{run}``, at the four crossings of the",
-        "specification's ranges listed below. This file was typed from those runs by",
-        "``lna/crossings.py``.",
+        "The benches " + ", ".join(f"``{bench}``" for bench in BENCHES) + " were run",
+        f"once on the extracted core by ``{run}`` on commit {commit} ({date}), at the",
+        f"{len(CORNERS)} crossings of the specification's ranges listed below. This file was typed",
+        "from those runs by ``lna/crossings.py``.",
         "",
     ]
     lines += [".. list-table::", "   :header-rows: 1", "", "   * - Corner", "     - Conditions"]
@@ -122,14 +124,14 @@ def table(spec, run):
 
 
 def main(argv):
-    if len(argv) != 4:
+    if len(argv) != 6:
         print(__doc__.strip().split("\n")[-1].strip(), file=sys.stderr)
         return 2
     spec = Path(argv[1])
     if not spec.is_dir():
         print(f"crossings: no runs in {spec}", file=sys.stderr)
         return 2
-    text, missed = table(spec, argv[3])
+    text, missed = table(spec, argv[3], argv[4], argv[5])
     Path(argv[2]).write_text(text)
     for entry in missed:
         print(f"crossings: {entry}")

@@ -18,7 +18,10 @@ from lna.measure import (MeasureError, dbm, in_run_folder, print_figures, read_t
                          transducer_gain_db)
 from lna.model import available_dbm, emf_amplitude
 CURVES = {"compress": "compression", "desense": "desense"}
-RANGES = {0: "high", 1: "low"}
+RANGES = ("high", "low", "third")
+
+# range pins of each range; lg2 selects the third range whatever lg is
+PINS = {(0.0, 0.0): "high", (1.0, 0.0): "low", (0.0, 1.0): "third", (1.0, 1.0): "third"}
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 
 # swept parameter of each deck, and the figure of post that reads it back
@@ -78,17 +81,18 @@ def point(bench, folder):
     """(curve, range, level in dBm, gain in dB) of one run folder."""
     parameter, readback = SWEPT[bench]
     figures = printed(folder)
-    missing = [name for name in ("low_gain", parameter, readback, "gain_db") if name not in figures]
+    missing = [name for name in ("low_gain", "third", parameter, readback, "gain_db") if name not in figures]
     if missing:
         raise MeasureError(f"{folder} printed no {', '.join(missing)}")
-    if figures["low_gain"] not in RANGES:
-        raise MeasureError(f"{folder}: low_gain = {figures['low_gain']:g} is neither range")
+    pins = (figures["low_gain"], figures["third"])
+    if pins not in PINS:
+        raise MeasureError(f"{folder}: low_gain = {pins[0]:g} and third = {pins[1]:g} name no range")
     level = figures[parameter]
     if abs(figures[readback] - level) > LEVEL_TOLERANCE_DB:
         raise MeasureError(f"{folder}: {parameter} = {level:g}, but the source gave {figures[readback]:.3f} dBm")
     if not math.isfinite(figures["gain_db"]):
         raise MeasureError(f"{folder}: gain_db is not finite")
-    return CURVES[bench], RANGES[int(figures["low_gain"])], level, figures["gain_db"]
+    return CURVES[bench], PINS[pins], level, figures["gain_db"]
 
 
 def points(runs):
@@ -109,7 +113,7 @@ def points(runs):
     if repeated:
         twice = ", ".join(f"{curve} {name} {level:g} dBm" for curve, name, level in repeated)
         raise MeasureError(f"run more than once: {twice}")
-    absent = [f"{curve} {name}" for curve in CURVES.values() for name in RANGES.values()
+    absent = [f"{curve} {name}" for curve in CURVES.values() for name in RANGES
               if not any(entry[:2] == (curve, name) for entry in found)]
     if absent:
         raise MeasureError(f"no point of {', '.join(absent)}")

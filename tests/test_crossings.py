@@ -13,7 +13,11 @@ def write_runs(spec, s21_by_corner):
             ("sp_lg", "s21_min_db = 5\ns11_max_db = -18\nk_min = 50\ndelta_max = 0.9\n"),
             ("step", "step_min_db = 10\nstep_max_db = 10.5\n"),
             ("noise_hg", "nf_max_db = 3.1\n"),
-            ("tran", "hg_gain_db = 15\nstep_db = 10\n"),
+            ("tran", "hg_gain_db = 15\nstep_db = 10\niref_max = 0.9\n"),
+            ("powerdown", "pd_current = 0.05\n"),
+            ("step_vlg", "step_min_db = 10\nstep_max_db = 10.4\n"),
+            ("supply", "s21_shift_db = 0.1\nstep_shift_db = 0.1\nk_min = 20\ndelta_max = 0.97\n"
+                       "dump_headroom_v = 0.45\n"),
         ):
             folder = spec / bench / corner
             folder.mkdir(parents=True)
@@ -45,4 +49,5 @@ def test_run_without_figures_is_not_measured(tmp_path):
 
 
 def test_missing_folder_fails(tmp_path):
-    assert crossings.main(["crossings", str(tmp_path / "absent"), str(tmp_path / "out.rst"), "test"]) == 2
+    assert crossings.main(["crossings", str(tmp_path / "absent"), str(tmp_path / "out.rst"), "test", "abc1234",
+                           "2026-12-24"]) == 2

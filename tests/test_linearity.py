@@ -42,32 +42,35 @@ def write_table(path, time, out, emf):
             stream.write(" " + "  ".join(f"{value:.12e}" for value in row) + "\n")
 
 
-def write_run(folder, low_gain, parameters, figures):
+def write_run(folder, low_gain, parameters, figures, third=0):
     folder.mkdir(parents=True)
-    lines = [f"low_gain = {low_gain}"] + [f"{name} = {value}" for name, value in parameters.items()]
+    lines = [f"low_gain = {low_gain}", f"third = {third}"] + [f"{name} = {value}" for name, value in parameters.items()]
     (folder / "run.log").write_text("\n".join(["Circuit: * run at tt", *lines, "No. of Data Rows : 14012"]) + "\n")
     (folder / "post.log").write_text("".join(f"{name} = {value:.6g}\n" for name, value in figures.items()))
 
 
 CURVES = {
-    "compress_hg": ("compress", 0, "tone_dbm",    "wanted_in_dbm",  [-30, -22, -18]),
-    "compress_lg": ("compress", 1, "tone_dbm",    "wanted_in_dbm",  [-20, -12, -8]),
-    "desense_hg":  ("desense",  0, "blocker_dbm", "blocker_in_dbm", [-30, -24, -20]),
-    "desense_lg":  ("desense",  1, "blocker_dbm", "blocker_in_dbm", [-20, -14, -10]),
+    "compress_hg":  ("compress", 0, 0, "tone_dbm",    "wanted_in_dbm",  [-30, -22, -18]),
+    "compress_lg":  ("compress", 1, 0, "tone_dbm",    "wanted_in_dbm",  [-20, -12, -8]),
+    "compress_vlg": ("compress", 0, 1, "tone_dbm",    "wanted_in_dbm",  [-10, -2, 2]),
+    "desense_hg":   ("desense",  0, 0, "blocker_dbm", "blocker_in_dbm", [-30, -24, -20]),
+    "desense_lg":   ("desense",  1, 0, "blocker_dbm", "blocker_in_dbm", [-20, -14, -10]),
+    "desense_vlg":  ("desense",  0, 1, "blocker_dbm", "blocker_in_dbm", [-10, -4, 0]),
 }
 
 
 def write_runs(root, skip=()):
-    """Four sim folders as make linearity leaves them, the gain falling 0.1 dB a dB of level."""
+    """Six sim folders as make linearity leaves them, the gain falling 0.1 dB a dB of level."""
     folders = []
-    for name, (bench, low_gain, parameter, readback, levels) in CURVES.items():
+    for name, (bench, low_gain, third, parameter, readback, levels) in CURVES.items():
         folders.append(root / name)
         for level in levels:
             if (name, level) in skip:
                 continue
-            figures = {"gain_db": 16.0 - 10 * low_gain - 0.1 * (level - levels[0]), readback: level + 0.002}
-            write_run(root / name / "spec" / bench / f"tt_low_gain_{low_gain}.0_{parameter}_{level}.0",
-                      low_gain, {parameter: level}, figures)
+            gain = 16.0 - 10 * low_gain - 20 * third - 0.1 * (level - levels[0])
+            figures = {"gain_db": gain, readback: level + 0.002}
+            write_run(root / name / "spec" / bench / f"tt_low_gain_{low_gain}.0_third_{third}.0_{parameter}_{level}.0",
+                      low_gain, {parameter: level}, figures, third)
     return folders
 
 
@@ -161,16 +164,16 @@ def test_silent_output_fails():
 
 # table of points
 
-def test_twelve_points(tmp_path):
+def test_eighteen_points(tmp_path):
     found = linearity.points(write_runs(tmp_path))
-    assert len(found) == 12
+    assert len(found) == 18
     assert found[0] == ("compression", "high", -30, pytest.approx(16.0))
-    assert found[-1] == ("desense", "low", -10, pytest.approx(5.0))
+    assert found[-1] == ("desense", "third", 0, pytest.approx(-5.0))
     linearity.write_points(tmp_path / "points.csv", "make linearity", found)
     lines = (tmp_path / "points.csv").read_text().splitlines()
     assert lines[0] == "# made by make linearity: transient, extracted core, tt"
     rows = list(csv.DictReader(lines[1:]))
-    assert [row["curve"] for row in rows] == ["compression"] * 6 + ["desense"] * 6
+    assert [row["curve"] for row in rows] == ["compression"] * 9 + ["desense"] * 9
     assert rows[4] == {"curve": "compression", "range": "low", "level_dbm": "-12", "gain_db": "5.200"}
 
 
@@ -183,7 +186,7 @@ def test_missing_folder_fails(tmp_path):
 def test_missing_curve_fails(tmp_path):
     folders = write_runs(tmp_path)
     with pytest.raises(MeasureError, match="no point of desense low"):
-        linearity.points(folders[:3])
+        linearity.points(folders[:3] + folders[3:4])
 
 
 def test_run_without_post_fails(tmp_path):
@@ -211,7 +214,7 @@ def test_empty_bench_folder_fails(tmp_path):
 
 def test_level_not_reaching_the_source_fails(tmp_path):
     folders = write_runs(tmp_path)
-    run = tmp_path / "compress_hg" / "spec" / "compress" / "tt_low_gain_0.0_tone_dbm_-22.0"
+    run = tmp_path / "compress_hg" / "spec" / "compress" / "tt_low_gain_0.0_third_0.0_tone_dbm_-22.0"
     (run / "post.log").write_text("gain_db = 16.1\nwanted_in_dbm = -30\n")
     with pytest.raises(MeasureError, match="source gave"):
         linearity.points(folders)

@@ -2,10 +2,12 @@ compress    one-tone gain compression of lna2g4
 .include ../../ip/lna_top.sp
 .param vdd=1.2
 .param low_gain=0
+.param third=0
 * available power of the tone in dBm, set by --at tone_dbm=...
 .param tone_dbm=-30
 * copies for the control section, which echoes them into the log
 .csparam low_gain={low_gain}
+.csparam third={third}
 .csparam tone_dbm={tone_dbm}
 
 * supply, reference, range pin
@@ -14,7 +16,8 @@ Iref   0     iref  dc 50u
 Rshunt iref  0     1Meg
 Vlg    lgd   0     dc {low_gain*vdd}
 Rlg    lgd   lg    1k
-Vlg2   lg2   0     dc 0
+Vlg2   lg2d  0     dc {third*vdd}
+Rlg2   lg2d  lg2   1k
 Ven    en    0     dc {vdd}
 
 * one tone through 50 ohm, 50 ohm load
@@ -32,6 +35,7 @@ set wr_vecnames
 tran 5p 70n 0 5p
 wrdata compress.txt v(rfout) v(emf)
 echo "low_gain = $&low_gain"
+echo "third = $&third"
 echo "tone_dbm = $&tone_dbm"
 .endc
 .end

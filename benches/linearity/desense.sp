@@ -2,11 +2,13 @@ desense    small-signal gain of lna2g4 beside a blocker
 .include ../../ip/lna_top.sp
 .param vdd=1.2
 .param low_gain=0
+.param third=0
 * available powers in dBm, set by --at wanted_dbm=... blocker_dbm=...
 .param wanted_dbm=-50
 .param blocker_dbm=-30
 * copies for the control section, which echoes them into the log
 .csparam low_gain={low_gain}
+.csparam third={third}
 .csparam wanted_dbm={wanted_dbm}
 .csparam blocker_dbm={blocker_dbm}
 
@@ -16,7 +18,8 @@ Iref   0     iref  dc 50u
 Rshunt iref  0     1Meg
 Vlg    lgd   0     dc {low_gain*vdd}
 Rlg    lgd   lg    1k
-Vlg2   lg2   0     dc 0
+Vlg2   lg2d  0     dc {third*vdd}
+Rlg2   lg2d  lg2   1k
 Ven    en    0     dc {vdd}
 
 * wanted tone and blocker through 50 ohm, 50 ohm load
@@ -35,6 +38,7 @@ set wr_vecnames
 tran 5p 70n 0 5p
 wrdata desense.txt v(rfout) v(emf)
 echo "low_gain = $&low_gain"
+echo "third = $&third"
 echo "wanted_dbm = $&wanted_dbm"
 echo "blocker_dbm = $&blocker_dbm"
 .endc
