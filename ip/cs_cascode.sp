@@ -71,9 +71,10 @@ XM1_59  x  g  src  vss  sg13_lv_nmos  w=5u  l=0.13u  ng=1  rfmode=1
 XM1_60  x  g  src  vss  sg13_lv_nmos  w=5u  l=0.13u  ng=1  rfmode=1
 
 * fixed cascode group M2
-* 10 fingers of the M1 unit against the 22 of the switched group sets
-* the step. Its gate vcas is shared with the replica's copy only.
-XM2  out  vcas  x  vss  sg13_lv_nmos  w=50u  l=0.13u  ng=10
+* Three fingers of the M1 unit, which alone feed out in the third range.
+* The other seven of the ten that feed out in low gain are M2a in steer.
+* Its gate vcas is shared with the replica's copy only.
+XM2  out  vcas  x  vss  sg13_lv_nmos  w=15u  l=0.13u  ng=3
 
 * gate-source capacitor Cex
 * 0.4 pF, fixed through the sizing sweep, adds to Cgs so Lg and its loss

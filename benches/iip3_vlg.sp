@@ -1,0 +1,34 @@
+iip3_vlg    two-tone IIP3 of lna2g4 in the third range
+.include ../ip/lna_top.sp
+.param vdd=1.2
+.param low_gain=1
+* -25 dBm available a tone: emf amplitude sqrt(8 * 50 ohm * P)
+.param tone={sqrt(8*50*1e-3*pow(10,-2.5))}
+
+* supply, reference, range pins
+Vdd    vdd   0     {vdd}
+Iref   0     iref  dc 50u
+Rshunt iref  0     1Meg
+Vlg    lgd   0     dc {low_gain*vdd}
+Rlg    lgd   lg    1k
+Vlg2   lg2d  0     dc {vdd}
+Rlg2   lg2d  lg2   1k
+Ven    en    0     dc {vdd}
+
+* two tones through 50 ohm, 50 ohm load
+V1     t1     0      dc 0 sin(0 {tone} 2.44G)
+V2     t2     t1     dc 0 sin(0 {tone} 2.46G)
+Rsrc   t2     rfin   50
+Rload  rfout  0      50
+
+Xdut   rfin  rfout  lg  lg2  en  iref  vdd  0  lna_top
+
+.options method=gear reltol=1e-4
+.control
+set wr_singlescale
+set wr_vecnames
+* 5 ps is the largest step within 0.2 dB of IIP3 and gain at 2 ps (tt)
+tran 5p 70n 0 5p
+wrdata iip3.txt v(rfout)
+.endc
+.end

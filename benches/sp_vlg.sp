@@ -1,0 +1,29 @@
+sp_vlg    S-parameters of lna2g4 in the third range
+.include ../ip/lna_top.sp
+.param vdd=1.2
+
+* supply, reference, range pins
+Vdd    vdd   0     {vdd}
+Iref   0     iref  dc 50u
+Rshunt iref  0     1Meg
+Vlg    lgd   0     dc {vdd}
+Rlg    lgd   lg    1k
+Vlg2   lg2d  0     dc {vdd}
+Rlg2   lg2d  lg2   1k
+Ven    en    0     dc {vdd}
+
+* ports, 50 ohm each
+Vp1    rfin   0  dc 0 ac 1 portnum 1 z0 50
+Vp2    rfout  0  dc 0 ac 1 portnum 2 z0 50
+
+Xdut   rfin  rfout  lg  lg2  en  iref  vdd  0  lna_top
+
+.control
+sp dec 40 0.1G 10G
+let Rbase = 50
+wrs2p sp_wide.s2p
+sp lin 9 2.40G 2.48G
+let Rbase = 50
+wrs2p sp_band.s2p
+.endc
+.end

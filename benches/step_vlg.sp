@@ -1,0 +1,32 @@
+step_vlg    step from low gain to the third range, on one mismatch sample
+.include ../ip/lna_top.sp
+.param vdd=1.2
+.param third=0
+
+* supply, reference, range pins
+Vdd    vdd   0     {vdd}
+Iref   0     iref  dc 50u
+Rshunt iref  0     1Meg
+Vlg    lgd   0     dc {vdd}
+Rlg    lgd   lg    1k
+Vlg2   lg2d  0     dc {third*vdd}
+Rlg2   lg2d  lg2   1k
+Ven    en    0     dc {vdd}
+
+* ports, 50 ohm each
+Vp1    rfin   0  dc 0 ac 1 portnum 1 z0 50
+Vp2    rfout  0  dc 0 ac 1 portnum 2 z0 50
+
+Xdut   rfin  rfout  lg  lg2  en  iref  vdd  0  lna_top
+
+.control
+sp lin 9 2.40G 2.48G
+let Rbase = 50
+wrs2p step_low.s2p
+alterparam third=1
+reset
+sp lin 9 2.40G 2.48G
+let Rbase = 50
+wrs2p step_third.s2p
+.endc
+.end
