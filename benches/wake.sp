@@ -11,7 +11,7 @@ wake    lna2g4 gain after en rises, then the third range and back
 .param cycle={1/2.44G}
 .param width={25*cycle}
 .param wake={300n}
-.param windows=60
+.param windows=50
 .param tone_on={wake - width}
 .param tone_off={wake + windows*width}
 .param third={tone_off + 50n}
@@ -98,8 +98,8 @@ meas tran load_high avg load from=$&before_third to=$&third
 meas tran load_third avg load from=$&before_back to=$&back
 meas tran load_back avg load from=$&before_stop to=$&stop
 let band = 0.01*abs(load_high)
-let late_third = (time gt third)*(time lt back)*(abs(load - load_third) gt band)*(time - third)
-let late_back = (time gt back)*(abs(load - load_back) gt band)*(time - back)
+let late_third = (time gt third)*(time lt back)*(abs(load - load_third) gt band)*abs(time - third)
+let late_back = (time gt back)*(abs(load - load_back) gt band)*abs(time - back)
 let settle_third_ns = 1e9*vecmax(late_third)
 let settle_back_ns = 1e9*vecmax(late_back)
 print settle_third_ns settle_back_ns

@@ -22,8 +22,9 @@ XM8    pb    pb    vdd   vdd   sg13_lv_pmos  w=16u  l=2u     ng=1
 * power-down switches of the PMOS side
 * The switch sits in M7's drain and never in M6's source, because M6 must
 * give the reference a path while vdd is still low (iref stays below 1.32 V).
-* 10u/0.13u, a few mV at 25 uA with pb as low as 0.4 V
-XMs7   pb    en    copy  vss   sg13_lv_nmos  w=10u    l=0.13u  ng=1
+* 40u/0.13u stays under 10 mV at 25 uA, although its source sits at pb
+* (0.41 to 0.74 V) and leaves it little overdrive.
+XMs7   pb    en    copy  vss   sg13_lv_nmos  w=40u    l=0.13u  ng=4
 * pull-up, holds every PMOS copy off
 XMpb   pb    en    vdd   vdd   sg13_lv_pmos  w=1u     l=0.13u  ng=1
 
