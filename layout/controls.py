@@ -16,7 +16,11 @@ SWITCHES = [
     ("Men",  "n", 1.0,  0.13, "vss",   "en",    "enb",   None),
     ("Mep",  "p", 2.0,  0.13, "vdd",   "en",    "enb",   "vdd"),
     # bias switches
-    ("Ms7",  "n", 10.0, 0.13, "copy",  "en",    "pb",    None),
+    # M7's switch, four 10 um fingers in parallel
+    ("Ms7a", "n", 10.0, 0.13, "copy",  "en",    "pb",    None),
+    ("Ms7b", "n", 10.0, 0.13, "copy",  "en",    "pb",    None),
+    ("Ms7c", "n", 10.0, 0.13, "copy",  "en",    "pb",    None),
+    ("Ms7d", "n", 10.0, 0.13, "copy",  "en",    "pb",    None),
     ("Mpb",  "p", 1.0,  0.13, "vdd",   "en",    "pb",    "vdd"),
     ("Mrd",  "n", 1.0,  0.13, "vss",   "enb",   "rd",    None),
     ("Mrc",  "p", 2.0,  0.13, "vdd",   "enb",   "rctop", "vdd"),

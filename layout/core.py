@@ -19,7 +19,7 @@ CHANNEL_GAP = 2.5      # signal row top to the first track
 X_STAGE     = 12.0
 X_BUFFER    = 82.0
 X_SWITCHES  = 135.0
-X_LOGIC     = 180.0
+LOGIC_GAP   = 6.0      # switches to the range logic
 X_PASSIVES  = 12.0
 X_FILTERS   = 150.0
 
@@ -141,10 +141,11 @@ def draw(folder):
     buffer = place(cell, buffer_bias.draw(os.path.join(folder, "buffer_bias")), (X_BUFFER, ya))
     switch_cell = controls.draw(os.path.join(folder, "switches"), "switches", controls.SWITCHES)
     logic_cell = controls.draw(os.path.join(folder, "logic"), "logic", controls.LOGIC)
-    switch_top = switch_cell[0].bounding_box()[1][1]
+    (_, _), (switch_right, switch_top) = switch_cell[0].bounding_box()
     logic_top = logic_cell[0].bounding_box()[1][1]
+    x_logic = kit.snap(X_SWITCHES + switch_right + LOGIC_GAP)
     switches = place(cell, switch_cell, (X_SWITCHES, ya + switch_top + 0.3), mirror=True)
-    logic = place(cell, logic_cell, (X_LOGIC, ya + logic_top + 0.3), mirror=True)
+    logic = place(cell, logic_cell, (x_logic, ya + logic_top + 0.3), mirror=True)
     row_top = cell.bounding_box()[1][1]
 
     channel = Channel(cell, kit.snap(row_top + CHANNEL_GAP))

@@ -83,12 +83,24 @@ def run_text(text, folder, title, timeout=1800):
                           capture_output=True, text=True, timeout=timeout)
     log = done.stdout + done.stderr
     (folder / f"{title}.log").write_text(log)
-    bad = re.search(r"(?im)^(error|fatal)\b.*|timestep too small.*|simulation\(s\) aborted"
-                    r"|no such vector.*|singular matrix.*", log)
-    if done.returncode != 0 or bad:
-        reason = bad.group(0) if bad else f"exit code {done.returncode}"
+    reason = failure(log, done.returncode)
+    if reason:
         raise RuntimeError(f"ngspice failed in {deck}: {reason}")
     return log
+
+
+def failure(log, returncode):
+    """Why a run failed, from its log and exit code, or None when it did not."""
+    bad = re.search(r"(?im)^(error|fatal)\b.*|timestep too small.*|simulation\(s\) aborted"
+                    r"|no such vector.*", log)
+    # A singular first Newton step that gmin or source stepping then solves
+    # leaves a converged operating point; any other singular matrix fails.
+    singular = re.search(r"singular matrix.*", log)
+    if singular and not re.search(r"(gmin|source) stepping completed", log):
+        bad = bad or singular
+    if bad:
+        return bad.group(0)
+    return f"exit code {returncode}" if returncode else None
 
 
 def values(log):

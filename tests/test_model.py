@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy
 import pytest
 
-from lna import blocks, model
+from lna import blocks, model, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -277,3 +277,22 @@ def test_transient_operating_point_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(blocks, "deck_text", lambda *arguments: "")
     with pytest.raises(model.ModelError, match="operating point"):
         blocks.run("core_op", tmp_path, "header.spice", "cells.spice", {})
+
+
+# ngspice logs
+
+def test_singular_start_solved_by_gmin_stepping_passes():
+    log = ("Warning: singular matrix:  check node x.vdm\nNote: Starting dynamic gmin stepping\n"
+           "Note: Dynamic gmin stepping completed\nvg0 = 0.5\n")
+    assert spice.failure(log, 0) is None
+
+
+def test_singular_matrix_left_unsolved_fails():
+    log = "Warning: singular matrix:  check node x.vdm\nvg0 = 0.5\n"
+    assert "singular matrix" in spice.failure(log, 0)
+
+
+def test_error_or_exit_code_fails():
+    assert spice.failure("Error: no such model\n", 0).startswith("Error")
+    assert spice.failure("vg0 = 0.5\n", 1) == "exit code 1"
+    assert spice.failure("Note: Dynamic gmin stepping completed\ntimestep too small\n", 0) == "timestep too small"
