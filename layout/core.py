@@ -208,11 +208,12 @@ def draw(folder):
     turn(cell, rise, vdd_bus)
     add("vdd", rise)
 
-    # switches and logic, ports on their top edges already on Metal4
-    for net in ("vss", "enb", "vdd", "copy", "pb", "rd", "rctop", "nb", "vcas", "en"):
-        add(net, channel.riser(net, switches[net][0], x=switches[net][0][0]))
-    for net in ("vss", "vsth", "enb", "drvsh", "drvst", "drvah", "drvat", "lg2b", "lg2d"):
-        add(net, channel.riser(net, logic[net][0], x=logic[net][0][0]))
+    # switches and logic, ports on their top edges already on Metal4; nets
+    # that stay inside a block have no track
+    for block in (switches, logic):
+        for net in TRACKS:
+            if net in block:
+                add(net, channel.riser(net, block[net][0], x=block[net][0][0]))
 
     # ======================================================================
     # passives and filters down into the channel
