@@ -200,3 +200,94 @@ kept below.
        integration and a free step. The two-tone benches use a 5 ps step,
        the largest within 0.2 dB of 2 ps at tt (README, section 6).
      - ``.ci/run`` prints its wall time.
+
+3. Findings on the modes and the supply decoupling
+==================================================
+
+The power-down, the third range and the supply decoupling were reviewed
+before they were built, and one more measurement at review gave DR-26.
+Each finding is covered as below. The figures named here are those of
+``signoff run --release signoff/lna.toml`` on the extracted core, given in
+the README (section 3) and the datasheet (section 5).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - DR-19
+     - A bank on vdd sized for the low-gain range cannot hold the third
+       range, where 29 fingers dump against 3 that feed the load.
+     - serious
+     - M3 and M3a dump into their own node vdump, fed from vdd through two
+       RC sections of about 50 ohm and 10 pF (``ip/supply.sp``). A bank of
+       40 pF of cap_cmim sits on vdd, with 10 pF more behind a 5 ohm rppd
+       that damps its resonance with the line. 20 pF left the step from
+       low gain to the third range 0.5 dB off with the line
+       (``doc/failures.rst``).
+     - ``supply`` (``supply_s21_shift``, ``supply_step_shift``,
+       ``supply_k``, ``supply_delta``, ``supply_dump_headroom``) in every
+       range at every corner.
+   * - DR-20
+     - A power-down switch in M6's source either leaves the reference no
+       path while vdd is low or moves every bias current.
+     - serious
+     - The switch sits in M7's drain (Ms7, four 10 um fingers, under
+       10 mV at 25 uA), and M6 stays a plain diode.
+     - ``tran`` prints ``iref_max`` with the reference on before vdd
+       (row ``iref_max``).
+   * - DR-21
+     - From high gain to the third range both switched pairs turn over,
+       and while they cross only M2's three fingers carry M1's current.
+     - serious
+     - The pair of seven is driven through an rppd and cap_cmim of about
+       87 ns ahead of its inverters, so it turns over 63 to 82 ns after
+       the pair of 22 in both directions (schematic, tt to ss_cold).
+     - ``wake`` switches from high gain to the third range and back and
+       prints ``mode_x_min`` and both settling times at every corner.
+   * - DR-22
+     - M4 goes on charging so and Cout in weak inversion after the ramp,
+       so a short bench reads the charging, not the off current.
+     - minor
+     - ``powerdown`` averages over 4.12 to 5.12 us after the ramp and over
+       the same window after en falls, with a free step.
+     - ``pd_current`` at every corner.
+   * - DR-23
+     - Entered from the ramp, rd and nb sit at vss with or without their
+       pull-downs, so a missing pull-down is seen only when en falls from
+       the on state.
+     - minor
+     - ``powerdown`` lets en fall from the on state and prints both
+       readings. With every cascode gate held low in power-down (DR-26),
+       a missing rd pull-down now costs only 9 nA at tt, so its planted
+       fault is missed and listed in ``signoff/pending``. A second fault,
+       the switch at the top of Rc tied on, is caught in both readings.
+     - ``pd_current`` and the two ``[[fault]]`` entries of
+       ``signoff/lna.toml``.
+   * - DR-24
+     - In power-down M6 keeps sinking the reference, 50 times the off
+       budget.
+     - serious
+     - The system turns the reference off with en. The benches do so,
+       and the datasheet states it as a pin condition.
+     - ``pd_current`` reads vdd and iref together.
+   * - DR-25
+     - The plan said that the pair of seven adds seven drains to out.
+     - minor
+     - Text only. M2a takes seven of M2's places, so out keeps 32 drains,
+       and M3a's seven sit on vdump.
+     - None needed. LVS of ``signoff/core.toml`` matches the drawn row.
+   * - DR-26
+     - With the simple switches, the off current at ff, 1.32 V and 85 C
+       is 3.7 uA, 2.9 uA of it in M5 and 0.75 uA in M1.
+     - serious
+     - A 350 um switch in M5's source (M5r's source shares it), and every
+       cascode gate held low in power-down: vcas by a pull-down with the
+       top of Rc switched off, vsh, vst, vah and vat by the range logic
+       gated with enb.
+     - ``powerdown`` at the crossing ff_hot_highvdd of ``make crossings``
+       (``doc/crossings.rst``).

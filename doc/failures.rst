@@ -160,3 +160,62 @@ of the whole circuit, as each row says.
        frequencies are added to a3. The model is still 1.6 to 4.0 dB
        above the transistors at the 1 dB and 3 dB levels (datasheet,
        section 4.2). The cause of the rest was not found.
+   * - M7's power-down switch dropped 9.3 to 15 mV at 10 um
+     - Its source sits at pb (0.41 to 0.74 V), which leaves it little
+       overdrive at 25 uA (schematic, ``powerdown`` and a DC fixture).
+     - Widened to four 10 um fingers, which drop 2.4 to 4.0 mV.
+   * - The buffer lost about 0.23 mA once M5 got its source switch
+     - The switch drops 5.5 to 7.9 mV at the sink's current, and M5r, the
+       diode that M5 copies, had no such drop (schematic, ``powerdown``
+       on-current 6.07 mA against 6.30 mA at tt).
+     - First a replica switch of one 35th under M5r. In the drawn core
+       M5r's source moved onto the sink's own tail above the one switch,
+       so both see exactly the same drop, and the replica switch was
+       dropped.
+   * - A 20 pF bank on vdd held high gain but not the third range
+     - Behind 1 nH and 0.2 ohm the step from low gain to the third range
+       moved by 0.48 to 0.58 dB at tt, 0.40 dB even with vdump held by an
+       ideal source (schematic, ``supply``, third range drawn in a copy of
+       the netlists).
+     - 40 pF of plain bank, with 10 pF behind 5 ohm to damp the resonance
+       with the line. More capacitance behind the damping resistor did not
+       help.
+   * - One 100 ohm section on vdump left 0.23 dB of step shift
+     - About 6 % of the dumped RF current still reached vdd (schematic,
+       ``supply`` at tt with the 40 pF bank).
+     - Two RC sections of about 50 ohm and 10 pF, the same DC drop, 2 %
+       of the current, 0.18 dB. The 10 pF capacitor of the first cut was
+       also over the PCell's 8 pF and is now two 5 pF units.
+   * - The third range's step is 9.4 to 9.5 dB, not the 10.2 dB expected
+     - Three conducting fingers load the tank less than ten, which is
+       worth about 0.5 dB. The DC drop on vdump and the 22 off fingers add
+       0.23 and 0.1 dB (schematic, ``step_vlg`` with Rp, vdump and M2s
+       each taken away in turn).
+     - None. The step is inside 8 to 12 dB at every corner and over
+       mismatch, and the comment beside M2a gives the figure.
+   * - Without the 60 ns delay x fell to 0.216 V at ss_hot
+     - Only M2's three fingers carried M1's current while both pairs
+       turned over, and M1's current dipped 28 % (schematic, a transient
+       fixture of the range switch without a tone).
+     - The delay of about 87 ns ahead of the pair of seven, which keeps x
+       at 0.32 V or more and the dip at 14 %.
+   * - LVS shorted en to vss once the switches got their tie column
+     - The switches block grew by its substrate and well tie column and
+       overlapped the range logic, which had a fixed place
+       (``signoff run signoff/core.toml --only lvs``).
+     - The logic is placed from the switches' own width, 6 um to its
+       right.
+   * - The model's third-range operating point failed on a singular matrix
+     - The first Newton step of the third range is singular at vdm on
+       the extracted core. ngspice then solves it by gmin stepping, but
+       the model bench failed every singular matrix.
+     - A singular matrix that gmin or source stepping then solves passes,
+       and any other still fails the run (``lna/spice.py``, with tests).
+   * - The planted missing rd pull-down is no longer caught
+     - With every cascode gate held low in power-down, M1 has no drain
+       path, so a charged gate costs 9 nA at tt (extracted, ``powerdown``
+       with the patch: 50.0 nA against 40.5 nA). A missing pb pull-up
+       reads 106 nA, also under 1 uA.
+     - None to the design. The fault stays as a listed miss in
+       ``signoff/pending``, and the switch at the top of Rc tied on is
+       planted as well, which ``pd_current`` catches with 103 uA.

@@ -4,6 +4,10 @@
 """Types the README's table of results from a run's spec/values.csv.
 
     python3 -m lna.results build/signoff/lna/spec/values.csv "signoff run signoff/lna.toml" [SCHEMATIC_VALUES]
+    python3 -m lna.results --own build/signoff/lna/spec/values.csv "signoff run signoff/lna.toml"
+
+With --own the table holds the project's own rows of signoff/lna.toml
+instead of the specification's locked rows.
 """
 
 import csv
@@ -15,10 +19,11 @@ ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
 
 
-def limits():
-    table = tomllib.loads((ROOT / "signoff" / "lna.limits.toml").read_text())
+def limits(own=False):
+    name = "lna.toml" if own else "lna.limits.toml"
+    table = tomllib.loads((ROOT / "signoff" / name).read_text())
     found = {}
-    for row in table["spec"]:
+    for row in table.get("spec", []):
         bound = []
         if "min" in row:
             bound.append(f">= {row['min']:g}")
@@ -46,10 +51,10 @@ def read_rows(path):
     return rows
 
 
-def table(path, run, schematic_path=None):
+def table(path, run, schematic_path=None, own=False):
     rows = read_rows(path)
     schematic = read_rows(schematic_path) if schematic_path else {}
-    bounds = limits()
+    bounds = limits(own)
     lines = [f"| Row | Limit | Unit | {' | '.join(CORNERS)} | Netlist |", "|---" * (len(CORNERS) + 4) + "|"]
     for name, (bound, unit, stretch) in bounds.items():
         if name not in rows:
@@ -79,10 +84,12 @@ def table(path, run, schematic_path=None):
 
 
 def main(argv):
+    own = "--own" in argv
+    argv = [word for word in argv if word != "--own"]
     if len(argv) not in (3, 4):
-        print(__doc__.strip().split("\n")[-1].strip(), file=sys.stderr)
+        print(__doc__.strip().split("\n")[2].strip(), file=sys.stderr)
         return 2
-    print(table(argv[1], argv[2], argv[3] if len(argv) == 4 else None))
+    print(table(argv[1], argv[2], argv[3] if len(argv) == 4 else None, own))
     return 0
 
 
