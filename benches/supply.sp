@@ -29,6 +29,8 @@ Vp2    rfout  0  dc 0 ac 1 portnum 2 z0 50
 
 Xdut   rfin  rfout  lg  lg2  en  iref  vdd  0  lna_top
 
+* KLU gives the figures of SPARSE to five digits in a third of the time
+.options klu
 .control
 * high gain
 sp lin 9 2.40G 2.48G

@@ -540,11 +540,24 @@ def follower_waveform(parameters, out, load_ohms, iterations=40):
     return so - level, slope / (1 / load_ohms + eta * slope)
 
 
+_SMALL_SIGNAL = {}
+
+
+def follower_small_signal(parameters, load_ohms):
+    """The follower's small-signal gain, kept for the parameters in hand."""
+    key = (id(parameters), load_ohms)
+    kept = _SMALL_SIGNAL.get(key)
+    if kept is None or kept[0] is not parameters:
+        kept = (parameters, follower_waveform(parameters, numpy.zeros(1), load_ohms)[1][0])
+        _SMALL_SIGNAL[key] = kept
+    return kept[1]
+
+
 def follower_large_signal(parameters, amplitude, load_ohms, points=256):
     """Describing gain of the follower and its small-signal gain averaged over
     the swing, both over its small-signal gain."""
     angle = 2 * math.pi * numpy.arange(points) / points
-    small = follower_waveform(parameters, numpy.zeros(1), load_ohms)[1][0]
+    small = follower_small_signal(parameters, load_ohms)
     load, slope = follower_waveform(parameters, amplitude * numpy.cos(angle), load_ohms)
     fundamental = 2 * numpy.mean(load * numpy.cos(angle)) / amplitude if amplitude > 0 else small
     return float(fundamental / small), float(numpy.mean(slope) / small)

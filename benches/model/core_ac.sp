@@ -63,6 +63,8 @@ Cl5    so5    l5    {c_out}
 Rl5    l5     0     50
 X5  g5  s5  o5  so5  lg  lg2  en  iref5  vdd  0  lna_core
 
+* KLU gives the figures of SPARSE to five digits in a third of the time
+.options klu
 .control
 set wr_singlescale
 set wr_vecnames

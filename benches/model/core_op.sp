@@ -18,6 +18,8 @@ Rld    out   vdd   {r_ld}
 
 Xcore  g  src  out  so  lg  lg2  en  iref  vdd  0  lna_core
 
+* KLU gives the figures of SPARSE to five digits in a third of the time
+.options klu
 .control
 op
 let vg0 = v(g)

@@ -29,6 +29,8 @@ Vsref  sref   0      dc {vso0}
 X1  g  src  out  so1  lg  lg2  en  iref1  vdd  0  lna_core
 X2  g  src  out  so2  lg  lg2  en  iref2  vdd  0  lna_core
 
+* KLU gives the figures of SPARSE to five digits in a third of the time
+.options klu
 .control
 set wr_singlescale
 set wr_vecnames

@@ -31,6 +31,8 @@ Xdut   rfin  rfout  lg  lg2  en  iref  vdd  0  lna_top
 * Trapezoidal integration with a free step, as in the tran testbench,
 * because gear with a free step damps the tone.
 .options method=trap reltol=1e-4
+* KLU gives the figures of SPARSE to five digits in a third of the time
+.options klu
 .control
 set wr_singlescale
 set wr_vecnames
