@@ -304,7 +304,7 @@ listed below. Each is a patch that `signoff run` applies to a copy of the projec
 | `tests/faults/tank_to_ground.patch` | Ld returned to vss inside `lc_load` | `hg_s21` |
 | `tests/faults/ls_digits_swapped.patch` | Ls typed as 3.17 nH in `lna_top` | `model_agreement` |
 | `tests/faults/lg_digits_swapped.patch` | Lg typed as 2.5 nH in `lna_top` | `hg_s11` (not `model_agreement`, see `doc/failures.rst`) |
-| `tests/faults/vss_on_vdd_pads.patch` | vss drops landed on the buffer's vdd pads in the layout | LVS (`signoff/core.toml`) |
+| `tests/faults/vdd_riser_on_vss.patch` | the riser of the buffer's vdd bus joined to the vss track in the layout | LVS (`signoff/core.toml`) |
 
 In the run of section 3 the model holds the high-gain S21 within 0.08 to 0.17 dB of the
 transistors at the four corners, and the Ls fault moves the difference to 3.4 to 3.9 dB. Its noise
