@@ -1,40 +1,63 @@
 # lna2g4
 
-lna2g4 is a 2.4 GHz low-noise amplifier with two gain ranges, hard IP on IHP SG13G2 for the
-receiver of an industrial wireless sensor node. It uses sg13_lv MOS only, from 1.08 to 1.32 V
-and from −40 to 85 °C. The high-gain range gives at least 12 dB of S21 and sets the sensitivity.
-The low-gain range takes about 10 dB of gain away while the input match is kept, so the receiver
-stays out of compression when a nearby transmitter shares the band. The datasheet is
+lna2g4 is a 2.4 GHz low-noise amplifier with three gain ranges and a power-down, hard IP on IHP
+SG13G2 for the receiver of an industrial wireless sensor node. It uses sg13_lv MOS only, from
+1.08 to 1.32 V and from −40 to 85 °C. The high-gain range gives at least 12 dB of S21 and sets
+the sensitivity. The low-gain range takes about 10 dB of gain away and the third range about
+20 dB, while the input match is kept, so the receiver stays out of compression when a nearby
+transmitter shares the band. With `en` low the IP draws well under 1 µA, and its core carries
+its own supply decoupling, so it holds its gain behind a bond wire. The datasheet is
 [`doc/datasheet.md`](doc/datasheet.md).
 
 ## 1. Design
 
 The input device M1 is a common-source stage with inductive source degeneration (Ls) and a gate
 inductor (Lg) that match it to 50 Ω through the DC block Cin. Its cascode feeds a parallel LC
-load (Ld, Ct, Rp). The cascode on x is split into a fixed group M2 (10 fingers, gate on vcas)
-that always feeds the load, and a switched group of two halves with 22 fingers each: M2s feeds
-the load in the high-gain range (gate on vsh) and M3 feeds vdd in the low-gain range (gate on
-vst). The width on x is the same in both ranges, so M1's drain voltage, bias and match stay
-where they are, and the step is 20·log(32/10) = 10.1 dB. A source follower (M4, with the sink
-M5) drives the 50 Ω load through Cout. A current-mirror bias, fed by a 50 µA reference, sets
-the currents of M1 and M5 through separate replicas.
+load (Ld, Ct, Rp). The cascode on x has 61 fingers of M1's unit in five groups, and 32 of them
+conduct in every range, so M1's drain voltage, bias and match stay where they are. A fixed group
+M2 (3 fingers, gate on vcas) always feeds the load. A pair of 22 feeds the load in high gain
+(M2s, gate vsh) or the dump node vdump otherwise (M3, gate vst), and a pair of 7 feeds the load
+except in the third range (M2a, gate vah) or vdump in it (M3a, gate vat). The steps are
+20·log(32/10) = 10.1 dB and 20·log(10/3) = 10.5 dB of width. A source follower (M4, with the
+sink M5) drives the 50 Ω load through Cout. A current-mirror bias, fed by a 50 µA reference,
+sets the currents of M1 and M5 through separate replicas.
 
 ```
- rfin -Cin- Lg -+- g --|M1|-- x -+-|M2|--- out -+- Ld || Ct || Rp --- vdd
-                |  Cex |        |  (vcas)      +--|M4|-- so -Cout-- rfout
-                |     src       +-|M2s|-- out           |
-           Rb --+      Ls       |  (vsh)               M5 (nb)
-            |          vss      +-|M3|--- vdd
-                                   (vst)
-    bias:   iref -> M6 diode -> M7 -> PMOS diode -> 5 copies -> M1 replica (under an 8 um copy on vcas) -> Rb -> g
-                                                -> 4 copies -> M5 diode -> nb
-            vdd -> rppd, cap_cmim -> vcas (no DC current)
-    steer:  lg -> two inverters on their own filtered supply vsth -> lgb -> 4.5 kohm, 4.4 pF -> vsh
-                                                                   -> drv -> 4.5 kohm, 4.4 pF -> vst
+ rfin -Cin- Lg -+- g --|M1|-- x -+-|M2|---- out -+- Ld || Ct || Rp --- vdd
+                |  Cex |        |  (vcas)       +--|M4|-- so -Cout-- rfout
+                |     src       +-|M2s|,|M2a|-- out        |
+           Rb --+      Ls       |  (vsh, vah)             M5 (nb)
+            |          vss      +-|M3|,|M3a|--- vdump      |
+                                   (vst, vat)             Ms5 (en)
+    bias:    iref -> M6 -> M7 -> Ms7 (en) -> PMOS diode -> copies -> M1 and M5 replicas
+             pull-up on pb, pull-downs on rd, nb and vcas (enb), Rc switched from vdd
+    steer:   lg, lg2, enb -> NOR gates on vsth -> vsh, vst (20 ns filters)
+             lg2 -> 87 ns RC -> NOR gates on vsth -> vah, vat (20 ns filters)
+    supply:  vdd -> 50 ohm, 10 pF -> 50 ohm, 10 pF -> vdump;  bank of 40 pF, and 10 pF behind 5 ohm
 ```
 
-vcas, vsh and vst have the same 20 ns filter and the same capacitance a finger, so supply ripple
-moves the three cascode gates together. The circuits are SPICE subcircuits, one block a file, in
+The modes are set by three static pins, as listed below. In power-down every cascode gate is
+held at 0 V, so M1 and M5 are each stacked under an off device, the PMOS copies are off, and the
+resistor that feeds vcas is switched off at its top, so no DC current flows. The system turns
+the reference off together with `en`, because the reference diode would otherwise go on sinking
+its 50 µA.
+
+| `en` | `lg` | `lg2` | Mode | Fingers to `out` | Gain from high gain |
+|---|---|---|---|---|---|
+| 0 | any | any | power-down | none | off |
+| 1 | 0 | 0 | high gain | 32 | 0 dB |
+| 1 | 1 | 0 | low gain | 10 | −10.1 dB of width |
+| 1 | any | 1 | third range | 3 | −20.6 dB of width |
+
+Between high gain and the third range both switched pairs turn over. The pair of 7 is driven
+about 60 to 80 ns after the pair of 22, through an RC ahead of its gates, so ten fingers always
+conduct and x stays above 0.2 V. M3 and M3a dump into their own node vdump, fed from vdd through
+two RC sections, so the dumped RF current does not return through the tank. A bank of cap_cmim
+on vdd, where the tank's supply and M4's drains meet, holds the gain behind a supply line of
+1 nH and 0.2 Ω, and 10 pF of it sits behind 5 Ω to damp its resonance with the line.
+
+vcas, vsh, vst, vah and vat have the same 20 ns filter and the same capacitance a finger, so
+supply ripple moves the cascode gates together. The circuits are SPICE subcircuits, one block a file, in
 `ip/`, with the reason for each size beside the device. The inductors are lumped models with a Q
 of 8 at 2.44 GHz (`ind_q8.sp`), because the kit has no inductor model. They stay outside the
 drawn core with Cin, Cout and the LC load. Every other resistor and capacitor is the kit's rppd
@@ -42,13 +65,14 @@ or cap_cmim.
 
 | File | Contents |
 |---|---|
-| `ip/cs_cascode.sp` | M1 as 60 single-finger rfmode=1 instances (no m=), M2 (10 fingers), Cex |
+| `ip/cs_cascode.sp` | M1 as 60 single-finger rfmode=1 instances (no m=), M2 (3 fingers), Cex |
 | `ip/lc_load.sp` | Ld (4 nH), Ct, Rp |
-| `ip/steer.sp` | M2s and M3 (22 fingers each), the range inverters on `vsth`, the vsh and vst filters |
-| `ip/sf_buffer.sp` | M4 (50 fingers), M5 (35 fingers of the bias diode's unit) |
-| `ip/bias.sp` | reference diode, PMOS copies, M1 and M5 replicas, Rb, the vcas filter |
+| `ip/steer.sp` | M2s and M3 (22 fingers each), M2a and M3a (7 each), the range logic on `vsth` gated by `enb`, the delay of the pair of 7, the four gate filters |
+| `ip/sf_buffer.sp` | M4 (50 fingers), M5 (35 fingers of the bias diode's unit), its source switch Ms5 (350 µm) |
+| `ip/bias.sp` | enable inverter, reference diode, M7's switch, PMOS copies, M1 and M5 replicas, Rb, the vcas filter, the power-down pull-ups and pull-downs |
+| `ip/supply.sp` | the two RC sections of vdump and the supply bank with its damped part |
 | `ip/ind_q8.sp` | lumped inductor with its 2.44 GHz series loss |
-| `ip/lna_core.sp` | the drawn core: input stage, steering, buffer and bias |
+| `ip/lna_core.sp` | the drawn core: input stage, steering, buffer, bias and supply |
 | `ip/lna_top.sp` | the IP: the core, Lg, Ls, the LC load, Cin, Cout and the wire loads of the lines |
 
 Note that Cout sits in `lna_top.sp` beside Cin rather than in the buffer, because both large RF
@@ -63,6 +87,8 @@ The ports of `lna_top` are listed below.
 | `rfin` | input | 50 Ω RF input, DC-blocked inside the IP |
 | `rfout` | output | drives the 50 Ω input of the next stage, DC-blocked inside the IP |
 | `lg` | input | static range select at CMOS levels, 0 for high gain and vdd for low gain |
+| `lg2` | input | static, vdd selects the third range whatever `lg` is |
+| `en` | input | static, vdd enables the IP and 0 V powers it down; the reference must be turned off with it |
 | `iref` | input | 50 µA reference current, sunk by a diode-connected NMOS |
 | `vdd` | supply | 1.08 to 1.32 V |
 | `vss` | supply | ground and substrate |
@@ -241,9 +267,19 @@ source has 50 Ω and every edge a finite rise time, the reference has a 1 MΩ sh
 | `step` | .sp across the band in both ranges in one run, so that both see one mismatch sample | `step_min_db`, `step_max_db` |
 | `noise_hg` | .noise across the band, source and load noiseless, F = 1 + en²/(4kT0·50 Ω), T0 = 290 K | `nf_max_db` |
 | `iip3_lg`, `iip3_hg` | two tones at 2.44 and 2.46 GHz, −25 dBm (−35 dBm in high gain) available each, 70 ns at a 5 ps step, read from 20 to 70 ns | `iip3_dbm` (the worse side) |
-| `tran` | reference on from the start, vdd ramped from 20 to 120 ns, a −30 dBm tone from 200 ns, high gain read from 480 ns, lg switched at 525 ns with a 1 ns edge through 1 kΩ, low gain read from 740 ns | `hg_gain_db`, `step_db`, `power_mw`, `core_hg_ma`, `core_lg_ma`, `core_shift_pct`, `buffer_bias_hg_ma`, `x_hg`, `x_lg`, `vcas_min`, `x_min` |
+| `tran` | reference on from the start, vdd ramped from 20 to 120 ns with `en` tied to it, a −30 dBm tone from 200 ns, high gain read from 480 ns, lg switched at 525 ns with a 1 ns edge through 1 kΩ, low gain read from 740 ns | `hg_gain_db`, `step_db`, `power_mw`, `core_hg_ma`, `core_lg_ma`, `core_shift_pct`, `buffer_bias_hg_ma`, `x_hg`, `x_lg`, `vcas_min`, `x_min`, `iref_max` |
 | `tran_vdd_first` | as `tran`, with the reference turned on after vdd (`make powerup`) | the same |
-| `model` | a command (`lna/model_bench.py`): DC, AC and .noise runs of the core alone, the fit of the model, and .sp and .noise of `lna_top` in both ranges | `s21_err_db`, the model's figures (`model_*`) and the transistors' (`ip_*`) |
+| `model` | a command (`lna/model_bench.py`): DC, AC and .noise runs of the core alone in each range, the fit of the model, and .sp and .noise of `lna_top` in the three ranges | `s21_err_db`, the model's figures (`model_*`) and the transistors' (`ip_*`) |
+| `sp_vlg` | as `sp_lg` in the third range | `s21_min_db`, `s11_max_db`, `k_min`, `delta_max` |
+| `step_vlg` | .sp across the band in the low-gain and third ranges in one run | `step_min_db`, `step_max_db` |
+| `iip3_vlg` | as `iip3_lg` in the third range, −25 dBm a tone | `iip3_dbm` |
+| `powerdown` | vdd ramped with `en` low and the reference off, then `en` and the reference on from 5.2 to 7.2 µs and off again; free step, no tone; the current of vdd and iref averaged from 4.12 to 5.12 µs after each power-down starts | `pd_ramp_ua`, `pd_fall_ua`, `pd_current` (the larger), `on_current_ma` |
+| `wake` | `en` and the reference rise together at 300 ns with a −30 dBm tone from one window before; the gain read in 60 windows of 25 cycles, the settled value the mean of the last five; then, with the tone off, `lg2` to the third range and back | `wake_time_ns`, `mode_x_min`, `settle_third_ns`, `settle_back_ns` |
+| `supply` | .sp of the three ranges behind 1 nH and 0.2 Ω and on an ideal supply, in one run (alterparam and reset) | `s21_shift_db`, `step_shift_db`, `k_min`, `delta_max`, `dump_headroom_v` and each range's S21 |
+
+Every deck but the noise decks runs with ngspice's KLU solver, which gives the figures of SPARSE
+to four or five digits (tt, extracted core, the benches of section 3) in about half to a third of
+the time. The noise decks keep SPARSE, because KLU breaks `.noise` in this ngspice.
 
 Three configurations outside `signoff/` hold the benches that run once outside CI, at tt on the
 extracted core: `linearity/linearity.toml` (`compress` and `desense`, one tone or a wanted tone
@@ -319,13 +355,20 @@ points, and `doc/failures.rst` records how the model was brought to this.
 The core is drawn by `layout/core.py` with gdstk, which places the kit's devices (made one at a
 time through KLayout's PCells by `layout/pcells.py`) and draws the wiring as rectangles. `make
 gds` writes `build/gds/lna_core.gds`, which is built in CI and never committed. The core is
-138 µm × 164 µm and holds three blocks, joined on Metal4 and Metal5.
+307.9 µm × 439.2 µm (135,250 µm², the figure `lna_core.area_um2` of `signoff/core.toml`), against
+138 µm × 164 µm (22,563 µm²) before the modes and the decoupling were added. The supply bank and
+the dump node's capacitors take 196 µm of its height, 14 cap_cmim of 5 pF. Above them sit the
+input stage, the buffer and bias, the enable switches and the range logic, then a channel of
+Metal5 tracks that joins the blocks through Metal4 risers, then the bias passives and the third
+range's filters.
 
 | File | Block | Matching |
 |---|---|---|
-| `layout/input_stage.py` | M1, its replica, M2r, the cascode row, Cex | M1 in two 30-finger halves with gate contacts at both ends, the replica and its cascode copy in the middle of M1's row, dummies at both ends; M2 and M3 interleaved about the row's centre, M2s at both ends with shared drains |
-| `layout/buffer_bias.py` | M4, M5 and its replica, the PMOS mirror, the reference diode, the range inverters | M5's replica inside M5's row with poly dummies; the PMOS copies in one row with the diode at the centre |
-| `layout/passives.py` | Rb, Cr, Rc, Cc, Rs, Cs and the vsh and vst filters | the five MIM capacitors on one vss plate |
+| `layout/input_stage.py` | M1, its replica, M2r, the cascode row, Cex | M1 in two 30-finger halves with gate contacts at both ends, the replica and its cascode copy in the middle of M1's row, dummies at both ends; M2 and the pair of 7 interleaved about the row's centre among M3, M2s at both ends with shared drains; one M3a finger ends the row, because the 29 fingers that drain into vdump are odd in number |
+| `layout/buffer_bias.py` | M4, M5 and its replica, the sink switch, the PMOS mirror, the reference diode | M5's replica inside M5's row with poly dummies, its source on the sink's tail; the PMOS copies in one row with the diode at the centre |
+| `layout/controls.py` | the enable switches (`switches`) and the range logic (`logic`) | NMOS and PMOS in two rows with substrate and well ties every six devices |
+| `layout/passives.py` | Rb, Cr, Rc, Cc, Rs, Cs and the vsh and vst filters (`passives`); the vah and vat filters and the delay (`filters`) | the MIM capacitors of each block on one vss plate |
+| `layout/supply.py` | the dump node's RC sections and the supply bank | 14 equal MIMs on one vss plate, joined on TopMetal1 |
 
 Every port of `lna_core` is labelled on metal in the top cell. Substrate ties run along every NMOS
 row. `layout/rules.py` measures two rules of the specification on the built GDS, and `make test`
@@ -335,12 +378,12 @@ figures of `make rules` on this commit's GDS are given below.
 
 | Figure | Value | Required | Margin |
 |---|---|---|---|
-| LU.b, largest N+ to tie distance | 11.70 µm | at most 20 µm | 8.30 µm |
+| LU.b, largest N+ to tie distance | 12.85 µm | at most 20 µm | 7.15 µm |
 | Metal1, space beside a wide line | 0.330 µm | 0.22 µm | 0.110 µm |
 | Metal2, space beside a wide line | 0.300 µm | 0.24 µm | 0.060 µm |
 | Metal3, space beside a wide line | 0.300 µm | 0.24 µm | 0.060 µm |
-| Metal4, space beside a wide line | 0.800 µm | 0.24 µm | 0.560 µm |
-| Metal5, space beside a wide line | 0.270 µm | 0.24 µm | 0.030 µm |
+| Metal4, space beside a wide line | 0.300 µm | 0.24 µm | 0.060 µm |
+| Metal5, space beside a wide line | 0.600 µm | 0.24 µm, or 0.60 µm past 10 µm of width and run | 0.100 µm (smallest of any pair) |
 | TopMetal2 | no wide line | | |
 
 The drawn core is shown below (`make layout-png`).
