@@ -10,10 +10,12 @@ GDS      := build/gds/lna_core.gds
 CROSSINGS := ss_cold_fastrc,ss_hot_fastrc,ff_cold_slowrc,ff_hot_lowvdd,ff_hot_highvdd
 CROSSING_BENCHES := sp_hg sp_lg step noise_hg tran powerdown step_vlg supply
 LINEARITY := build/linearity
-HG_TONE    := -30,-22,-18
-LG_TONE    := -20,-12,-8
-HG_BLOCKER := -28,-22,-18
-LG_BLOCKER := -18,-12,-8
+HG_TONE    := -30,-24,-23,-22,-21,-20,-19,-18,-17
+LG_TONE    := -20,-13,-12,-11,-10,-9,-8,-7
+VLG_TONE   := -20,-12,-11,-10,-9,-8,-7,-6,-5,-4,-3,-2
+HG_BLOCKER := -27,-26,-25,-24,-23,-22,-21,-20,-19,-18,-17,-16
+LG_BLOCKER := -16,-15,-14,-13,-12,-11,-10,-9,-8,-7,-6
+VLG_BLOCKER := -14,-13,-12,-11,-10,-9,-8,-7,-6,-5,-4,-3,-2
 SIGNED    := build/signoff/lna
 SIGNED_BY ?= signoff run signoff/lna.toml
 export PYTHON_EXE ?= /opt/eda/bin/python3
@@ -71,11 +73,13 @@ crossings: gds
 
 # compression and blocker points at tt, once outside CI
 linearity: gds
-	signoff sim -j 2 --out $(LINEARITY)/compress_hg linearity/linearity.toml compress --corner tt --samples 0 --at low_gain=0 --at tone_dbm=$(HG_TONE)
-	signoff sim -j 2 --out $(LINEARITY)/compress_lg linearity/linearity.toml compress --corner tt --samples 0 --at low_gain=1 --at tone_dbm=$(LG_TONE)
-	signoff sim -j 2 --out $(LINEARITY)/desense_hg linearity/linearity.toml desense --corner tt --samples 0 --at low_gain=0 --at wanted_dbm=-50 --at blocker_dbm=$(HG_BLOCKER)
-	signoff sim -j 2 --out $(LINEARITY)/desense_lg linearity/linearity.toml desense --corner tt --samples 0 --at low_gain=1 --at wanted_dbm=-40 --at blocker_dbm=$(LG_BLOCKER)
-	$(PYTHON) -m lna.linearity points doc/linearity_points.csv "make linearity" $(LINEARITY)/compress_hg $(LINEARITY)/compress_lg $(LINEARITY)/desense_hg $(LINEARITY)/desense_lg
+	signoff sim -j 6 --out $(LINEARITY)/compress_hg linearity/linearity.toml compress --corner tt --samples 0 --at low_gain=0 --at tone_dbm=$(HG_TONE)
+	signoff sim -j 6 --out $(LINEARITY)/compress_lg linearity/linearity.toml compress --corner tt --samples 0 --at low_gain=1 --at tone_dbm=$(LG_TONE)
+	signoff sim -j 6 --out $(LINEARITY)/compress_vlg linearity/linearity.toml compress --corner tt --samples 0 --at third=1 --at tone_dbm=$(VLG_TONE)
+	signoff sim -j 6 --out $(LINEARITY)/desense_hg linearity/linearity.toml desense --corner tt --samples 0 --at low_gain=0 --at wanted_dbm=-50 --at blocker_dbm=$(HG_BLOCKER)
+	signoff sim -j 6 --out $(LINEARITY)/desense_lg linearity/linearity.toml desense --corner tt --samples 0 --at low_gain=1 --at wanted_dbm=-40 --at blocker_dbm=$(LG_BLOCKER)
+	signoff sim -j 6 --out $(LINEARITY)/desense_vlg linearity/linearity.toml desense --corner tt --samples 0 --at third=1 --at wanted_dbm=-30 --at blocker_dbm=$(VLG_BLOCKER)
+	$(PYTHON) -m lna.linearity points doc/linearity_points.csv "make linearity" $(LINEARITY)/compress_hg $(LINEARITY)/compress_lg $(LINEARITY)/compress_vlg $(LINEARITY)/desense_hg $(LINEARITY)/desense_lg $(LINEARITY)/desense_vlg
 
 # low-gain gain under supply ripple, once at tt outside CI
 ripple: gds

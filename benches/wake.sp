@@ -51,7 +51,7 @@ Xdut   rfin  rfout  lg  lg2  en  iref  vdd  0  lna_top
 * KLU gives the figures of SPARSE to five digits in a third of the time
 .options klu
 .control
-save v(rfout) v(xdut.xcore.x) l.xdut.xload.xld.l1#branch
+save v(rfout) v(xdut.xcore.x) v(en) l.xdut.xload.xld.l1#branch
 tran 1n $&stop
 
 * gain of each window
@@ -105,5 +105,9 @@ let late_back = (time gt back)*(abs(load - load_back) gt band)*abs(time - back)
 let settle_third_ns = 1e9*vecmax(late_third)
 let settle_back_ns = 1e9*vecmax(late_back)
 print settle_third_ns settle_back_ns
+
+set wr_singlescale
+set wr_vecnames
+wrdata wake.txt v(rfout) v(xdut.xcore.x) v(en)
 .endc
 .end

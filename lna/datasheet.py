@@ -38,13 +38,20 @@ MODEL_FIGURES = [
     ("model_hg_blocker_3db_dbm", None, "blocker for 3 dB desensitisation, high gain", "dBm"),
     ("model_lg_blocker_1db_dbm", None, "blocker for 1 dB desensitisation, low gain", "dBm"),
     ("model_lg_blocker_3db_dbm", None, "blocker for 3 dB desensitisation, low gain", "dBm"),
+    ("model_vlg_s21_db", "ip_vlg_s21_db", "S21, third range, 2.44 GHz", "dB"),
+    ("model_vlg_s11_db", "ip_vlg_s11_db", "S11, third range, 2.44 GHz", "dB"),
+    ("model_vlg_nf_db", "ip_vlg_nf_db", "NF, third range, worst in band", "dB"),
+    ("model_vlg_iip3_dbm", "row:vlg_iip3", "IIP3, third range", "dBm"),
+    ("model_vlg_p1db_dbm", None, "input P1dB, third range", "dBm"),
+    ("model_vlg_blocker_1db_dbm", None, "blocker for 1 dB desensitisation, third range", "dBm"),
+    ("model_vlg_blocker_3db_dbm", None, "blocker for 3 dB desensitisation, third range", "dBm"),
 ]
 
 
-def characteristics(run, label):
+def characteristics(run, label, own=False):
     rows = read_rows(Path(run) / "spec" / "values.csv")
     lines = ["| Row | Min | Typ (tt) | Max | Limit | Unit | Netlist |", "|---|---|---|---|---|---|---|"]
-    for name, (bound, unit, stretch) in limits().items():
+    for name, (bound, unit, stretch) in limits(own).items():
         found = rows.get(name)
         if not found:
             lines.append(f"| {name} | not run | | | {bound} | {unit} | |")
@@ -123,11 +130,11 @@ def large_signal(run, label, points_path):
             predicted = gain(design, parameters, core, level)
             lines.append(f"| {curve} | {name} | {level:g} | {measured:.2f} | {predicted:.2f} | {predicted - measured:+.2f} |")
     lines += ["", "The levels at which the gain has fallen by 1 dB (and 3 dB under a blocker) follow. The "
-              "transistor figure is interpolated between two of its three points, with the lowest point of "
+              "transistor figure is interpolated between the two points about it, with the lowest point of "
               "the range's compression curve as its small-signal gain; a dash marks a drop beyond the last point.", "",
               "| Figure | Range | Transistors (dBm) | Model (dBm) | Model less transistors (dB) |", "|---|---|---|---|---|"]
     grid = numpy.arange(-40.0, 5.01, 0.5)
-    for name in ("high", "low"):
+    for name in [name for name in model.RANGES if ("compression", name) in points]:
         core = parameters.range(name)
         small = model.compressed_gain_db(design, parameters, core, grid[0])
         reference = min(points[("compression", name)])[1]
@@ -195,6 +202,8 @@ def main(argv):
         print(__doc__.strip().split("\n")[2].strip(), file=sys.stderr)
         return 2
     print(characteristics(argv[1], argv[2]))
+    print()
+    print(characteristics(argv[1], argv[2], own=True))
     print()
     print(model_table(argv[1], argv[2]))
     print()

@@ -5,9 +5,9 @@
 
     python3 -m lna.plots build/signoff/lna "signoff run signoff/lna.toml" doc/linearity_points.csv
 
-S21 and S11 of both ranges, NF across the band, compression and blocker
-desensitisation (the model at tt with the transistor points of make
-linearity) and the gm/ID curves.
+S21 and S11 of the three ranges, NF across the band, compression and
+blocker desensitisation (the model at tt with the transistor points of make
+linearity), the gm/ID curves, and the wake-up of the bench wake at tt.
 """
 
 import csv
@@ -29,7 +29,7 @@ COLOURS = {"tt": "tab:blue", "ss_hot": "tab:red", "ss_cold": "tab:purple", "ff_c
 
 def s_parameters(run, label, out):
     figure, (gain, match) = pyplot.subplots(1, 2, figsize=(8, 3.2))
-    for bench, style in (("sp_hg", "-"), ("sp_lg", "--")):
+    for bench, style in (("sp_hg", "-"), ("sp_lg", "--"), ("sp_vlg", ":")):
         for corner in CORNERS:
             path = Path(run) / "spec" / bench / corner / "sp_wide.s2p"
             frequency, s = measure.read_touchstone(path)
@@ -94,7 +94,7 @@ def linearity(run, label, points_path, out):
     points = read_points(points_path)
     levels = numpy.arange(-50.0, 5.01, 0.5)
     figure, (compression, blocker) = pyplot.subplots(1, 2, figsize=(8, 3.2))
-    for low_gain, name, colour in ((False, "high", "tab:blue"), (True, "low", "tab:orange")):
+    for name, colour in (("high", "tab:blue"), ("low", "tab:orange"), ("third", "tab:green")):
         core = parameters.range(name)
         small = model.compressed_gain_db(design, parameters, core, levels[0])
         x, y = model_curve(lambda level: model.compressed_gain_db(design, parameters, core, level), levels, small, 2.0)
@@ -113,6 +113,37 @@ def linearity(run, label, points_path, out):
         axis.grid(True, linewidth=0.3)
         axis.legend(fontsize=6)
     figure.suptitle(f"tt; model from the block runs of {label}, points from make linearity (extracted core)", fontsize=8)
+    figure.tight_layout()
+    figure.savefig(out, dpi=90)
+    pyplot.close(figure)
+
+
+def wake_up(run, label, out, window_cycles=25, frequency=2.44e9):
+    """Gain of each window of the bench wake at tt, and x through the range switches."""
+    folder = Path(run) / "spec" / "wake" / "tt"
+    table = measure.read_table(folder / "wake.txt", ["time", "v(rfout)", "v(xdut.xcore.x)", "v(en)"])
+    time = table["time"]
+    edge = time[numpy.argmax(table["v(en)"] > 0.5 * table["v(en)"].max())]
+    width = window_cycles / frequency
+    emf = numpy.sqrt(8 * 50 * 1e-3 * 1e-3)
+    starts = edge + width * numpy.arange(60)
+    gains = []
+    for start in starts:
+        keep = (time >= start) & (time <= start + width)
+        rms = numpy.sqrt(numpy.trapezoid(table["v(rfout)"][keep] ** 2, time[keep]) / width)
+        gains.append(20 * numpy.log10(numpy.sqrt(2) * rms / (emf / 2)))
+    figure, (gain, drain) = pyplot.subplots(1, 2, figsize=(8, 3.2))
+    gain.plot((starts + width - edge) * 1e9, gains, "o-", markersize=2, linewidth=1)
+    gain.axhline(gains[-1] - 0.5, color="0.6", linewidth=0.8)
+    gain.set_xlabel("time after en rises (ns)")
+    gain.set_ylabel("gain of each window (dB)")
+    drain.plot(time * 1e9, table["v(xdut.xcore.x)"], linewidth=1)
+    drain.axhline(0.2, color="0.6", linewidth=0.8)
+    drain.set_xlabel("time (ns)")
+    drain.set_ylabel("x (V)")
+    for axis in (gain, drain):
+        axis.grid(True, linewidth=0.3)
+    figure.suptitle(f"bench wake at tt, extracted core, {label}", fontsize=8)
     figure.tight_layout()
     figure.savefig(out, dpi=90)
     pyplot.close(figure)
@@ -151,7 +182,8 @@ def main(argv):
     noise_figure(argv[1], argv[2], folder / "noise_figure.png")
     linearity(argv[1], argv[2], argv[3], folder / "linearity.png")
     gm_id_curves(folder / "gmid.png")
-    print(f"wrote s_parameters.png, noise_figure.png, linearity.png and gmid.png in {folder}")
+    wake_up(argv[1], argv[2], folder / "wake.png")
+    print(f"wrote s_parameters.png, noise_figure.png, linearity.png, gmid.png and wake.png in {folder}")
     return 0
 
 
