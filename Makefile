@@ -54,10 +54,18 @@ signoff: gds
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
 	@echo "== open items (signoff/pending)"
 	@cat signoff/pending
+	@mkdir -p build/logs
+	@# every configuration at once, each into its own log, printed in turn
 	@for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  ( signoff run -j $(JOBS) $$config > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.status ) & \
+	done; wait
+	@status=0; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
 	  echo "== signoff run $$config"; \
-	  signoff run -j $(JOBS) $$config || exit 1; \
-	done
+	  cat build/logs/$$name.log; \
+	  test "$$(cat build/logs/$$name.status)" = 0 || status=1; \
+	done; exit $$status
 
 test: unit rules signoff
 

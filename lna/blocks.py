@@ -175,14 +175,19 @@ def fit_range(folder, header, netlist, design, label):
     return core, point, rb, band
 
 
-def fit(folder, header, netlist, corner, temp_c, design=Design()):
-    """Every block run at one corner, fitted into Parameters."""
-    folder = Path(folder)
-    high, point, rb, band = fit_range(folder, header, netlist, design, "high")
-    low, _, _, _ = fit_range(folder, header, netlist, design, "low")
-    third, _, _, _ = fit_range(folder, header, netlist, design, "third")
+def fit(folder, header, netlist, corner, temp_c, design=Design(), ranges=("high", "low")):
+    """The block runs of the given ranges at one corner, fitted into Parameters.
 
-    params = dict(**PINS["high"], **point, c_out=design.cout)
+    The first range sets the operating point of the follower's run.
+    """
+    folder = Path(folder)
+    cores = {}
+    for name in ranges:
+        cores[name], found, found_rb, found_band = fit_range(folder, header, netlist, design, name)
+        if name == ranges[0]:
+            point, rb, band = found, found_rb, found_band
+
+    params = dict(**PINS[ranges[0]], **point, c_out=design.cout)
     run("follower_dc", folder, header, netlist, params)
     follower = table(folder / "follower_dc.txt", ["v-sweep", "short_a", "load_v"])
     gm4 = check("gm4", power_series(follower["v-sweep"], follower["short_a"], FOLLOWER_WINDOW)[1], 1e-3, 1.0)
@@ -211,7 +216,7 @@ def fit(folder, header, netlist, corner, temp_c, design=Design()):
         tank_farads=farads, tank_ohms=ohms,
         frequency=[float(v) for v in load["frequency"]],
         noise_load=[float(v) ** 2 for v in load_noise["onoise_spectrum"]],
-        high=high, low=low, third=third,
+        high=cores.get("high"), low=cores.get("low"), third=cores.get("third"),
     )
 
 

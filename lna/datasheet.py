@@ -71,8 +71,7 @@ def model_table(run, label):
     rows = read_rows(Path(run) / "spec" / "values.csv")
     figures = {}
     for corner in CORNERS:
-        path = Path(run) / "spec" / "model" / corner / "model_figures.json"
-        figures[corner] = json.loads(path.read_text())
+        figures[corner] = model.figures_of_run(Path(run) / "spec" / "model" / corner)
     lines = ["| Figure | Unit | " + " | ".join(CORNERS) + " |", "|---|---|" + "---|" * len(CORNERS)]
     for name, transistors, text, unit in MODEL_FIGURES:
         cells = []
@@ -85,7 +84,7 @@ def model_table(run, label):
             cells.append(cell)
         lines.append(f"| {text} | {unit} | " + " | ".join(cells) + " |")
     lines += ["", f"Run: `{label}`, bench model; typed by `lna/datasheet.py` from each corner's "
-              "`model_figures.json`. In brackets: lna_top on transistors (extracted core), from the same bench, "
+              "`model_figures.json` of the benches model and model_vlg. In brackets: lna_top on transistors (extracted core), from the same bench, "
               "or for IIP3 from the two-tone benches `iip3_hg` and `iip3_lg` of the same run."]
     return "\n".join(lines)
 
@@ -95,8 +94,7 @@ NOISE_TERMS = [("lg", "Lg"), ("gate_resistance", "gate resistance"), ("m1", "M1"
 
 
 def noise_table(run, label):
-    figures = {corner: json.loads((Path(run) / "spec" / "model" / corner / "model_figures.json").read_text())
-               for corner in CORNERS}
+    figures = {corner: model.figures_of_run(Path(run) / "spec" / "model" / corner) for corner in CORNERS}
     lines = ["| Term of F - 1 | " + " | ".join(CORNERS) + " |", "|---|" + "---|" * len(CORNERS)]
     for key, text in NOISE_TERMS:
         lines.append(f"| {text} | " + " | ".join(f"{figures[c][f'model_hg_noise_{key}']:.3f}" for c in CORNERS) + " |")
@@ -117,7 +115,7 @@ def transistor_level(points, reference, drop):
 
 
 def large_signal(run, label, points_path):
-    parameters = model.load(Path(run) / "spec" / "model" / "tt" / "model_parameters.json")
+    parameters = model.load_run(Path(run) / "spec" / "model" / "tt")
     design = model.Design()
     points = read_points(points_path)
     lines = ["| Curve | Range | Level (dBm) | Transistors (dB) | Model (dB) | Model less transistors (dB) |",
@@ -155,7 +153,7 @@ def large_signal(run, label, points_path):
 
 def sensitivity(run, label):
     """S21, S11 and NF at 2.44 GHz in high gain with one outside part 10 % off, from the model at tt."""
-    parameters = model.load(Path(run) / "spec" / "model" / "tt" / "model_parameters.json")
+    parameters = model.load_run(Path(run) / "spec" / "model" / "tt")
     design = model.Design()
     core = parameters.high
 

@@ -12,7 +12,8 @@ volts and amperes, with a source EMF of 1 V behind Rs unless said.
 
 import json
 import math
-from dataclasses import asdict, dataclass, fields
+from dataclasses import asdict, dataclass, fields, replace
+from pathlib import Path
 
 import numpy
 from scipy.interpolate import CubicSpline
@@ -93,12 +94,15 @@ class Parameters:
     tank_ohms:       float
     frequency:       list
     noise_load:      list
-    high:            Range
-    low:             Range
-    third:           Range
+    high:            Range = None
+    low:             Range = None
+    third:           Range = None
 
     def range(self, name):
-        return {"high": self.high, "low": self.low, "third": self.third}[name]
+        core = {"high": self.high, "low": self.low, "third": self.third}[name]
+        if core is None:
+            raise ModelError(f"the {name} range was not fitted")
+        return core
 
 
 RANGES = ("high", "low", "third")
@@ -664,7 +668,8 @@ def _plain(value):
 def save(parameters, path):
     data = asdict(parameters)
     for key in RANGES:
-        data[key] = {name: _plain(value) for name, value in data[key].items()}
+        if data[key] is not None:
+            data[key] = {name: _plain(value) for name, value in data[key].items()}
     data = {name: _plain(value) for name, value in data.items()}
     with open(path, "w") as stream:
         json.dump(data, stream, indent=1)
@@ -686,7 +691,7 @@ def _read(cls, data):
         value = data[name]
         try:
             if name in RANGES:
-                value = _read(Range, value)
+                value = None if value is None else _read(Range, value)
             elif name == "corner":
                 value = str(value)
             elif name in COMPLEX and isinstance(value, list) and value and isinstance(value[0], list):
@@ -714,3 +719,31 @@ def load(path):
     except (OSError, json.JSONDecodeError) as error:
         raise ModelError(f"cannot read parameters from {path}: {error}") from error
     return _read(Parameters, data)
+
+
+def load_run(folder):
+    """Parameters of a sign-off run's corner folders model and model_vlg, joined.
+
+    folder is spec/model/CORNER; the third range comes from the bench
+    model_vlg beside it.
+    """
+    folder = Path(folder)
+    parameters = load(folder / "model_parameters.json")
+    third = load(folder.parent.parent / "model_vlg" / folder.name / "model_parameters.json")
+    return replace(parameters, third=third.third)
+
+
+def figures_of_run(folder):
+    """The figures of the benches model and model_vlg at one corner, joined."""
+    folder = Path(folder)
+    figures = {}
+    for bench in ("model", "model_vlg"):
+        path = folder.parent.parent / bench / folder.name / "model_figures.json"
+        try:
+            found = json.loads(path.read_text())
+        except (OSError, json.JSONDecodeError) as error:
+            raise ModelError(f"cannot read figures from {path}: {error}") from error
+        found.pop("s21_err_db", None)
+        figures.update(found)
+    return figures
+

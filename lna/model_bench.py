@@ -3,10 +3,13 @@
 # ==========================================================================
 """Command bench of sign-off: block runs, fit, model, whole-circuit run.
 
-Prints s21_err_db, the high-gain S21 of the model less that of lna_top on
-transistors at 2.44 GHz, with the model's own figures (model_*) and the
-transistors' figures of the same runs (ip_*) beside it. Exits 1 when any
-run or fit fails.
+    python3 -m lna.model_bench [RANGE ...]
+
+Fits the ranges named (high and low when none is named) and prints
+s21_err_db, the S21 of the model less that of lna_top on transistors at
+2.44 GHz in the first of them, with the model's own figures (model_*) and
+the transistors' figures of the same runs (ip_*) beside it. Exits 1 when
+any run or fit fails.
 """
 
 import json
@@ -32,9 +35,10 @@ def environment():
     return {name: os.environ[name] for name in names}
 
 
-def transistor_figures(folder, header, netlist):
+def transistor_figures(folder, header, netlist, ranges):
     figures = {}
-    for name, label in LABELS.items():
+    for name in ranges:
+        label = LABELS[name]
         sp_path, noise_path = blocks.run_whole(folder, header, netlist, name)
         frequency, s = read_touchstone(sp_path)
         centre = int(numpy.argmin(numpy.abs(frequency - model.CENTRE)))
@@ -47,9 +51,10 @@ def transistor_figures(folder, header, netlist):
     return figures
 
 
-def model_figures(design, parameters):
+def model_figures(design, parameters, ranges):
     figures = {}
-    for name, label in LABELS.items():
+    for name in ranges:
+        label = LABELS[name]
         core = parameters.range(name)
         figures[f"model_{label}_s21_db"] = float(model.decibels(model.s21(design, parameters, core, model.CENTRE)))
         figures[f"model_{label}_s11_db"] = float(model.decibels(model.reflection(design, parameters, core, model.CENTRE)))
@@ -63,27 +68,34 @@ def model_figures(design, parameters):
                                       LEVELS, small, 3.5)
         figures[f"model_{label}_blocker_1db_dbm"] = model.level_for_drop(levels, blocked, small, 1.0)
         figures[f"model_{label}_blocker_3db_dbm"] = model.level_for_drop(levels, blocked, small, 3.0)
-    figures["model_step_db"] = figures["model_hg_s21_db"] - figures["model_lg_s21_db"]
-    figures["model_vlg_step_db"] = figures["model_lg_s21_db"] - figures["model_vlg_s21_db"]
-    for name, value in model.noise_terms(design, parameters, parameters.high, model.CENTRE).items():
-        figures[f"model_hg_noise_{name}"] = float(value)
+    if "high" in ranges and "low" in ranges:
+        figures["model_step_db"] = figures["model_hg_s21_db"] - figures["model_lg_s21_db"]
+    if "high" in ranges:
+        for name, value in model.noise_terms(design, parameters, parameters.high, model.CENTRE).items():
+            figures[f"model_hg_noise_{name}"] = float(value)
     return figures
 
 
-def main():
+def main(argv=None):
+    ranges = tuple(sys.argv[1:] if argv is None else argv) or ("high", "low")
+    unknown = [name for name in ranges if name not in LABELS]
+    if unknown:
+        print(f"model bench failed: no range {', '.join(unknown)}", file=sys.stderr)
+        return 1
     try:
         env = environment()
         folder = Path(env["SIGNOFF_DIR"])
         design = model.Design()
         parameters = blocks.fit(folder, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"],
-                                env["SIGNOFF_CORNER"], float(env["SIGNOFF_TEMP"]), design)
+                                env["SIGNOFF_CORNER"], float(env["SIGNOFF_TEMP"]), design, ranges)
         model.save(parameters, folder / "model_parameters.json")
-        figures = model_figures(design, parameters)
-        figures.update(transistor_figures(folder, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]))
+        figures = model_figures(design, parameters, ranges)
+        figures.update(transistor_figures(folder, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], ranges))
     except (model.ModelError, MeasureError, RuntimeError, OSError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         return 1
-    figures["s21_err_db"] = abs(figures["model_hg_s21_db"] - figures["ip_hg_s21_db"])
+    first = LABELS[ranges[0]]
+    figures["s21_err_db"] = abs(figures[f"model_{first}_s21_db"] - figures[f"ip_{first}_s21_db"])
     (folder / "model_figures.json").write_text(json.dumps(figures, indent=1))
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")

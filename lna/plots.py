@@ -89,7 +89,7 @@ def model_curve(function, levels, small, drop):
 
 
 def linearity(run, label, points_path, out):
-    parameters = model.load(Path(run) / "spec" / "model" / "tt" / "model_parameters.json")
+    parameters = model.load_run(Path(run) / "spec" / "model" / "tt")
     design = model.Design()
     points = read_points(points_path)
     levels = numpy.arange(-50.0, 5.01, 0.5)

@@ -195,6 +195,31 @@ def test_parameters_round_trip(tmp_path):
     assert again.rb == parameters.rb
 
 
+def test_range_left_unfitted_round_trips_and_cannot_be_used(tmp_path):
+    parameters = replace(ideal(gm=GM, ct=CT), low=None, third=None)
+    again = model.load(saved(tmp_path, parameters))
+    assert again.low is None and again.third is None
+    assert again.range("high").gm == pytest.approx(GM)
+    with pytest.raises(model.ModelError, match="third range was not fitted"):
+        again.range("third")
+
+
+def test_third_range_joined_from_its_own_bench(tmp_path):
+    both = replace(ideal(gm=GM, ct=CT), third=None)
+    only_third = replace(ideal(gm=2 * GM, ct=CT), low=None)
+    only_third = replace(only_third, third=only_third.high, high=None)
+    for bench, parameters, figures in (("model", both, {"model_hg_s21_db": 15.0, "s21_err_db": 0.1}),
+                                       ("model_vlg", only_third, {"model_vlg_s21_db": -4.0, "s21_err_db": 0.3})):
+        folder = tmp_path / "spec" / bench / "tt"
+        folder.mkdir(parents=True)
+        model.save(parameters, folder / "model_parameters.json")
+        (folder / "model_figures.json").write_text(json.dumps(figures))
+    joined = model.load_run(tmp_path / "spec" / "model" / "tt")
+    assert joined.third.gm == pytest.approx(2 * GM) and joined.high.gm == pytest.approx(GM)
+    assert model.figures_of_run(tmp_path / "spec" / "model" / "tt") == {"model_hg_s21_db": 15.0,
+                                                                        "model_vlg_s21_db": -4.0}
+
+
 def test_missing_parameter_fails(tmp_path):
     path = saved(tmp_path, ideal())
     data = json.loads(path.read_text())
