@@ -2,10 +2,10 @@
 lna2g4 at the crossings of ranges
 =================================
 
-The benches ``sp_hg``, ``sp_lg``, ``step``, ``noise_hg`` and ``tran`` were run
-once on the extracted core by ``make crossings``, at the four crossings of the
-specification's ranges listed below. This file was typed from those runs by
-``lna/crossings.py``.
+The benches ``sp_hg``, ``sp_lg``, ``step``, ``noise_hg``, ``tran``, ``powerdown``, ``step_vlg``, ``supply`` were run
+once on the extracted core by ``make crossings`` on commit 441821c (2026-12-24), at the
+5 crossings of the specification's ranges listed below. This file was typed
+from those runs by ``lna/crossings.py``.
 
 .. list-table::
    :header-rows: 1
@@ -20,6 +20,8 @@ specification's ranges listed below. This file was typed from those runs by
      - ff, 1.32 V, -40 C, res and cap wcs
    * - ff_hot_lowvdd
      - ff, 1.08 V, 85 C, res and cap typical
+   * - ff_hot_highvdd
+     - ff, 1.32 V, 85 C, res and cap typical (the worst leakage)
 
 Every row of the specification that these benches judge is given below at
 each crossing, with its limit.
@@ -33,62 +35,73 @@ each crossing, with its limit.
      - ss_hot_fastrc
      - ff_cold_slowrc
      - ff_hot_lowvdd
+     - ff_hot_highvdd
    * - hg_s21
      - >= 12 dB
      - 14.73
-     - 13.65
+     - 13.63
      - 16.89
-     - 15.04
+     - 15.03
+     - 15.79
    * - step_min
      - >= 8 dB
-     - 10.51
-     - 10.54
-     - 10.42
-     - 10.53
+     - 10.18
+     - 10.18
+     - 9.95
+     - 10.05
+     - 10.16
    * - step_max
      - <= 12 dB
-     - 10.52
-     - 10.58
-     - 10.60
-     - 10.67
+     - 10.20
+     - 10.23
+     - 10.14
+     - 10.20
+     - 10.31
    * - hg_nf
      - <= 5 dB
-     - 2.00
-     - 2.96
-     - 2.03
-     - 2.90
+     - 2.01
+     - 2.98
+     - 2.04
+     - 2.92
+     - 2.78
    * - hg_s11
      - <= -7 dB
-     - -17.88
-     - -17.76
-     - -22.33
-     - -24.76
+     - -17.77
+     - -17.73
+     - -22.08
+     - -24.65
+     - -21.57
    * - lg_s11
      - <= -7 dB
-     - -15.88
-     - -15.66
-     - -20.75
-     - -18.89
+     - -15.79
+     - -15.57
+     - -20.55
+     - -18.76
+     - -16.66
    * - hg_k
      - >= 1
-     - 32.90
-     - 31.83
-     - 28.06
-     - 26.81
+     - 33.23
+     - 32.18
+     - 28.30
+     - 27.07
+     - 24.68
    * - hg_delta
      - <= 1
      - 0.97
      - 0.97
      - 0.97
      - 0.97
+     - 0.97
    * - lg_k
      - >= 1
-     - 271.64
-     - 274.71
-     - 261.45
-     - 254.58
+     - 263.26
+     - 264.21
+     - 247.41
+     - 239.81
+     - 226.10
    * - lg_delta
      - <= 1
+     - 0.97
      - 0.97
      - 0.97
      - 0.97
@@ -96,15 +109,80 @@ each crossing, with its limit.
    * - function
      - >= 12 dB
      - 15.17
-     - 14.10
+     - 14.08
      - 16.82
-     - 15.21
+     - 15.20
+     - 15.97
    * - function_step
      - >= 8 and <= 12 dB
-     - 10.42
-     - 10.49
-     - 10.32
-     - 10.50
+     - 10.10
+     - 10.13
+     - 9.88
+     - 10.03
+     - 10.14
+   * - pd_current
+     - <= 1 uA
+     - 0.02
+     - 0.04
+     - 0.04
+     - 0.53
+     - 0.56
+   * - iref_max
+     - <= 1.32 V
+     - 0.60
+     - 0.66
+     - 0.52
+     - 0.57
+     - 0.58
+   * - supply_s21_shift
+     - <= 0.3 dB
+     - 0.13
+     - 0.14
+     - 0.06
+     - 0.07
+     - 0.07
+   * - supply_step_shift
+     - <= 0.3 dB
+     - 0.01
+     - 0.01
+     - 0.02
+     - 0.02
+     - 0.02
+   * - supply_k
+     - >= 1
+     - 36.65
+     - 35.45
+     - 31.71
+     - 30.07
+     - 27.58
+   * - supply_delta
+     - <= 1
+     - 0.97
+     - 0.97
+     - 0.97
+     - 0.97
+     - 0.97
+   * - supply_dump_headroom
+     - >= 0.35 V
+     - 0.49
+     - 0.43
+     - 0.35 (missed)
+     - 0.30 (missed)
+     - 0.30 (missed)
+   * - vlg_step_min
+     - >= 8 dB
+     - 9.68
+     - 9.56
+     - 9.33
+     - 9.23
+     - 9.14
+   * - vlg_step_max
+     - <= 12 dB
+     - 9.76
+     - 9.67
+     - 9.37
+     - 9.34
+     - 9.26
 
 The transient also prints M1's current, its shift between the ranges and
 the headroom after the range switch.
@@ -117,25 +195,34 @@ the headroom after the range switch.
      - ss_hot_fastrc
      - ff_cold_slowrc
      - ff_hot_lowvdd
+     - ff_hot_highvdd
    * - tran.core_hg_ma
-     - 2.216
-     - 2.292
-     - 2.728
-     - 2.603
+     - 2.215
+     - 2.291
+     - 2.725
+     - 2.601
+     - 3.037
    * - tran.core_shift_pct
-     - 0.162
-     - 0.190
-     - 0.490
-     - 0.292
+     - -0.148
+     - -0.312
+     - 0.140
+     - -0.356
+     - -0.343
    * - tran.x_min
-     - 0.297
-     - 0.336
-     - 0.585
-     - 0.419
+     - 0.258
+     - 0.300
+     - 0.536
+     - 0.382
+     - 0.569
    * - tran.vcas_min
-     - 1.076
-     - 1.077
-     - 1.316
-     - 1.076
+     - 1.078
+     - 1.078
+     - 1.318
+     - 1.078
+     - 1.318
 
-Every row is met at every crossing.
+The following rows are missed or were not measured at a crossing:
+
+- supply_dump_headroom at ff_cold_slowrc: missed
+- supply_dump_headroom at ff_hot_lowvdd: missed
+- supply_dump_headroom at ff_hot_highvdd: missed

@@ -332,14 +332,21 @@ the tank). The same bench then runs `lna_top` on transistors at the same corner 
 holds within 1 dB. The model's own figures are printed beside it as `model_*`, and the
 transistors' as `ip_*`. `tests/test_model.py` checks the equations against known answers.
 
-Three planted faults change the way `lna_top` joins the blocks or a block outside the core, as
-listed below. Each is a patch that `signoff run` applies to a copy of the project.
+The third range is fitted by a bench of its own, `model_vlg`, from the same block runs in that
+range, and its row `vlg_model_agreement` holds the third range's S21 within 1 dB. Keeping it apart
+lets the Ls fault rerun only the high and low ranges.
+
+The planted faults change the way `lna_top` joins the blocks, a block outside the core, the
+power-down switches (in the schematic and the drawn core alike) or the layout, as listed below.
+Each is a patch that `signoff run` applies to a copy of the project.
 
 | Patch | Slip | Caught by |
 |---|---|---|
 | `tests/faults/tank_to_ground.patch` | Ld returned to vss inside `lc_load` | `hg_s21` |
 | `tests/faults/ls_digits_swapped.patch` | Ls typed as 3.17 nH in `lna_top` | `model_agreement` |
 | `tests/faults/lg_digits_swapped.patch` | Lg typed as 2.5 nH in `lna_top` | `hg_s11` (not `model_agreement`, see `doc/failures.rst`) |
+| `tests/faults/rc_switch_tied_on.patch` | the switch at the top of Rc with its gate on vss, so it never opens | `pd_current` (103 µA at tt) |
+| `tests/faults/rd_pulldown_missing.patch` | the pull-down on rd left out | missed: `pd_current` reads 50 nA at tt (listed in `signoff/pending`) |
 | `tests/faults/vdd_riser_on_vss.patch` | the riser of the buffer's vdd bus joined to the vss track in the layout | LVS (`signoff/core.toml`) |
 
 In the run of section 3 the model holds the high-gain S21 within 0.08 to 0.17 dB of the
@@ -392,12 +399,15 @@ The drawn core is shown below (`make layout-png`).
 
 ## 9. Open items
 
-`signoff/pending` lists what is not met or not built, and CI prints it. It holds two rows, and
-neither gates a release. The stretch row `hg_iip3_stretch` is missed at ss_cold (−11.90 dBm
-against −10 dBm), where the buffer's 3.5 mA sets it. `rx_extracted` is a tool row: signoff does
-not rename a probe two levels into the extracted core, so the replica node is read from operating
-points of the schematic. Every row of the specification is met at every corner, and every part
-is built.
+`signoff/pending` lists what is not met or not built, and CI prints it. It holds three rows. The
+stretch row `hg_iip3_stretch` is missed at ss_cold (−11.85 dBm against −10 dBm), where the
+buffer's 3.5 mA sets it, and gates nothing. The planted fault `rd_pulldown_missing` is missed:
+with every cascode gate held low in power-down, a charged gate of M1 finds no drain path, and the
+off current rises only from 40.5 to 50.0 nA at tt. It is kept as a listed miss, so `signoff run
+signoff/lna.toml` ends SIGNOFF OPEN, and the fault `rc_switch_tied_on` is caught in its place.
+`rx_extracted` is a tool row: signoff does not rename a probe two levels into the extracted core,
+so the replica node is read from operating points of the schematic. Every row of the
+specification and every row of the project's own is met at every corner.
 
 ## 10. References
 
