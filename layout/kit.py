@@ -6,6 +6,7 @@ import math
 import os
 import subprocess
 import sys
+import tempfile
 
 import gdstk
 
@@ -124,7 +125,13 @@ def devices(specs, folder):
     environment = dict(os.environ)
     environment["KLAYOUT_PATH"] = os.path.join(
         environment["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout")
-    subprocess.run([python, script, spec_path, gds_path], check=True, env=environment)
+
+    # The kit's PCell loader writes its preprocessed modules to fixed names in
+    # the temporary folder and deletes them, so builds side by side would
+    # remove each other's files. Each build gets a folder of its own.
+    with tempfile.TemporaryDirectory(prefix="pcells-") as private:
+        environment["TMPDIR"] = private
+        subprocess.run([python, script, spec_path, gds_path], check=True, env=environment)
 
     library = gdstk.read_gds(gds_path)
     cells = {cell.name: cell for cell in library.cells}
