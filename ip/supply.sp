@@ -4,13 +4,12 @@
 .subckt supply vdump vdd vss
 
 * dump node
-* Two RC sections of 50 ohm and 10 pF in place of one of 100 ohm and 10 pF.
-* The DC drop is the same (about 0.24 V at the third range's 2.3 mA), and
-* the share of the dumped current that reaches vdd falls from about 6 % to
-* 2 %, which the third range needs because 29 fingers dump against 3 on
-* the load.
-XRd1   vdd   vdm   vss         rppd          w=10u    l=1.75u
-XRd2   vdm   vdump vss         rppd          w=10u    l=1.75u
+* Two RC sections of 30 ohm and 10 pF. The DC drop is about 0.14 V at the
+* third range's 2.3 mA, which keeps M3's drain 0.35 V above x at the fast
+* and hot crossings, where 50 ohm sections left 0.30 V. The share of the
+* dumped current that reaches vdd is about 1/(wRC)^2, 4 % at 2.44 GHz.
+XRd1   vdd   vdm   vss         rppd          w=10u    l=0.9u
+XRd2   vdm   vdump vss         rppd          w=10u    l=0.9u
 * 5 pF units, square, below the PCell's 8 pF
 XCd1   vdm   vss               cap_cmim      w=57.7u  l=57.7u
 XCd2   vdm   vss               cap_cmim      w=57.7u  l=57.7u

@@ -27,7 +27,7 @@ PORT       = 4.0
 
 DEVICES = {
     "supply_cap": ("cmim", {"w": "57.7u", "l": "57.7u"}),
-    "supply_rd":  ("rppd", {"w": "10u", "l": "1.75u", "b": "0", "ps": "0.18u"}),
+    "supply_rd":  ("rppd", {"w": "10u", "l": "0.9u", "b": "0", "ps": "0.18u"}),
     "supply_rm":  ("rppd", {"w": "40u", "l": "0.5u", "b": "0", "ps": "0.18u"}),
 }
 
@@ -38,8 +38,8 @@ ROWS = ((("XCb5", "vdd"), ("XCb6", "vdd"), ("XCb7", "vdd"), ("XCb8", "vdd"), Non
 
 # resistors above the top row: (instance, device, column, offset, width,
 # length, lower net, upper net), the offset taken from the column's MIM
-RESISTORS = (("XRd2", "supply_rd", 1, 40.0, 10.0, 1.75, "vdump", "vdm"),
-             ("XRd1", "supply_rd", 3, 24.0, 10.0, 1.75, "vdm", "vdd"),
+RESISTORS = (("XRd2", "supply_rd", 1, 40.0, 10.0, 0.9, "vdump", "vdm"),
+             ("XRd1", "supply_rd", 3, 24.0, 10.0, 0.9, "vdm", "vdd"),
              ("XRm",  "supply_rm", 4, 8.85, 40.0, 0.5, "vbm", "vdd"))
 
 # the lower pads' TopMetal1 stops short of the body so that XRm's short
