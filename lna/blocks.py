@@ -10,6 +10,7 @@ fits turn the runs into lna.model.Parameters.
 
 import math
 import re
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy
@@ -22,6 +23,9 @@ from lna.model import Design, ModelError, Parameters, Range, tank_parts
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "model"
 OUTSIDE_CORE = [ROOT / "ip" / "ind_q8.sp", ROOT / "ip" / "lc_load.sp"]
+
+# ngspice runs side by side, one thread each
+WORKERS = 3
 
 # range pins of each gain range
 PINS = {"high": {"low_gain": 0, "third": 0},
@@ -38,27 +42,58 @@ FOLLOWER_WINDOW = 0.06
 # runs
 # --------------------------------------------------------------------------
 
+# Starting levels of the range logic, as expressions of the deck's pins.
+# From all nodes at zero the NOR gates and inverters make Newton's first
+# operating point swing between states, and ngspice falls back to gmin
+# stepping. Named after the extracted core's nets, so a schematic netlist
+# ignores them with a warning.
+LOGIC_LEVELS = {
+    "enb":         "0",
+    "xsteer_hg":   "{vdd*(1-low_gain)*(1-third)}",
+    "xsteer_hgb":  "{vdd*(1-(1-low_gain)*(1-third))}",
+    "xsteer_lg2s": "{vdd*third}",
+    "xsteer_lg2r": "{vdd*(1-third)}",
+}
+
+
+def nodesets(body):
+    """.nodeset lines for the range logic of every lna_core in a deck body."""
+    prefixes = []
+    for line in body.split("\n"):
+        words = line.split()
+        if len(words) > 1 and words[0].lower().startswith("x"):
+            if words[-1].lower() == "lna_core":
+                prefixes.append(words[0].lower())
+            elif words[-1].lower() == "lna_top":
+                prefixes.append(f"{words[0].lower()}.xcore")
+    return [".nodeset " + " ".join(f"v({prefix}.{net})={level}" for net, level in LOGIC_LEVELS.items())
+            for prefix in prefixes]
+
+
 def deck_text(name, header, netlist, parameters, includes=()):
     """A deck of benches/model with the header, netlist and parameters after its title."""
     title, body = (DECKS / f"{name}.sp").read_text().split("\n", 1)
     lines = [title, f".include {header}", f".include {netlist}"]
     lines += [f".include {path}" for path in includes]
     lines += [f".param {key}={value!r}" for key, value in parameters.items()]
+    lines += nodesets(body)
     return "\n".join(lines) + "\n" + body
 
 
 def run(name, folder, header, netlist, parameters, includes=(), title=None):
-    """Run one deck; a failed operating point fails the run.
+    """Run one deck in a folder of its own; a failed operating point fails the run.
 
     ngspice falls back to a transient operating point when gmin and source
     stepping fail, and a parameter fitted from that point would be wrong.
+    Returns the log and the folder that holds the run's files.
     """
     title = title or name
+    where = Path(folder) / title
     text = deck_text(name, header, netlist, parameters, includes)
-    log = spice.run_text(text, folder, title)
+    log = spice.run_text(text, where, title)
     if re.search(r"(?i)transient op started", log):
         raise ModelError(f"{title}: the operating point did not converge (ngspice fell back to a transient one)")
-    return log
+    return log, where
 
 
 def printed(log, names):
@@ -113,19 +148,25 @@ def check(name, value, low, high):
     return value
 
 
-def fit_range(folder, header, netlist, design, label):
-    """Operating point, DC sweeps, AC and noise of the core in one range."""
+def operating_point(folder, header, netlist, design, label):
     dc_ohms = {"r_ls": design.series_ohms(design.ls), "r_ld": design.series_ohms(design.ld)}
-    log = run("core_op", folder, header, netlist, dict(**PINS[label], **dc_ohms),
-              title=f"core_op_{label}")
-    point = printed(log, ["vg0", "vsrc0", "vout0", "vso0"])
-    params = dict(**PINS[label], **point, c_out=design.cout)
+    log, _ = run("core_op", folder, header, netlist, dict(**PINS[label], **dc_ohms),
+                 title=f"core_op_{label}")
+    return printed(log, ["vg0", "vsrc0", "vout0", "vso0"])
 
-    run("core_dc", folder, header, netlist, params, title=f"core_dc_{label}")
-    gate = table(Path(folder) / "core_dc_gate.txt", ["v-sweep", "m1_a", "out_a", "gate_a"])
-    source = table(Path(folder) / "core_dc_source.txt", ["v-sweep", "m1_a"])
-    Path(folder, "core_dc_gate.txt").rename(Path(folder, f"core_dc_gate_{label}.txt"))
-    Path(folder, "core_dc_source.txt").rename(Path(folder, f"core_dc_source_{label}.txt"))
+
+def sweep_runs(pool, folder, header, netlist, design, label, point):
+    """DC, AC and noise runs of the core in one range, started in the pool."""
+    params = dict(**PINS[label], **point, c_out=design.cout)
+    return {kind: pool.submit(run, f"core_{kind}", folder, header, netlist, params, title=f"core_{kind}_{label}")
+            for kind in ("dc", "ac", "noise")}
+
+
+def fit_range(runs):
+    """M1's power series, the admittances and the noise of one range."""
+    _, where = runs["dc"].result()
+    gate = table(where / "core_dc_gate.txt", ["v-sweep", "m1_a", "out_a", "gate_a"])
+    source = table(where / "core_dc_source.txt", ["v-sweep", "m1_a"])
     series = power_series(gate["v-sweep"], gate["m1_a"], GATE_WINDOW)
     out_slope = power_series(gate["v-sweep"], gate["out_a"], GATE_WINDOW)[1]
     gate_slope = power_series(gate["v-sweep"], gate["gate_a"], GATE_WINDOW, degree=1)[1]
@@ -134,23 +175,18 @@ def fit_range(folder, header, netlist, design, label):
     share = check("share", out_slope / gm, 0.05, 1.05)
     rb = check("rb", 1 / gate_slope, 1e3, 1e5)
 
-    run("core_ac", folder, header, netlist, params, title=f"core_ac_{label}")
+    _, where = runs["ac"].result()
     names = ["y_gate", "y_source_gate", "y_gate_source", "y_source", "y_m1", "y_out", "y_follower", "y_so"]
-    grids = []
-    for grid in ("low", "band", "double"):
-        grids.append(complex_table(Path(folder) / f"core_ac_{grid}.txt", names))
-        Path(folder, f"core_ac_{grid}.txt").rename(Path(folder, f"core_ac_{grid}_{label}.txt"))
+    grids = [complex_table(where / f"core_ac_{grid}.txt", names) for grid in ("low", "band", "double")]
     ac = {name: numpy.concatenate([grid[name] for grid in grids]) for name in ["frequency"] + names}
     if numpy.any(numpy.diff(ac["frequency"]) <= 0):
         raise ModelError("the AC grids do not rise")
     band = grids[1]["frequency"]
 
-    run("core_noise", folder, header, netlist, params, title=f"core_noise_{label}")
-    drain = table(Path(folder) / "noise_drain.txt", ["frequency", "onoise_spectrum"])
-    drain_low = table(Path(folder) / "noise_drain_low.txt", ["frequency", "onoise_spectrum"])
-    follower = table(Path(folder) / "noise_follower.txt", ["frequency", "onoise_spectrum"])
-    for name in ("noise_drain", "noise_drain_low", "noise_follower"):
-        Path(folder, f"{name}.txt").rename(Path(folder, f"{name}_{label}.txt"))
+    _, where = runs["noise"].result()
+    drain = table(where / "noise_drain.txt", ["frequency", "onoise_spectrum"])
+    drain_low = table(where / "noise_drain_low.txt", ["frequency", "onoise_spectrum"])
+    follower = table(where / "noise_follower.txt", ["frequency", "onoise_spectrum"])
 
     core = Range(
         gm=float(gm), a2=float(series[2]), a3=float(series[3]),
@@ -172,32 +208,45 @@ def fit_range(folder, header, netlist, design, label):
     )
     if not numpy.allclose(drain["frequency"], band) or not numpy.allclose(follower["frequency"], band):
         raise ModelError("the noise runs are not on the band of the AC run")
-    return core, point, rb, band
+    return core, rb, band
 
 
-def fit(folder, header, netlist, corner, temp_c, design=Design(), ranges=("high", "low")):
+def fit(folder, header, netlist, corner, temp_c, design=Design(), ranges=("high", "low"), pool=None):
     """The block runs of the given ranges at one corner, fitted into Parameters.
 
-    The first range sets the operating point of the follower's run.
+    The runs go side by side in pool (one of WORKERS threads when none is
+    given). The first range sets the operating point of the follower's run.
     """
+    if pool is None:
+        with ThreadPoolExecutor(WORKERS) as own:
+            return fit(folder, header, netlist, corner, temp_c, design, ranges, own)
     folder = Path(folder)
+
+    # operating points first, everything else hangs on them
+    points = {name: pool.submit(operating_point, folder, header, netlist, design, name) for name in ranges}
+    load_run = pool.submit(run, "load_ac", folder, header, netlist, {}, OUTSIDE_CORE)
+    points = {name: future.result() for name, future in points.items()}
+    point = points[ranges[0]]
+    params = dict(**PINS[ranges[0]], **point, c_out=design.cout)
+    follower_run = pool.submit(run, "follower_dc", folder, header, netlist, params)
+    runs = {name: sweep_runs(pool, folder, header, netlist, design, name, points[name]) for name in ranges}
+
     cores = {}
     for name in ranges:
-        cores[name], found, found_rb, found_band = fit_range(folder, header, netlist, design, name)
+        cores[name], found_rb, found_band = fit_range(runs[name])
         if name == ranges[0]:
-            point, rb, band = found, found_rb, found_band
+            rb, band = found_rb, found_band
 
-    params = dict(**PINS[ranges[0]], **point, c_out=design.cout)
-    run("follower_dc", folder, header, netlist, params)
-    follower = table(folder / "follower_dc.txt", ["v-sweep", "short_a", "load_v"])
+    _, where = follower_run.result()
+    follower = table(where / "follower_dc.txt", ["v-sweep", "short_a", "load_v"])
     gm4 = check("gm4", power_series(follower["v-sweep"], follower["short_a"], FOLLOWER_WINDOW)[1], 1e-3, 1.0)
     load_voltage = follower["load_v"] - point["vso0"]
     series = power_series(follower["v-sweep"], load_voltage, FOLLOWER_WINDOW)
     check("follower gain", series[1], 0.2, 1.0)
 
-    run("load_ac", folder, header, netlist, {}, includes=OUTSIDE_CORE)
-    load = complex_table(folder / "load_ac.txt", ["y_load"])
-    load_noise = table(folder / "noise_load.txt", ["frequency", "onoise_spectrum"])
+    _, where = load_run.result()
+    load = complex_table(where / "load_ac.txt", ["y_load"])
+    load_noise = table(where / "noise_load.txt", ["frequency", "onoise_spectrum"])
     if not numpy.allclose(load["frequency"], load_noise["frequency"]):
         raise ModelError("the load's AC and noise runs are not on one frequency grid")
     if load["frequency"].shape != band.shape or not numpy.allclose(load["frequency"], band):
@@ -233,12 +282,13 @@ def top_without_core(folder):
     return path
 
 
-def run_whole(folder, header, netlist, label):
-    """S-parameters and noise of lna_top on transistors, both read from files."""
-    folder = Path(folder)
-    includes = OUTSIDE_CORE + [top_without_core(folder)]
-    run("ip_sp", folder, header, netlist, PINS[label], includes, title=f"ip_sp_{label}")
-    (folder / "ip_sp.s2p").rename(folder / f"ip_sp_{label}.s2p")
-    run("ip_noise", folder, header, netlist, PINS[label], includes, title=f"ip_noise_{label}")
-    (folder / "ip_noise.txt").rename(folder / f"ip_noise_{label}.txt")
-    return folder / f"ip_sp_{label}.s2p", folder / f"ip_noise_{label}.txt"
+def whole_runs(pool, folder, header, netlist, label, joined):
+    """S-parameters and noise of lna_top on transistors, started in the pool.
+
+    joined is the file of top_without_core. The futures give the paths of
+    the Touchstone file and of the noise table.
+    """
+    includes = OUTSIDE_CORE + [joined]
+    sp = pool.submit(run, "ip_sp", folder, header, netlist, PINS[label], includes, f"ip_sp_{label}")
+    noise = pool.submit(run, "ip_noise", folder, header, netlist, PINS[label], includes, f"ip_noise_{label}")
+    return sp, noise

@@ -15,6 +15,7 @@ any run or fit fails.
 import json
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy
@@ -35,16 +36,18 @@ def environment():
     return {name: os.environ[name] for name in names}
 
 
-def transistor_figures(folder, header, netlist, ranges):
+def transistor_figures(whole):
+    """ip_* figures from the runs of whole_runs, {range: (sp, noise)}."""
     figures = {}
-    for name in ranges:
+    for name, (sp_run, noise_run) in whole.items():
         label = LABELS[name]
-        sp_path, noise_path = blocks.run_whole(folder, header, netlist, name)
-        frequency, s = read_touchstone(sp_path)
+        _, sp_folder = sp_run.result()
+        _, noise_folder = noise_run.result()
+        frequency, s = read_touchstone(sp_folder / "ip_sp.s2p")
         centre = int(numpy.argmin(numpy.abs(frequency - model.CENTRE)))
         figures[f"ip_{label}_s21_db"] = float(model.decibels(s[centre, 1, 0]))
         figures[f"ip_{label}_s11_db"] = float(model.decibels(s[centre, 0, 0]))
-        noise = read_table(noise_path, ["frequency", "inoise_spectrum"])
+        noise = read_table(noise_folder / "ip_noise.txt", ["frequency", "inoise_spectrum"])
         band = (noise["frequency"] > 2.40e9 - 1) & (noise["frequency"] < 2.48e9 + 1)
         figure = 10 * numpy.log10(noise_factor(noise["inoise_spectrum"][band], 50.0))
         figures[f"ip_{label}_nf_db"] = float(numpy.max(figure))
@@ -85,12 +88,16 @@ def main(argv=None):
     try:
         env = environment()
         folder = Path(env["SIGNOFF_DIR"])
+        header, netlist = env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]
         design = model.Design()
-        parameters = blocks.fit(folder, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"],
-                                env["SIGNOFF_CORNER"], float(env["SIGNOFF_TEMP"]), design, ranges)
-        model.save(parameters, folder / "model_parameters.json")
-        figures = model_figures(design, parameters, ranges)
-        figures.update(transistor_figures(folder, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], ranges))
+        with ThreadPoolExecutor(blocks.WORKERS) as pool:
+            joined = blocks.top_without_core(folder)
+            whole = {name: blocks.whole_runs(pool, folder, header, netlist, name, joined) for name in ranges}
+            parameters = blocks.fit(folder, header, netlist, env["SIGNOFF_CORNER"], float(env["SIGNOFF_TEMP"]),
+                                    design, ranges, pool)
+            model.save(parameters, folder / "model_parameters.json")
+            figures = model_figures(design, parameters, ranges)
+            figures.update(transistor_figures(whole))
     except (model.ModelError, MeasureError, RuntimeError, OSError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         return 1

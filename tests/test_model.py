@@ -295,6 +295,28 @@ def test_complex_table_refuses_garbled(tmp_path, text):
         blocks.complex_table(path, ["y_gate"])
 
 
+def test_logic_levels_set_on_every_core():
+    body = ("X1  g1 s1 o1 so1 lg lg2 en iref1 vdd 0 lna_core\n"
+            "* X9 in a comment lna_core\n"
+            "Xdut rfin rfout lg lg2 en iref vdd 0 lna_top\n"
+            "Xload out vdd 0 lc_load\n")
+    lines = blocks.nodesets(body)
+    assert len(lines) == 2
+    assert "v(x1.xsteer_hg)=" in lines[0]
+    assert "v(xdut.xcore.enb)=0" in lines[1]
+
+
+def test_logic_levels_follow_the_range():
+    # hg is the NOR of lg and lg2, lg2s follows lg2 and lg2r is its inverse
+    for low_gain, third, hg, lg2s in ((0, 0, 1, 0), (1, 0, 0, 0), (0, 1, 0, 1), (1, 1, 0, 1)):
+        levels = {net: eval(text.strip("{}"), {"vdd": 1.2, "low_gain": low_gain, "third": third})
+                  for net, text in blocks.LOGIC_LEVELS.items()}
+        assert levels["xsteer_hg"] == pytest.approx(1.2 * hg)
+        assert levels["xsteer_hgb"] == pytest.approx(1.2 * (1 - hg))
+        assert levels["xsteer_lg2s"] == pytest.approx(1.2 * lg2s)
+        assert levels["xsteer_lg2r"] == pytest.approx(1.2 * (1 - lg2s))
+
+
 def test_transient_operating_point_fails(tmp_path, monkeypatch):
     # ngspice's fall-back when gmin and source stepping fail
     monkeypatch.setattr(blocks.spice, "run_text",
