@@ -23,14 +23,19 @@ Rload  rfout  0      50
 
 Xdut   rfin  rfout  lg  lg2  en  iref  vdd  0  lna_top
 
-.options method=gear reltol=1e-4
+.options method=trap reltol=1e-4
 * KLU gives the figures of SPARSE to five digits in a third of the time
 .options klu
 .control
 set wr_singlescale
 set wr_vecnames
-* 5 ps is the largest step within 0.2 dB of IIP3 and gain at 2 ps (tt)
-tran 5p 70n 0 5p
+* Trapezoidal at 10 ps reads IIP3 within 0.02 dB of trapezoidal at 2 ps and
+* of gear at 5 ps (ss_cold), in half the time of gear at 5 ps. Gear at
+* 10 ps damps the tones and is 0.5 dB off.
+* The print step of 1 ps only sets ngspice's first step to 10 fs. From the
+* operating point a first step of 0.1 ps failed to converge at most corners.
+save v(rfout)
+tran 1p 70n 0 10p
 wrdata iip3.txt v(rfout)
 .endc
 .end
