@@ -21,10 +21,17 @@ Vlg2   lg2   0     dc 0
 Een    en    0     vdd  0  1
 
 * tone through 50 ohm, 50 ohm load
-* The tone starts at 200 ns, once the supply ramp is over, so the ramp
-* runs with a free time step. Six Rb(Cin + Ct) constants pass before the
-* high-gain reading at 480 ns.
-Vsrc   src    0      dc 0 sin(0 {tone} 2.44G 200n)
+* The tone is on only around the two readings, 30 ns ahead of each, and the
+* rest of the run takes a free time step. The second generator cancels the
+* first after a whole number of cycles, once the high-gain reading is over.
+* Six Rb(Cin + Ct) constants pass before the high-gain reading at 480 ns.
+.param cycle={1/2.44G}
+.param high_on={450n}
+.param high_off={high_on + 180*cycle}
+.param low_on={710n}
+Vsrc   tone1  0      dc 0 sin(0 {tone} 2.44G {high_on})
+Vstop  tone2  tone1  dc 0 sin(0 {-tone} 2.44G {high_off})
+Vlow   src    tone2  dc 0 sin(0 {tone} 2.44G {low_on})
 Rsrc   src    rfin   50
 Rload  rfout  0      50
 
