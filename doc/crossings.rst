@@ -3,7 +3,7 @@ lna2g4 at the crossings of ranges
 =================================
 
 The benches ``sp_hg``, ``sp_lg``, ``step``, ``noise_hg``, ``tran``, ``powerdown``, ``step_vlg``, ``supply`` were run
-once on the extracted core by ``make crossings`` on commit 441821c (2026-12-24), at the
+once on the extracted core by ``make crossings`` on commit 66f6b43 (2026-12-24), at the
 5 crossings of the specification's ranges listed below. This file was typed
 from those runs by ``lna/crossings.py``.
 
@@ -45,18 +45,18 @@ each crossing, with its limit.
      - 15.79
    * - step_min
      - >= 8 dB
-     - 10.18
-     - 10.18
-     - 9.95
-     - 10.05
-     - 10.16
+     - 10.28
+     - 10.30
+     - 10.11
+     - 10.22
+     - 10.34
    * - step_max
      - <= 12 dB
-     - 10.20
-     - 10.23
-     - 10.14
-     - 10.20
+     - 10.30
+     - 10.35
      - 10.31
+     - 10.38
+     - 10.49
    * - hg_nf
      - <= 5 dB
      - 2.01
@@ -74,10 +74,10 @@ each crossing, with its limit.
    * - lg_s11
      - <= -7 dB
      - -15.79
-     - -15.57
+     - -15.59
      - -20.55
-     - -18.76
-     - -16.66
+     - -18.78
+     - -16.67
    * - hg_k
      - >= 1
      - 33.23
@@ -94,11 +94,11 @@ each crossing, with its limit.
      - 0.97
    * - lg_k
      - >= 1
-     - 263.26
-     - 264.21
-     - 247.41
-     - 239.81
-     - 226.10
+     - 267.63
+     - 269.20
+     - 254.20
+     - 246.62
+     - 232.83
    * - lg_delta
      - <= 1
      - 0.97
@@ -115,11 +115,11 @@ each crossing, with its limit.
      - 15.97
    * - function_step
      - >= 8 and <= 12 dB
-     - 10.10
-     - 10.13
-     - 9.88
-     - 10.03
-     - 10.14
+     - 10.20
+     - 10.25
+     - 10.04
+     - 10.20
+     - 10.32
    * - pd_current
      - <= 1 uA
      - 0.02
@@ -140,7 +140,7 @@ each crossing, with its limit.
      - 0.14
      - 0.06
      - 0.07
-     - 0.07
+     - 0.08
    * - supply_step_shift
      - <= 0.3 dB
      - 0.01
@@ -150,11 +150,11 @@ each crossing, with its limit.
      - 0.02
    * - supply_k
      - >= 1
-     - 36.65
-     - 35.45
-     - 31.71
-     - 30.07
-     - 27.58
+     - 36.75
+     - 35.54
+     - 31.79
+     - 30.15
+     - 27.65
    * - supply_delta
      - <= 1
      - 0.97
@@ -164,25 +164,25 @@ each crossing, with its limit.
      - 0.97
    * - supply_dump_headroom
      - >= 0.35 V
-     - 0.49
-     - 0.43
-     - 0.35 (missed)
-     - 0.30 (missed)
-     - 0.30 (missed)
+     - 0.56
+     - 0.51
+     - 0.46
+     - 0.40
+     - 0.41
    * - vlg_step_min
      - >= 8 dB
-     - 9.68
-     - 9.56
-     - 9.33
-     - 9.23
-     - 9.14
+     - 9.77
+     - 9.66
+     - 9.49
+     - 9.39
+     - 9.31
    * - vlg_step_max
      - <= 12 dB
+     - 9.85
      - 9.76
-     - 9.67
-     - 9.37
-     - 9.34
-     - 9.26
+     - 9.52
+     - 9.50
+     - 9.44
 
 The transient also prints M1's current, its shift between the ranges and
 the headroom after the range switch.
@@ -197,32 +197,28 @@ the headroom after the range switch.
      - ff_hot_lowvdd
      - ff_hot_highvdd
    * - tran.core_hg_ma
-     - 2.215
+     - 2.214
      - 2.291
      - 2.725
      - 2.601
-     - 3.037
+     - 3.036
    * - tran.core_shift_pct
-     - -0.148
-     - -0.312
-     - 0.140
-     - -0.356
-     - -0.343
+     - -0.014
+     - -0.094
+     - 0.317
+     - -0.068
+     - -0.069
    * - tran.x_min
-     - 0.258
-     - 0.300
-     - 0.536
-     - 0.382
-     - 0.569
+     - 0.282
+     - 0.324
+     - 0.559
+     - 0.406
+     - 0.594
    * - tran.vcas_min
-     - 1.078
-     - 1.078
-     - 1.318
-     - 1.078
-     - 1.318
+     - 1.079
+     - 1.079
+     - 1.319
+     - 1.079
+     - 1.319
 
-The following rows are missed or were not measured at a crossing:
-
-- supply_dump_headroom at ff_cold_slowrc: missed
-- supply_dump_headroom at ff_hot_lowvdd: missed
-- supply_dump_headroom at ff_hot_highvdd: missed
+Every row is met at every crossing.

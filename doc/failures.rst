@@ -219,3 +219,56 @@ of the whole circuit, as each row says.
      - None to the design. The fault stays as a listed miss in
        ``signoff/pending``, and the switch at the top of Rc tied on is
        planted as well, which ``pd_current`` catches with 103 uA.
+   * - A planted fault failed in its layout build, not on its row
+     - The kit's PCell loader writes each preprocessed module to a fixed
+       name in the system's temporary folder and deletes it after
+       loading. Sign-off builds the faults' copies side by side, so one
+       build deleted another's file (FileNotFoundError on a module's
+       ``_pre.py``). Three clean clones running ``make gds`` at once,
+       twice, gave 5 good builds of 6 before the fix.
+     - Every PCell run of ``layout/kit.py`` gets a temporary folder of its
+       own (``TMPDIR``), removed after it. The same test then gave 6 good
+       builds of 6.
+   * - ``supply_dump_headroom`` missed at the fast and hot crossings
+     - Two sections of 50 ohm drop 0.24 V at the third range's 2.3 mA,
+       and at ff with vdd at 1.08 V and 85 C x sits high, so M3's drain
+       was 0.30 V above x (``make crossings``, ff_hot_lowvdd and
+       ff_hot_highvdd) against at least 0.35 V.
+     - Each section lowered to 30 ohm (rppd of 10 um by 0.9 um), which
+       gives 0.397 V at ff_hot_lowvdd and 0.407 V at ff_hot_highvdd
+       (``signoff sim`` of ``supply`` at the five crossings). The dumped
+       share that reaches vdd rises from about 1.5 to 4.6 %, and the supply
+       rows hold with a step shift of 0.021 dB or less.
+   * - A 1 Tohm ``rshunt`` did not free the model's operating points of
+       gmin stepping
+     - The singular nodes are the noise and source nodes inside the PSP
+       devices (``#NOI``, ``#SI``), which ``rshunt`` does not reach. With
+       it, ``core_dc`` at ss_cold failed dynamic and true gmin stepping
+       and source stepping.
+     - ``rshunt`` dropped. Newton's first point swung between states of
+       the range logic, so ``lna/blocks.py`` presets five nets of the
+       logic to their levels in each range by ``.nodeset``, and every
+       block run of the model bench at tt and ss_cold then solved
+       directly.
+   * - ``tran`` and ``wake`` read about 1 dB low with reltol at 1e-3
+     - Trapezoidal integration with a free step at the default reltol
+       damps the tone: 14.80 dB against 16.13 dB of high-gain gain in
+       ``tran`` and 15.26 dB against 16.21 dB in ``wake`` (ss_cold).
+     - reltol stays at 1e-4. ``tran`` was made cheaper by turning its
+       tone on only around the two readings instead.
+   * - Fewer windows in ``wake`` would stop the run at ss_cold
+     - The gain settles with a time constant of about 45 ns at the ss
+       corners. Read from the stored waveform of the 50-window run, 40
+       windows end with 0.20 dB of drift over the last ten, past the
+       deck's 0.1 dB check, and the settled value 0.06 dB short.
+     - The 50 windows are kept, and ``wake`` is started as early as the
+       row order allows (own rows longest bench first).
+   * - The two-tone benches stopped at their first time step
+     - Once the dump node's resistors were shortened, the extracted core
+       met "timestep too small" at the first step after the operating
+       point (0.1 ps, then cut down to 1e-23 s, "trouble with node
+       iref") at most corners, with gear at 5 ps as well as with
+       trapezoidal integration at 10 ps.
+     - A print step of 1 ps, which sets the first step to 10 fs. All 12
+       runs then finished, with IIP3 within 0.015 dB of gear at 5 ps on
+       the same netlist.

@@ -7,7 +7,7 @@
 * Two RC sections of 30 ohm and 10 pF. The DC drop is about 0.14 V at the
 * third range's 2.3 mA, which keeps M3's drain 0.35 V above x at the fast
 * and hot crossings, where 50 ohm sections left 0.30 V. The share of the
-* dumped current that reaches vdd is about 1/(wRC)^2, 4 % at 2.44 GHz.
+* dumped current that reaches vdd is about 1/(wRC)^2, 5 % at 2.44 GHz.
 XRd1   vdd   vdm   vss         rppd          w=10u    l=0.9u
 XRd2   vdm   vdump vss         rppd          w=10u    l=0.9u
 * 5 pF units, square, below the PCell's 8 pF
