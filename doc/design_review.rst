@@ -206,9 +206,10 @@ kept below.
 
 The power-down, the third range and the supply decoupling were reviewed
 before they were built, and one more measurement at review gave DR-26.
-Each finding is covered as below. The figures named here are those of
-``signoff run --release signoff/lna.toml`` on the extracted core, given in
-the README (section 3) and the datasheet (section 5).
+Each finding is covered as below. The figures that cover them are those
+of ``signoff run signoff/lna.toml`` on the extracted core in the clean-clone
+CI run of 52102d6, given in the README (section 3) and the datasheet
+(section 5).
 
 .. list-table::
    :header-rows: 1
@@ -224,14 +225,17 @@ the README (section 3) and the datasheet (section 5).
        range, where 29 fingers dump against 3 that feed the load.
      - serious
      - M3 and M3a dump into their own node vdump, fed from vdd through two
-       RC sections of about 50 ohm and 10 pF (``ip/supply.sp``). A bank of
+       RC sections of 10 pF, first of 50 ohm and now of 30 ohm, which keeps
+       M3's drain 0.35 V above x at the fast and hot crossings
+       (``ip/supply.sp``). A bank of
        40 pF of cap_cmim sits on vdd, with 10 pF more behind a 5 ohm rppd
        that damps its resonance with the line. 20 pF left the step from
        low gain to the third range 0.5 dB off with the line
        (``doc/failures.rst``).
      - ``supply`` (``supply_s21_shift``, ``supply_step_shift``,
        ``supply_k``, ``supply_delta``, ``supply_dump_headroom``) in every
-       range at every corner.
+       range at every corner, and ``supply`` at the five crossings of
+       ``make crossings`` (``doc/crossings.rst``).
    * - DR-20
      - A power-down switch in M6's source either leaves the reference no
        path while vdd is low or moves every bias current.
@@ -291,3 +295,53 @@ the README (section 3) and the datasheet (section 5).
        gated with enb.
      - ``powerdown`` at the crossing ff_hot_highvdd of ``make crossings``
        (``doc/crossings.rst``).
+
+4. Findings on the room in CI
+=============================
+
+The clean-clone run of the modes took 1720 s of CI's 30 minutes, and one
+of its planted faults failed in its build. DR-27 came from that run, and
+DR-28 from the review of the CI budget that the RF block needs. The
+project's times below were measured on a clean clone with an empty HOME
+and ``../shared`` beside it, on 8 cores on which no other job was started.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - DR-27
+     - The kit's PCell loader writes its preprocessed modules to fixed
+       names in the system's temporary folder and deletes them, so the
+       faults' layout builds, which sign-off runs side by side, deleted
+       each other's files. ``rd_pulldown_missing`` was judged on a crash
+       (FileNotFoundError on ``SVaricap_code.py``), not on its row.
+     - serious
+     - Each PCell run of ``layout/kit.py`` gets its own temporary folder
+       (``TMPDIR``), removed after it.
+     - Three clean clones running ``make gds`` at once, twice: 6 good
+       builds of 6 (5 of 6 before the fix, one FileNotFoundError on
+       ``bondpad_code_pre.py``). In the clean-clone CI run of 52102d6
+       every fault was judged on its row, and none failed in its build.
+   * - DR-28
+     - The spec took 1048 s (about 8,400 CPU-seconds) and the faults
+       625 s, against budgets of 700 s and 300 s. ``tran`` and ``wake``
+       held more than half of the spec, and the Ls fault's model bench
+       ran its block runs one after another and solved its operating
+       points by gmin stepping.
+     - serious
+     - ``tran``'s tone is on only around its two readings (a third of the
+       time, the gains within 0.01 dB); the two-tone benches run by
+       trapezoidal integration at 10 ps (half the time, IIP3 within
+       0.02 dB of gear at 5 ps, the reading of 20 to 70 ns unchanged);
+       the own rows are ordered longest bench first, so ``wake`` starts
+       early; the model bench runs its block runs three at a time, and
+       presets the range logic so that its operating points solve
+       without gmin stepping.
+     - ``.ci/run`` on a clean clone of 52102d6: spec 501 s, faults
+       191 s, the whole run 724 s, tabled in the README
+       (section 4).
