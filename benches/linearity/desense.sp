@@ -37,7 +37,9 @@ Xdut   rfin  rfout  lg  lg2  en  iref  vdd  0  lna_top
 .control
 set wr_singlescale
 set wr_vecnames
-tran 5p 70n 0 5p
+* The print step of 1 ps only sets ngspice's first step to 10 fs. From the
+* operating point a first step of 0.05 ps failed to converge.
+tran 1p 70n 0 5p
 wrdata desense.txt v(rfout) v(emf)
 echo "low_gain = $&low_gain"
 echo "third = $&third"
