@@ -118,7 +118,7 @@ def linearity(run, label, points_path, out):
     pyplot.close(figure)
 
 
-def wake_up(run, label, out, window_cycles=25, frequency=2.44e9):
+def wake_up(run, label, out, window_cycles=25, windows=50, frequency=2.44e9):
     """Gain of each window of the bench wake at tt, and x through the range switches."""
     folder = Path(run) / "spec" / "wake" / "tt"
     table = measure.read_table(folder / "wake.txt", ["time", "v(rfout)", "v(xdut.xcore.x)", "v(en)"])
@@ -126,7 +126,7 @@ def wake_up(run, label, out, window_cycles=25, frequency=2.44e9):
     edge = time[numpy.argmax(table["v(en)"] > 0.5 * table["v(en)"].max())]
     width = window_cycles / frequency
     emf = numpy.sqrt(8 * 50 * 1e-3 * 1e-3)
-    starts = edge + width * numpy.arange(60)
+    starts = edge + width * numpy.arange(windows)
     gains = []
     for start in starts:
         keep = (time >= start) & (time <= start + width)
@@ -134,7 +134,7 @@ def wake_up(run, label, out, window_cycles=25, frequency=2.44e9):
         gains.append(20 * numpy.log10(numpy.sqrt(2) * rms / (emf / 2)))
     figure, (gain, drain) = pyplot.subplots(1, 2, figsize=(8, 3.2))
     gain.plot((starts + width - edge) * 1e9, gains, "o-", markersize=2, linewidth=1)
-    gain.axhline(gains[-1] - 0.5, color="0.6", linewidth=0.8)
+    gain.axhline(numpy.mean(gains[-5:]) - 0.5, color="0.6", linewidth=0.8)
     gain.set_xlabel("time after en rises (ns)")
     gain.set_ylabel("gain of each window (dB)")
     drain.plot(time * 1e9, table["v(xdut.xcore.x)"], linewidth=1)
