@@ -33,7 +33,7 @@ sets the currents of M1 and M5 through separate replicas.
              pull-up on pb, pull-downs on rd, nb and vcas (enb), Rc switched from vdd
     steer:   lg, lg2, enb -> NOR gates on vsth -> vsh, vst (20 ns filters)
              lg2 -> 87 ns RC -> NOR gates on vsth -> vah, vat (20 ns filters)
-    supply:  vdd -> 50 ohm, 10 pF -> 50 ohm, 10 pF -> vdump;  bank of 40 pF, and 10 pF behind 5 ohm
+    supply:  vdd -> 30 ohm, 10 pF -> 30 ohm, 10 pF -> vdump;  bank of 40 pF, and 10 pF behind 5 ohm
 ```
 
 The modes are set by three static pins, as listed below. In power-down every cascode gate is
@@ -95,59 +95,87 @@ The ports of `lna_top` are listed below.
 
 ## 3. Results
 
-The table below gives the worst figure of each row of the specification at each corner. Every
-figure comes from the extracted core: `lna_core` drawn by `layout/core.py` and extracted with its
-wiring capacitance, inside the schematic's inductors, load and RF capacitors. It was simulated by
-`signoff run --release signoff/lna.toml` on 2026-12-24 on the netlists and layout of commit
-e873e0b and typed from that run's `spec/values.csv` by `lna/results.py`. The figure in brackets
-is the move from the schematic of the same circuits (`signoff sim --schematic` of the same
-benches, mismatch left out, made before the model existed, so `model_agreement` has none). The
-corners are tt (1.20 V, 27 °C), ss_hot (1.08 V, 85 °C), ss_cold (1.08 V, −40 °C) and ff_cold
-(1.32 V, −40 °C), with the passives at their matching corners. The mismatch rows hold 30
-fixed-seed samples at tt. The verdict of that run is SIGNOFF PASS, with its release bars. The
-datasheet gives the same figures as minimum, typical and maximum, with the model's figures
-beside the transistors'.
+The tables below give the worst figure of each row at each corner, first the rows of the
+specification and then the project's own rows of the modes, the third range and the supply.
+Every figure comes from the extracted core: `lna_core` drawn by `layout/core.py` and extracted
+with its wiring capacitance, inside the schematic's inductors, load and RF capacitors. They come
+from `signoff run signoff/lna.toml` as `.ci/run` ran it on a clean clone of commit 52102d6 on
+2026-12-24, and were typed from that run's `spec/values.csv` by `lna/results.py`. The figure in
+brackets is the move from the schematic of the same circuits (`signoff sim --schematic` of the
+same benches on the same commit, mismatch left out, so the mismatch rows and the model rows have
+none). The corners are tt (1.20 V, 27 °C), ss_hot (1.08 V, 85 °C), ss_cold (1.08 V, −40 °C)
+and ff_cold (1.32 V, −40 °C), with the passives at their matching corners. The mismatch rows
+hold 30 fixed-seed samples at tt. Every binding row and every own row is met at every corner,
+and the stretch row on the high-gain IIP3, which gates nothing, is missed at ss_cold. That run
+ended SIGNOFF OPEN, because the planted fault `rd_pulldown_missing` is a listed miss (section 9).
+The datasheet gives the same figures as minimum,
+typical and maximum, with the model's figures beside the transistors'.
 
 | Row | Limit | Unit | tt | ss_hot | ss_cold | ff_cold | Netlist |
 |---|---|---|---|---|---|---|---|
-| hg_s21 | >= 12 | dB | 15.46 (+0.61) | 15.07 (+1.12) | 16.26 (+1.16) | 15.57 (+0.40) | extracted |
-| step_min | >= 8 | dB | 10.53 (+0.27) | 10.29 (+0.37) | 10.33 (+0.36) | 10.68 (+0.13) | extracted |
-| step_max | <= 12 | dB | 10.64 (+0.12) | 10.47 (+0.24) | 10.46 (+0.21) | 10.70 (-0.01) | extracted |
-| step_min_mismatch | >= 8 | dB | 10.38 (worst of 30) |  |  |  | extracted |
-| step_max_mismatch | <= 12 | dB | 10.78 (worst of 30) |  |  |  | extracted |
-| hg_nf | <= 5 | dB | 2.52 (-0.26) | 3.10 (-0.32) | 2.10 (-0.26) | 1.92 (-0.20) | extracted |
-| lg_iip3 | >= -8 | dBm | 1.22 (-0.37) | 0.73 (-0.51) | -1.99 (-0.50) | 1.23 (-0.25) | extracted |
-| hg_s11 | <= -7 | dB | -23.16 (-3.17) | -26.13 (-8.41) | -24.31 (-6.95) | -17.18 (+4.99) | extracted |
-| lg_s11 | <= -7 | dB | -18.45 (+7.70) | -24.81 (-3.10) | -23.89 (-3.45) | -14.77 (+6.03) | extracted |
-| hg_k | >= 1 |  | 28.96 (+7.01) | 34.89 (+8.50) | 36.27 (+8.18) | 26.00 (+6.80) | extracted |
+| hg_s21 | >= 12 | dB | 15.46 (+0.61) | 15.05 (+1.16) | 16.26 (+1.20) | 15.58 (+0.39) | extracted |
+| step_min | >= 8 | dB | 10.25 (+0.26) | 10.02 (+0.35) | 10.08 (+0.34) | 10.40 (+0.11) | extracted |
+| step_max | <= 12 | dB | 10.37 (+0.10) | 10.20 (+0.22) | 10.22 (+0.20) | 10.44 (-0.03) | extracted |
+| step_min_mismatch | >= 8 | dB | 10.11 (worst of 30) |  |  |  | extracted |
+| step_max_mismatch | <= 12 | dB | 10.58 (worst of 30) |  |  |  | extracted |
+| hg_nf | <= 5 | dB | 2.54 (-0.26) | 3.12 (-0.32) | 2.12 (-0.26) | 1.93 (-0.20) | extracted |
+| lg_iip3 | >= -8 | dBm | 1.84 (-0.27) | 1.16 (-0.48) | -1.81 (-0.50) | 1.86 (-0.10) | extracted |
+| hg_s11 | <= -7 | dB | -22.96 (-2.98) | -26.19 (-8.38) | -24.09 (-6.69) | -17.06 (+4.90) | extracted |
+| lg_s11 | <= -7 | dB | -18.32 (+7.74) | -24.64 (-2.84) | -23.62 (-3.18) | -14.68 (+5.97) | extracted |
+| hg_k | >= 1 |  | 29.23 (+6.89) | 35.18 (+8.30) | 36.53 (+7.93) | 26.29 (+6.77) | extracted |
 | hg_delta | <= 1 |  | 0.97 (-0.00) | 0.96 (-0.00) | 0.97 (-0.00) | 0.97 (-0.00) | extracted |
-| lg_k | >= 1 |  | 267.28 (+42.17) | 312.36 (+44.69) | 310.02 (+21.58) | 231.23 (+25.57) | extracted |
+| lg_k | >= 1 |  | 260.88 (+38.63) | 303.51 (+39.41) | 303.04 (+16.13) | 226.71 (+23.60) | extracted |
 | lg_delta | <= 1 |  | 0.97 (-0.00) | 0.96 (-0.00) | 0.97 (-0.00) | 0.97 (-0.00) | extracted |
-| power | <= 12 | mW | 7.55 (+0.00) |  |  |  | extracted |
-| function_tt | >= 12 | dB | 15.68 (+0.81) |  |  |  | extracted |
-| function | >= 12 | dB | 15.68 (+0.81) | 14.99 (+1.05) | 16.14 (+1.07) | 16.00 (+0.55) | extracted |
-| function_step_tt | >= 8 and <= 12 | dB | 10.47 (+0.22) |  |  |  | extracted |
-| function_step | >= 8 and <= 12 | dB | 10.47 (+0.22) | 10.18 (+0.33) | 10.17 (+0.30) | 10.62 (+0.08) | extracted |
+| power | <= 12 | mW | 7.53 (+0.00) |  |  |  | extracted |
+| function_tt | >= 12 | dB | 15.67 (+0.83) |  |  |  | extracted |
+| function | >= 12 | dB | 15.67 (+0.83) | 14.97 (+1.09) | 16.13 (+1.11) | 16.00 (+0.55) | extracted |
+| function_step_tt | >= 8 and <= 12 | dB | 10.20 (+0.21) |  |  |  | extracted |
+| function_step | >= 8 and <= 12 | dB | 10.20 (+0.21) | 9.94 (+0.32) | 9.95 (+0.29) | 10.34 (+0.06) | extracted |
 | model_agreement | <= 1 | dB | 0.11 | 0.17 | 0.11 | 0.08 | extracted |
-| hg_nf_stretch (stretch) | <= 3.5 | dB | 2.52 (-0.26) |  |  |  | extracted |
-| hg_iip3_stretch (stretch) | >= -10 | dBm | -9.64 (-0.60) | -9.73 (-0.91) | -11.90 (-0.82) | -9.37 (-0.23) | extracted |
+| hg_nf_stretch (stretch) | <= 3.5 | dB | 2.54 (-0.26) |  |  |  | extracted |
+| hg_iip3_stretch (stretch) | >= -10 | dBm | -9.60 (-0.57) | -9.70 (-0.91) | -11.86 (-0.81) | -9.32 (-0.17) | extracted |
 
-Run: `signoff run --release signoff/lna.toml`; values typed by `lna/results.py` from its `spec/values.csv`.
+Run: `signoff run signoff/lna.toml (.ci/run, clean clone of 52102d6)`; values typed by `lna/results.py` from its `spec/values.csv`.
 In brackets: the move from the schematic run of the same benches.
 
-Lg, Ct and Rp were retuned on the extracted core, so the schematic now sits off its match, which
-is most of the move in S11. The extraction gives 75 fF of wiring on g, 103 fF on x, 65 fF on out
-and 86 fF on so, against estimated loads of 30, 20, 25 and 20 fF on the schematic. The high-gain noise figure is
-2.52 dB extracted and 2.78 dB on the schematic at tt (`noise_hg`). |Δ| is highest at 0.1 GHz,
-where Cin and Cout reflect nearly all of the signal, and falls to 0.50 to 0.55 at 1 GHz. S21 at
-ss_hot, where it has the least margin, keeps 3.07 dB above its limit. The stretch row on the
-high-gain IIP3 is missed at ss_cold, because the buffer at 3.5 mA sets it. It gates nothing and
-is listed in `signoff/pending`.
+| Row | Limit | Unit | tt | ss_hot | ss_cold | ff_cold | Netlist |
+|---|---|---|---|---|---|---|---|
+| wake_time | <= 1000 | ns | 225.41 (+0.00) | 266.39 (+0.00) | 276.64 (+0.00) | 184.43 (+0.00) | extracted |
+| mode_x_min | >= 0.2 | V | 0.44 (-0.01) | 0.32 (-0.00) | 0.28 (-0.00) | 0.55 (-0.01) | extracted |
+| vlg_model_agreement | <= 1 | dB | 0.21 | 0.20 | 0.20 | 0.15 | extracted |
+| vlg_iip3 | >= -8 | dBm | 4.75 (-0.82) | 5.81 (-0.93) | 9.68 (-4.48) | 5.56 (-0.83) | extracted |
+| vlg_step_min_mismatch | >= 8 | dB | 9.22 (worst of 30) |  |  |  | extracted |
+| vlg_step_max_mismatch | <= 12 | dB | 9.84 (worst of 30) |  |  |  | extracted |
+| pd_current | <= 1 | uA | 0.04 (-0.00) | 0.05 (-0.00) | 0.03 (-0.00) | 0.03 (-0.00) | extracted |
+| iref_max | <= 1.32 | V | 0.59 (-0.00) | 0.66 (-0.00) | 0.60 (-0.00) | 0.52 (-0.00) | extracted |
+| supply_s21_shift | <= 0.3 | dB | 0.07 (+0.01) | 0.04 (-0.00) | 0.05 (-0.00) | 0.13 (+0.01) | extracted |
+| supply_step_shift | <= 0.3 | dB | 0.02 (-0.01) | 0.01 (-0.01) | 0.01 (-0.01) | 0.01 (-0.01) | extracted |
+| supply_k | >= 1 |  | 32.68 (+9.12) | 38.89 (+10.57) | 40.52 (+10.57) | 29.37 (+8.76) | extracted |
+| supply_delta | <= 1 |  | 0.97 (-0.00) | 0.96 (-0.00) | 0.97 (-0.00) | 0.97 (-0.00) | extracted |
+| supply_dump_headroom | >= 0.35 | V | 0.48 (+0.00) | 0.49 (+0.00) | 0.54 (+0.00) | 0.48 (-0.00) | extracted |
+| vlg_step_min | >= 8 | dB | 9.52 (-0.02) | 9.54 (-0.01) | 9.68 (-0.00) | 9.61 (-0.04) | extracted |
+| vlg_step_max | <= 12 | dB | 9.62 (-0.05) | 9.58 (-0.04) | 9.71 (-0.03) | 9.72 (-0.06) | extracted |
+| vlg_s11 | <= -7 | dB | -17.95 (+8.81) | -23.90 (-1.49) | -23.02 (-2.19) | -14.47 (+5.71) | extracted |
+| vlg_k | >= 1 |  | 1334.83 (-808.19) | 1528.54 (-1036.21) | 1429.93 (-1510.71) | 1132.35 (-878.06) | extracted |
+| vlg_delta | <= 1 |  | 0.97 (-0.00) | 0.96 (-0.00) | 0.97 (-0.00) | 0.97 (-0.00) | extracted |
 
-`signoff run signoff/core.toml` holds the core alone: DRC finds no violation, LVS matches 181
-devices and 8 ports, the extraction gives 698 fF of wiring, and `core_hg_s21` is met at all four
-corners. Its verdict with the release bars (`signoff run --release signoff/core.toml`, on the
-same commit) is SIGNOFF PASS.
+Run: `signoff run signoff/lna.toml (.ci/run, clean clone of 52102d6)`; values typed by `lna/results.py` from its `spec/values.csv`.
+In brackets: the move from the schematic run of the same benches.
+
+Lg, Ct and Rp were retuned on the extracted core, so the schematic sits off its match, which is
+most of the move in S11. The extraction gives 2134 fF of wiring in all (the figure
+`lna_core.wiring_fF` of `signoff/core.toml`). The high-gain noise figure is 2.54 dB extracted and
+2.80 dB on the schematic at tt (`noise_hg`). |Δ| is highest at 0.1 GHz, where Cin and Cout
+reflect nearly all of the signal. S21 at ss_hot, where it has the least margin, keeps 3.05 dB
+above its limit. The stretch row on the high-gain IIP3 is missed at ss_cold (−11.86 dBm),
+because the buffer at 3.5 mA sets it. It gates nothing and is listed in `signoff/pending`. The
+third range's IIP3 at ss_cold (9.68 dBm) sits 4.5 dB below the schematic's, because its IM3 products
+are weak there, so a small change of the circuit moves it far. The off current is 28 to 52 nA at the
+four corners, and 0.56 µA at the worst leakage (ff, 1.32 V, 85 °C) in `doc/crossings.rst`.
+
+`signoff run signoff/core.toml` of the same CI run holds the core alone: DRC finds no violation,
+LVS matches, and `core_hg_s21` is met at all four corners (15.05 dB at ss_hot). Its verdict is
+SIGNOFF PASS.
 
 The transient testbench `tran` of the same run also prints the currents and the headroom after
 the range switch. M1's current is read in Ls. The buffer has no supply node of its own inside the
@@ -155,17 +183,34 @@ IP, so its current is printed together with the bias.
 
 | Figure (tran, extracted) | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| M1 current, high gain (mA) | 2.49 | 2.28 | 2.20 | 2.74 |
-| M1 current, low gain (mA) | 2.50 | 2.30 | 2.22 | 2.74 |
-| shift of M1's current, `core_shift_pct` (%) | +0.28 | +0.71 | +0.76 | +0.13 |
-| x, high gain (V) | 0.590 | 0.465 | 0.413 | 0.711 |
-| x, low gain (V) | 0.591 | 0.464 | 0.412 | 0.711 |
-| buffer and bias, high gain (mA) | 3.79 | 3.46 | 3.39 | 4.14 |
-| supply power, higher range (mW) | 7.55 | 6.23 | 6.06 | 9.09 |
-| lowest vcas after the switch (V) | 1.196 | 1.077 | 1.077 | 1.316 |
-| lowest x after the switch (V) | 0.464 | 0.337 | 0.298 | 0.585 |
+| M1 current, high gain (mA) | 2.49 | 2.28 | 2.20 | 2.73 |
+| M1 current, low gain (mA) | 2.49 | 2.29 | 2.21 | 2.73 |
+| shift of M1's current, `core_shift_pct` (%) | +0.01 | +0.45 | +0.68 | −0.06 |
+| x, high gain (V) | 0.590 | 0.464 | 0.412 | 0.710 |
+| x, low gain (V) | 0.586 | 0.460 | 0.409 | 0.708 |
+| buffer and bias, high gain (mA) | 3.78 | 3.45 | 3.37 | 4.13 |
+| supply power, higher range (mW) | 7.53 | 6.21 | 6.04 | 9.07 |
+| lowest vcas after the switch (V) | 1.199 | 1.079 | 1.079 | 1.319 |
+| lowest x after the switch (V) | 0.444 | 0.324 | 0.282 | 0.559 |
 
-The S-parameters of both ranges at the four corners, from the same run, are drawn below.
+The modes' benches of the same run print the figures below. The off current is the larger of the
+readings after the ramp and after `en` falls, each averaged over 4.12 to 5.12 µs after the
+power-down starts. The settling times are read in the load inductor, to within 1 % of the
+high-gain current. S21 is the lowest across the band.
+
+| Figure (extracted) | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| off current after the ramp (nA, `powerdown`) | 40.3 | 51.7 | 28.3 | 31.0 |
+| off current after `en` falls (nA, `powerdown`) | 40.5 | 49.1 | 28.7 | 32.3 |
+| on current of vdd and iref (mA, `powerdown`) | 6.31 | 5.78 | 5.62 | 6.90 |
+| wake time to within 0.5 dB (ns, `wake`) | 225 | 266 | 277 | 184 |
+| settling, high gain to the third range (ns, `wake`) | 182 | 217 | 223 | 153 |
+| settling, third range to high gain (ns, `wake`) | 155 | 197 | 194 | 120 |
+| S21, high gain, on an ideal supply and behind the line (dB, `supply`) | 15.46, 15.40 | 15.05, 15.09 | 16.26, 16.31 | 15.58, 15.46 |
+| S21, low gain, on an ideal supply and behind the line (dB, `supply`) | 5.09, 5.02 | 4.93, 4.91 | 6.10, 6.10 | 5.14, 5.02 |
+| S21, third range, on an ideal supply and behind the line (dB, `supply`) | −4.53, −4.60 | −4.64, −4.66 | −3.60, −3.61 | −4.58, −4.71 |
+
+The S-parameters of the three ranges at the four corners, from the same run, are drawn below.
 
 ![S21 and S11](doc/s_parameters.png)
 
@@ -194,18 +239,34 @@ picture of the core), `make powerup` (the supply before the reference, once at t
 low-gain gain under supply ripple at tt, outside CI) and `make datasheet` (the curves and tables
 of the datasheet from the last `signoff run signoff/lna.toml`).
 
-The supply before the reference was run once with `make powerup` on 2026-12-24 (`tran_vdd_first`
-at tt, extracted core): the reference is turned on at 110 to 120 ns after vdd has settled, and
-the IP comes up with 15.67 dB of high-gain transducer gain, a 10.46 dB step and 7.55 mW, against
-15.68 dB, 10.47 dB and 7.55 mW with the reference first (`tran`). M1 reads 2.486 mA at 480 ns
-against 2.492 mA, because its gate starts to charge only when the reference turns on.
+The supply before the reference was run once with `make powerup` on 2026-12-24 on the circuits of
+commit 52102d6 (`tran_vdd_first` at tt, extracted core): the reference is turned on at 110 to
+120 ns after vdd has settled, and the IP comes up with 15.66 dB of high-gain transducer gain, a
+10.19 dB step and 7.53 mW, against 15.67 dB, 10.20 dB and 7.53 mW with the reference first
+(`tran` of section 3). M1 reads 2.484 mA at 480 ns against 2.491 mA, because its gate starts to
+charge only when the reference turns on.
 
-`.ci/run` prints its own wall time as its last line. On 2026-12-24 it took 1136 s on a clean
-clone of commit 2b5d86c, with an empty HOME, on an 8-core machine that ran nothing else at the
-time, against an aim of 30 minutes. Of that, the spec check of `signoff run signoff/lna.toml`
-took 570 s and its planted faults 506 s, most of it the model bench at four corners under the Ls
-fault. Both configurations ended SIGNOFF PASS, and every figure of that run equals the table of
-section 3.
+`.ci/run` prints its own wall time as its last line. On 2026-12-24 it took 724 s on a clean
+clone of commit 52102d6, with an empty HOME and `../shared` beside it, on an 8-core machine on
+which no other job was started during the run. The parts are tabled below against the CI budget
+of 1200 s that the RF block will share. The first row is read from the file times of the clone
+(the venv, the GDS and the sign-off logs), and the others from the times that `signoff run`
+prints. The two configurations run side by side, so `signoff/core.toml` adds no time of its own.
+
+| Part | Measured (s) | Budget (s) |
+|---|---|---|
+| set-up, unit tests, `make gds`, `make rules` | 32 | 90 |
+| spec of `signoff/lna.toml` | 501 | 700 |
+| faults of `signoff/lna.toml` | 191 | 300 |
+| `signoff/core.toml`, beside `lna.toml` | 16 | 100 |
+| the whole of `.ci/run` | 724 | 1100 before the RF block, 1200 with it |
+
+The spec is bound by `wake`, whose runs take 320 to 350 s each. Sign-off starts the runs in the
+order of the rows, the locked rows first, so the own rows are ordered longest bench first, and
+the runs of `wake` started 144 s into the spec and ended at 496 s. The spec's runs took 3,333 s in
+all, against about 5,750 s before these changes. The faults are
+bound by the Ls fault, which reruns the model bench at four corners; each corner takes about a
+minute with its block runs three at a time.
 
 ## 5. Sizing by gm/ID
 
@@ -266,15 +327,15 @@ source has 50 Ω and every edge a finite rise time, the reference has a 1 MΩ sh
 | `sp_hg`, `sp_lg` | .sp from 0.1 to 10 GHz (40 points a decade) and from 2.40 to 2.48 GHz in 10 MHz steps | `s21_min_db`, `s11_max_db`, `s21_2g44_db`, `k_min`, `delta_max` |
 | `step` | .sp across the band in both ranges in one run, so that both see one mismatch sample | `step_min_db`, `step_max_db` |
 | `noise_hg` | .noise across the band, source and load noiseless, F = 1 + en²/(4kT0·50 Ω), T0 = 290 K | `nf_max_db` |
-| `iip3_lg`, `iip3_hg` | two tones at 2.44 and 2.46 GHz, −25 dBm (−35 dBm in high gain) available each, 70 ns at a 5 ps step, read from 20 to 70 ns | `iip3_dbm` (the worse side) |
-| `tran` | reference on from the start, vdd ramped from 20 to 120 ns with `en` tied to it, a −30 dBm tone from 200 ns, high gain read from 480 ns, lg switched at 525 ns with a 1 ns edge through 1 kΩ, low gain read from 740 ns | `hg_gain_db`, `step_db`, `power_mw`, `core_hg_ma`, `core_lg_ma`, `core_shift_pct`, `buffer_bias_hg_ma`, `x_hg`, `x_lg`, `vcas_min`, `x_min`, `iref_max` |
+| `iip3_lg`, `iip3_hg` | two tones at 2.44 and 2.46 GHz, −25 dBm (−35 dBm in high gain) available each, 70 ns by trapezoidal integration at 10 ps, read from 20 to 70 ns | `iip3_dbm` (the worse side) |
+| `tran` | reference on from the start, vdd ramped from 20 to 120 ns with `en` tied to it, a −30 dBm tone from 450 to 524 ns and from 710 ns, high gain read from 480 ns, lg switched at 525 ns with a 1 ns edge through 1 kΩ, low gain read from 740 ns | `hg_gain_db`, `step_db`, `power_mw`, `core_hg_ma`, `core_lg_ma`, `core_shift_pct`, `buffer_bias_hg_ma`, `x_hg`, `x_lg`, `vcas_min`, `x_min`, `iref_max` |
 | `tran_vdd_first` | as `tran`, with the reference turned on after vdd (`make powerup`) | the same |
-| `model` | a command (`lna/model_bench.py`): DC, AC and .noise runs of the core alone in each range, the fit of the model, and .sp and .noise of `lna_top` in the three ranges | `s21_err_db`, the model's figures (`model_*`) and the transistors' (`ip_*`) |
+| `model` | a command (`lna/model_bench.py`): DC, AC and .noise runs of the core alone in each range, three at a time, the fit of the model, and .sp and .noise of `lna_top` in the three ranges | `s21_err_db`, the model's figures (`model_*`) and the transistors' (`ip_*`) |
 | `sp_vlg` | as `sp_lg` in the third range | `s21_min_db`, `s11_max_db`, `k_min`, `delta_max` |
 | `step_vlg` | .sp across the band in the low-gain and third ranges in one run | `step_min_db`, `step_max_db` |
 | `iip3_vlg` | as `iip3_lg` in the third range, −25 dBm a tone | `iip3_dbm` |
 | `powerdown` | vdd ramped with `en` low and the reference off, then `en` and the reference on from 5.2 to 7.2 µs and off again; free step, no tone; the current of vdd and iref averaged from 4.12 to 5.12 µs after each power-down starts | `pd_ramp_ua`, `pd_fall_ua`, `pd_current` (the larger), `on_current_ma` |
-| `wake` | `en` and the reference rise together at 300 ns with a −30 dBm tone from one window before; the gain read in 60 windows of 25 cycles, the settled value the mean of the last five; then, with the tone off, `lg2` to the third range and back | `wake_time_ns`, `mode_x_min`, `settle_third_ns`, `settle_back_ns` |
+| `wake` | `en` and the reference rise together at 300 ns with a −30 dBm tone from one window before; the gain read in 50 windows of 25 cycles, the settled value the mean of the last five; then, with the tone off, `lg2` to the third range and back | `wake_time_ns`, `mode_x_min`, `settle_third_ns`, `settle_back_ns` |
 | `supply` | .sp of the three ranges behind 1 nH and 0.2 Ω and on an ideal supply, in one run (alterparam and reset) | `s21_shift_db`, `step_shift_db`, `k_min`, `delta_max`, `dump_headroom_v` and each range's S21 |
 
 Every deck but the noise decks runs with ngspice's KLU solver, which gives the figures of SPARSE
@@ -309,6 +370,34 @@ because it damps the tone. `tran` therefore runs with trapezoidal integration an
 Its timing was later moved (the readings at 480 and 740 ns), because the low-gain gain was still
 settling at the ss corners (`doc/failures.rst`).
 
+To make room in CI, the runs below were then made on the extracted core with the modes, each in
+one ngspice thread. The tone of `tran` is now on only from 30 ns ahead of each reading, and a
+second generator cancels it after a whole number of cycles once the high-gain reading is over.
+That reads the same gains within 0.01 dB (16.133 dB and a 9.827 dB step at ss_cold, against
+16.132 dB and 9.826 dB with the tone from 200 ns) in 120 s instead of 420 s. The two-tone
+benches run by trapezoidal integration at 10 ps, which reads IIP3 within 0.02 dB of gear at 5 ps
+and of trapezoidal integration at 2 ps in 62 s instead of 115 to 124 s. Their print step of 1 ps
+sets ngspice's first step to 10 fs, because a first step of 0.05 to 0.1 ps failed to converge
+from the operating point. reltol stays at 1e-4, because 1e-3 damped the tone by about 1 dB in
+`tran` and `wake`. Each time is the wall time of one run with seven others beside it on the 8
+cores.
+
+| Bench, corner and integration | IIP3 or gain | Time (s) |
+|---|---|---|
+| `iip3_lg`, ss_cold, gear at 5 ps | −1.678 dBm | 115 |
+| `iip3_lg`, ss_cold, trapezoidal at 5 ps | −1.676 dBm | 124 |
+| `iip3_lg`, ss_cold, trapezoidal at 10 ps | −1.683 dBm | 62 |
+| `iip3_lg`, ss_cold, trapezoidal at 2 ps | −1.672 dBm | not timed |
+| `iip3_hg`, ss_cold, trapezoidal at 10 ps | −11.857 dBm (gear at 5 ps: −11.850) | not timed |
+| `iip3_vlg`, ss_cold, trapezoidal at 10 ps | 5.456 dBm (gear at 5 ps: 5.471) | not timed |
+| `tran`, ss_cold, tone from 200 ns | 16.132 dB high gain, 9.826 dB step | 420 |
+| `tran`, ss_cold, tone around the readings | 16.133 dB high gain, 9.827 dB step | 120 |
+| `tran`, ss_cold, tone around the readings, reltol 1e-3 | 14.798 dB high gain, 9.633 dB step | 38 |
+
+The rows of this table were run before the dump node's resistors were shortened. On the final
+netlist, gear at 5 ps and trapezoidal integration at 10 ps read 1.846 and 1.841 dBm in low gain at
+tt and 9.695 and 9.681 dBm in the third range at ss_cold.
+
 ## 7. Model
 
 `lna/model.py` holds the amplifier as equations, one short function a quantity: the input
@@ -336,6 +425,15 @@ The third range is fitted by a bench of its own, `model_vlg`, from the same bloc
 range, and its row `vlg_model_agreement` holds the third range's S21 within 1 dB. Keeping it apart
 lets the Ls fault rerun only the high and low ranges.
 
+The block runs of one corner go three at a time, each in a folder of its own: both ranges'
+operating points first, then their DC, AC and noise runs, the follower's sweep, the tank and the
+runs of `lna_top`. From all nodes at zero, Newton's first operating point swings between states
+of the range logic, and ngspice then falls back to gmin stepping, so every deck of the bench
+gets `.nodeset` levels for five nets of the logic in its range (`LOGIC_LEVELS` in
+`lna/blocks.py`). In the CI run of section 3 none of the 144 runs of the benches `model` and `model_vlg`
+and of the Ls fault at the four corners needed gmin stepping. A 1 TΩ `rshunt` did not do this, because the
+singular nodes sit inside the PSP devices (`doc/failures.rst`).
+
 The planted faults change the way `lna_top` joins the blocks, a block outside the core, the
 power-down switches (in the schematic and the drawn core alike) or the layout, as listed below.
 Each is a patch that `signoff run` applies to a copy of the project.
@@ -350,19 +448,24 @@ Each is a patch that `signoff run` applies to a copy of the project.
 | `tests/faults/vdd_riser_on_vss.patch` | the riser of the buffer's vdd bus joined to the vss track in the layout | LVS (`signoff/core.toml`) |
 
 In the run of section 3 the model holds the high-gain S21 within 0.08 to 0.17 dB of the
-transistors at the four corners, and the Ls fault moves the difference to 3.4 to 3.9 dB. Its noise
-figure reads 0.19 to 0.21 dB above the transistors, and its high-gain IIP3 2.5 to 3.1 dB above
-the two-tone benches. Its compression and blocker levels at tt are 1.6 to 4.0 dB above the
-transistor points of `make linearity`, so the transistor figures are the ones to design with. The
-datasheet (sections 4 and 5) gives the model's figures, its noise terms and the large-signal
-points, and `doc/failures.rst` records how the model was brought to this.
+transistors at the four corners and the third range's within 0.15 to 0.21 dB, and the Ls fault
+moves the high-gain difference to 3.4 to 3.9 dB. Its noise figure reads 0.18 to 0.21 dB above the
+transistors, and its high-gain IIP3 2.5 to 3.0 dB above the two-tone benches. Its compression and
+blocker levels at tt are 1.0 to 3.4 dB above the transistor points of `make linearity` in high
+and low gain and 2.9 to 4.1 dB below them in the third range, so the transistor figures are the
+ones to design with. The datasheet (sections 4 and 6) gives the model's figures, its noise terms
+and the large-signal points, and `doc/failures.rst` records how the model was brought to this.
 
 ## 8. Layout
 
 The core is drawn by `layout/core.py` with gdstk, which places the kit's devices (made one at a
 time through KLayout's PCells by `layout/pcells.py`) and draws the wiring as rectangles. `make
-gds` writes `build/gds/lna_core.gds`, which is built in CI and never committed. The core is
-307.9 µm × 439.2 µm (135,250 µm², the figure `lna_core.area_um2` of `signoff/core.toml`), against
+gds` writes `build/gds/lna_core.gds`, which is built in CI and never committed. Each run of the
+kit's PCells gets a temporary folder of its own (`TMPDIR`, in `layout/kit.py`), because the kit's
+PCell loader writes its preprocessed modules to fixed names there and deletes them, and
+sign-off builds the faults' copies side by side. Three clean clones running `make gds` at once
+gave 6 good builds of 6 in two rounds, against 5 of 6 without it. The core is
+307.9 µm × 438.4 µm (134,983 µm², the figure `lna_core.area_um2` of `signoff/core.toml`), against
 138 µm × 164 µm (22,563 µm²) before the modes and the decoupling were added. The supply bank and
 the dump node's capacitors take 196 µm of its height, 14 cap_cmim of 5 pF. Above them sit the
 input stage, the buffer and bias, the enable switches and the range logic, then a channel of
@@ -400,14 +503,15 @@ The drawn core is shown below (`make layout-png`).
 ## 9. Open items
 
 `signoff/pending` lists what is not met or not built, and CI prints it. It holds three rows. The
-stretch row `hg_iip3_stretch` is missed at ss_cold (−11.85 dBm against −10 dBm), where the
+stretch row `hg_iip3_stretch` is missed at ss_cold (−11.86 dBm against −10 dBm), where the
 buffer's 3.5 mA sets it, and gates nothing. The planted fault `rd_pulldown_missing` is missed:
 with every cascode gate held low in power-down, a charged gate of M1 finds no drain path, and the
 off current rises only from 40.5 to 50.0 nA at tt. It is kept as a listed miss, so `signoff run
 signoff/lna.toml` ends SIGNOFF OPEN, and the fault `rc_switch_tied_on` is caught in its place.
 `rx_extracted` is a tool row: signoff does not rename a probe two levels into the extracted core,
 so the replica node is read from operating points of the schematic. Every row of the
-specification and every row of the project's own is met at every corner.
+specification and every row of the project's own is met at every corner, and every own row that
+the crossings' benches judge is met at the five crossings (`doc/crossings.rst`).
 
 ## 10. References
 
