@@ -28,9 +28,10 @@ Xdut   rfin  rfout  lg  lg2  en  iref  vdd  0  lna_top
 .control
 set wr_singlescale
 set wr_vecnames
-* Trapezoidal at 10 ps reads IIP3 within 0.02 dB of trapezoidal at 2 ps and
-* of gear at 5 ps (ss_cold), in half the time of gear at 5 ps. Gear at
-* 10 ps damps the tones and is 0.5 dB off.
+* Trapezoidal at 10 ps reads IIP3 within 0.02 dB of gear at 5 ps (each
+* two-tone bench at ss_cold) and of trapezoidal at 2 ps (iip3_lg at
+* ss_cold), in half the time of gear at 5 ps. Gear at 10 ps damps the
+* tones and is 0.5 dB off.
 * The print step of 1 ps only sets ngspice's first step to 10 fs. From the
 * operating point a first step of 0.1 ps failed to converge at most corners.
 save v(rfout)

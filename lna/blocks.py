@@ -285,8 +285,8 @@ def top_without_core(folder):
 def whole_runs(pool, folder, header, netlist, label, joined):
     """S-parameters and noise of lna_top on transistors, started in the pool.
 
-    joined is the file of top_without_core. The futures give the paths of
-    the Touchstone file and of the noise table.
+    joined is the file of top_without_core. Each future gives the run's log
+    and the folder that holds ip_sp.s2p or ip_noise.txt.
     """
     includes = OUTSIDE_CORE + [joined]
     sp = pool.submit(run, "ip_sp", folder, header, netlist, PINS[label], includes, f"ip_sp_{label}")
