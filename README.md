@@ -261,6 +261,10 @@ prints. The two configurations run side by side, so `signoff/core.toml` adds no 
 | `signoff/core.toml`, beside `lna.toml` | 16 | 100 |
 | the whole of `.ci/run` | 724 | 1100 before the RF block, 1200 with it |
 
+A second clean-clone run on the same machine, of commit b80bb8a (comments and documents changed
+since 52102d6), took 817 s (spec 570 s, faults 202 s) with the same values to the last digit, so
+the times of one run can differ by about 10 % on these shared machines.
+
 The spec is bound by `wake`, whose runs take 320 to 350 s each. Sign-off starts the runs in the
 order of the rows, the locked rows first, so the own rows are ordered longest bench first, and
 the runs of `wake` started 144 s into the spec and ended at 496 s. The spec's runs took 3,333 s in
