@@ -7,6 +7,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES  := sp_hg sp_lg step noise_hg iip3_lg iip3_hg tran powerdown wake supply sp_vlg step_vlg iip3_vlg
 JOBS     ?= $(shell nproc)
 GDS      := build/gds/lna_core.gds
+RF_GDS   := build/gds/lna_rf.gds
 CROSSINGS := ss_cold_fastrc,ss_hot_fastrc,ff_cold_slowrc,ff_hot_lowvdd,ff_hot_highvdd
 CROSSING_BENCHES := sp_hg sp_lg step noise_hg tran powerdown step_vlg supply
 LINEARITY := build/linearity
@@ -42,12 +43,16 @@ sizing: venv
 unit: venv
 	$(PYTHON) -m pytest -q tests
 
-# drawn core and its own rule figures
+# drawn blocks, their abstracts and the core's own rule figures
 gds: venv
 	$(PYTHON) -m layout.core $(GDS)
+	$(PYTHON) -m layout.rf $(RF_GDS)
+	$(PYTHON) -m layout.lef $(GDS) $(GDS:.gds=.lef)
+	$(PYTHON) -m layout.lef $(RF_GDS) $(RF_GDS:.gds=.lef)
 
 rules: gds
 	OPENBLAS_NUM_THREADS=1 $(PYTHON) -m layout.rules $(GDS)
+	OPENBLAS_NUM_THREADS=1 $(PYTHON) -m layout.rules $(RF_GDS)
 
 # sign-off, every configuration
 signoff: gds
@@ -64,6 +69,10 @@ signoff: gds
 	  name=$$(basename $$config .toml); \
 	  echo "== signoff run $$config"; \
 	  cat build/logs/$$name.log; \
+	  if [ -f build/signoff/$$name/spec/values.csv ]; then \
+	    echo "== every row at every corner (build/signoff/$$name/spec/values.csv)"; \
+	    cat build/signoff/$$name/spec/values.csv; \
+	  fi; \
 	  test "$$(cat build/logs/$$name.status)" = 0 || status=1; \
 	done; exit $$status
 

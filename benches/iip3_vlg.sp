@@ -1,5 +1,6 @@
 iip3_vlg    two-tone IIP3 of lna2g4 in the third range
 .include ../ip/lna_top.sp
+.include rfin_pad.sp
 .param vdd=1.2
 .param low_gain=1
 * -25 dBm available a tone: emf amplitude sqrt(8 * 50 ohm * P)
@@ -20,6 +21,9 @@ V1     t1     0      dc 0 sin(0 {tone} 2.44G)
 V2     t2     t1     dc 0 sin(0 {tone} 2.46G)
 Rsrc   t2     rfin   50
 Rload  rfout  0      50
+
+* the chip's pad and its ESD pair in front of rfin
+Xpad   rfin  vdd  0  rfin_pad
 
 Xdut   rfin  rfout  lg  lg2  en  iref  vdd  0  lna_top
 

@@ -1,5 +1,6 @@
 noise_hg    noise figure of lna2g4 in the high-gain range
 .include ../ip/lna_top.sp
+.include rfin_pad.sp
 .param vdd=1.2
 
 * supply, reference, range pin
@@ -17,6 +18,9 @@ Ven    en    0     dc {vdd}
 Vsrc   src    0      dc 0 ac 1
 Rsrc   src    rfin   50  noisy=0
 Rload  rfout  0      50  noisy=0
+
+* the chip's pad and its ESD pair in front of rfin
+Xpad   rfin  vdd  0  rfin_pad
 
 Xdut   rfin  rfout  lg  lg2  en  iref  vdd  0  lna_top
 

@@ -1,5 +1,6 @@
 powerdown    lna2g4 off current after the ramp and after en falls
 .include ../ip/lna_top.sp
+.include rfin_pad.sp
 .param vdd=1.2
 
 * supply ramp with en low
@@ -22,6 +23,9 @@ Vlg2   lg2    0      dc 0
 * source and load, no tone
 Rsrc   rfin   0      50
 Rload  rfout  0      50
+
+* the chip's pad and its ESD pair in front of rfin
+Xpad   rfin  vdd  0  rfin_pad
 
 Xdut   rfin  rfout  lg  lg2  en  iref  vdd  0  lna_top
 

@@ -1,5 +1,6 @@
 sp_vlg    S-parameters of lna2g4 in the third range
 .include ../ip/lna_top.sp
+.include rfin_pad.sp
 .param vdd=1.2
 
 * supply, reference, range pins
@@ -15,6 +16,9 @@ Ven    en    0     dc {vdd}
 * ports, 50 ohm each
 Vp1    rfin   0  dc 0 ac 1 portnum 1 z0 50
 Vp2    rfout  0  dc 0 ac 1 portnum 2 z0 50
+
+* the chip's pad and its ESD pair in front of rfin
+Xpad   rfin  vdd  0  rfin_pad
 
 Xdut   rfin  rfout  lg  lg2  en  iref  vdd  0  lna_top
 

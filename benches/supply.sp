@@ -1,5 +1,6 @@
 supply    lna2g4 behind a supply line against an ideal supply, every range
 .include ../ip/lna_top.sp
+.include rfin_pad.sp
 .param vdd=1.2
 .param low_gain=0
 .param third=0
@@ -26,6 +27,9 @@ Ven    en    0     dc {vdd}
 * ports, 50 ohm each
 Vp1    rfin   0  dc 0 ac 1 portnum 1 z0 50
 Vp2    rfout  0  dc 0 ac 1 portnum 2 z0 50
+
+* the chip's pad and its ESD pair in front of rfin
+Xpad   rfin  vdd  0  rfin_pad
 
 Xdut   rfin  rfout  lg  lg2  en  iref  vdd  0  lna_top
 

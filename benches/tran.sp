@@ -1,5 +1,6 @@
 tran    lna2g4 powered from zero, then switched to the low-gain range
 .include ../ip/lna_top.sp
+.include rfin_pad.sp
 .param vdd=1.2
 * -30 dBm available at 2.44 GHz: emf amplitude sqrt(8 * 50 ohm * P)
 .param tone={sqrt(8*50*1e-3*pow(10,-3))}
@@ -34,6 +35,9 @@ Vstop  tone2  tone1  dc 0 sin(0 {-tone} 2.44G {high_off})
 Vlow   src    tone2  dc 0 sin(0 {tone} 2.44G {low_on})
 Rsrc   src    rfin   50
 Rload  rfout  0      50
+
+* the chip's pad and its ESD pair in front of rfin
+Xpad   rfin  vdd  0  rfin_pad
 
 Xdut   rfin  rfout  lg  lg2  en  iref  vdd  0  lna_top
 

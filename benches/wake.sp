@@ -1,5 +1,6 @@
 wake    lna2g4 gain after en rises, then the third range and back
 .include ../ip/lna_top.sp
+.include rfin_pad.sp
 .param vdd=1.2
 * -30 dBm available at 2.44 GHz: emf amplitude sqrt(8 * 50 ohm * P)
 .param tone={sqrt(8*50*1e-3*pow(10,-3))}
@@ -44,6 +45,9 @@ Vsrc   tone1  0      dc 0 sin(0 {tone} 2.44G {tone_on})
 Vstop  src    tone1  dc 0 sin(0 {-tone} 2.44G {tone_off})
 Rsrc   src    rfin   50
 Rload  rfout  0      50
+
+* the chip's pad and its ESD pair in front of rfin
+Xpad   rfin  vdd  0  rfin_pad
 
 Xdut   rfin  rfout  lg  lg2  en  iref  vdd  0  lna_top
 

@@ -22,7 +22,8 @@ from lna.model import Design, ModelError, Parameters, Range, tank_parts
 
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "model"
-OUTSIDE_CORE = [ROOT / "ip" / "ind_q8.sp", ROOT / "ip" / "lc_load.sp"]
+OUTSIDE_BLOCKS = [ROOT / "ip" / "ind_q8.sp", ROOT / "ip" / "lc_load.sp"]
+PAD = ROOT / "benches" / "rfin_pad.sp"
 
 # ngspice runs side by side, one thread each
 WORKERS = 3
@@ -224,7 +225,7 @@ def fit(folder, header, netlist, corner, temp_c, design=Design(), ranges=("high"
 
     # operating points first, everything else hangs on them
     points = {name: pool.submit(operating_point, folder, header, netlist, design, name) for name in ranges}
-    load_run = pool.submit(run, "load_ac", folder, header, netlist, {}, OUTSIDE_CORE)
+    load_run = pool.submit(run, "load_ac", folder, header, netlist, {}, OUTSIDE_BLOCKS)
     points = {name: future.result() for name, future in points.items()}
     point = points[ranges[0]]
     params = dict(**PINS[ranges[0]], **point, c_out=design.cout)
@@ -274,7 +275,7 @@ def fit(folder, header, netlist, corner, temp_c, design=Design(), ranges=("high"
 # --------------------------------------------------------------------------
 
 def top_without_core(folder):
-    """lna_top.sp with its includes left out, so the core of the netlist stands in."""
+    """lna_top.sp with its includes left out, so the drawn blocks of the netlist stand in."""
     text = (ROOT / "ip" / "lna_top.sp").read_text()
     kept = [line for line in text.split("\n") if not re.match(r"(?i)^\s*\.include\b", line)]
     path = Path(folder) / "lna_top_joined.sp"
@@ -288,7 +289,7 @@ def whole_runs(pool, folder, header, netlist, label, joined):
     joined is the file of top_without_core. Each future gives the run's log
     and the folder that holds ip_sp.s2p or ip_noise.txt.
     """
-    includes = OUTSIDE_CORE + [joined]
+    includes = OUTSIDE_BLOCKS + [PAD, joined]
     sp = pool.submit(run, "ip_sp", folder, header, netlist, PINS[label], includes, f"ip_sp_{label}")
     noise = pool.submit(run, "ip_noise", folder, header, netlist, PINS[label], includes, f"ip_noise_{label}")
     return sp, noise

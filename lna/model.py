@@ -3,8 +3,8 @@
 # ==========================================================================
 """The amplifier as equations, with the core's parameters from block runs.
 
-The parts outside the drawn core (Cin, Lg, Ls, Ld, Cout and the line
-loads) enter at their design values in Design. Everything the core
+The parts outside the drawn core (Cin, Lg, Ls, Ld, Cout, the line loads
+and the chip's pad at rfin) enter at their design values in Design. Everything the core
 contributes comes from DC, AC and .noise runs of the core alone, gathered
 in Parameters by lna.blocks. Signals are phasors at one frequency, in
 volts and amperes, with a source EMF of 1 V behind Rs unless said.
@@ -46,6 +46,8 @@ class Design:
     line_gl:     float = 30e-15
     line_sl:     float = 30e-15
     line_out:    float = 30e-15
+    pad:         float = 85e-15      # pad metal and its ESD pair, 82 to 88 fF over temperature
+    line_rfin:   float = 30e-15      # Cin's bottom plate in the extracted lna_rf
     source_ohms: float = 50.0
     load_ohms:   float = 50.0
 
@@ -210,14 +212,16 @@ def gate_admittance_to_ground(design, parameters, core, frequency):
 
 
 def source_thevenin(design, parameters, core, frequency):
-    """The source, Cin, Lg, the line loads and Rb seen from M1's gate.
+    """The source, the pad, Cin, Lg, the line loads and Rb seen from M1's gate.
 
     Returns the Thevenin impedance and the gains from the source EMF and
     from an EMF in series with Lg to the Thevenin EMF.
     """
-    z_source = design.source_ohms + capacitor(design.cin, frequency)
+    z_pad = 1 / (1 / design.source_ohms + 1j * omega(frequency) * (design.pad + design.line_rfin))
+    gain_pad = z_pad / design.source_ohms
+    z_source = z_pad + capacitor(design.cin, frequency)
     z_input_node = 1 / (1 / z_source + 1j * omega(frequency) * design.line_gi)
-    gain_input_node = z_input_node / z_source
+    gain_input_node = gain_pad * z_input_node / z_source
     z_lg = z_input_node + inductor(design, design.lg, frequency)
     z_thevenin = 1 / (1 / z_lg + gate_admittance_to_ground(design, parameters, core, frequency))
     gain_lg = z_thevenin / z_lg
@@ -225,11 +229,12 @@ def source_thevenin(design, parameters, core, frequency):
 
 
 def input_impedance(design, parameters, core, frequency):
-    """Zin at rfin: Cin, then the line load at the input node, then Lg and the gate."""
+    """Zin at rfin: the pad across Cin, then the line load at the input node, then Lg and the gate."""
     z_gate = parallel(1 / gate_admittance_to_ground(design, parameters, core, frequency),
                       core_input_impedance(design, parameters, core, frequency))
     beyond_cin = 1 / (1j * omega(frequency) * design.line_gi + 1 / (inductor(design, design.lg, frequency) + z_gate))
-    return capacitor(design.cin, frequency) + beyond_cin
+    return 1 / (1j * omega(frequency) * (design.pad + design.line_rfin)
+                + 1 / (capacitor(design.cin, frequency) + beyond_cin))
 
 
 def reflection(design, parameters, core, frequency):
@@ -278,7 +283,7 @@ def cascode_transfer(core, frequency):
 
 
 def tank_parts(design, frequency, admittance):
-    """Ct and Rp of lc_load: its admittance less that of Ld, averaged over the run's band."""
+    """Ct and Rp of the drain load: its admittance less that of Ld, averaged over the run's band."""
     rest = numpy.asarray(admittance) - 1 / inductor(design, design.ld, frequency)
     return float(numpy.mean(rest.imag / omega(frequency))), float(1 / numpy.mean(rest.real))
 

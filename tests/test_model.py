@@ -23,9 +23,9 @@ F0 = 2.44e9
 W0 = 2 * math.pi * F0
 GM, CT, LS = 0.03, 0.8e-12, 1.5e-9
 
-# lossless parts, Cin and Cout shorts, no line loads, Lg tuning Ct with Ls
+# lossless parts, Cin and Cout shorts, no line loads or pad, Lg tuning Ct with Ls
 LOSSLESS = model.Design(lg=1 / (W0 ** 2 * CT) - LS, ls=LS, ld=4e-9, cin=1.0, cout=1.0, q=1e12,
-                        line_gi=0.0, line_gl=0.0, line_sl=0.0, line_out=0.0)
+                        line_gi=0.0, line_gl=0.0, line_sl=0.0, line_out=0.0, pad=0.0, line_rfin=0.0)
 
 
 def ideal(**changes):
@@ -137,6 +137,24 @@ def test_matched_gain():
     assert abs(model.reflection(design, parameters, parameters.high, F0)) < 1e-6
     expected = 2 * 500.0 * GM / (100 * W0 * CT)
     assert abs(model.s21(design, parameters, parameters.high, F0)) == pytest.approx(expected, rel=1e-4)
+
+
+def test_pad_shunts_the_input():
+    # the pad and Cin's plate sit across the matched input: Zin = 50 || 1/(jw C)
+    ls = 50 * CT / GM
+    design = replace(LOSSLESS, ls=ls, lg=1 / (W0 ** 2 * CT) - ls, pad=80e-15, line_rfin=20e-15)
+    tank = 1 / (W0 ** 2 * design.ld)
+    parameters = ideal_core.ideal_parameters(rp=500.0, ct_tank=tank, gm=GM, ct=CT, b3=-1e-9)
+    expected = 1 / (1 / 50 + 1j * W0 * 100e-15)
+    assert model.input_impedance(design, parameters, parameters.high, F0) == pytest.approx(expected, rel=1e-6)
+
+
+def test_pad_divides_the_source():
+    # the source EMF reaches Cin through 50 ohm across the pad: 1 / (1 + jw C 50)
+    parameters = ideal(gm=GM, ct=CT)
+    design = replace(LOSSLESS, pad=100e-15)
+    _, gain_source, gain_lg = model.source_thevenin(design, parameters, parameters.high, F0)
+    assert gain_source / gain_lg == pytest.approx(1 / (1 + 1j * W0 * 100e-15 * 50), rel=1e-9)
 
 
 def test_matched_drain_noise_term():

@@ -1,5 +1,6 @@
 compress    one-tone gain compression of lna2g4
 .include ../../ip/lna_top.sp
+.include ../rfin_pad.sp
 .param vdd=1.2
 .param low_gain=0
 .param third=0
@@ -25,6 +26,9 @@ Ven    en    0     dc {vdd}
 V1     emf    0      dc 0 sin(0 {sqrt(8*50*1e-3*pow(10,tone_dbm/10))} 2.44G)
 Rsrc   emf    rfin   50
 Rload  rfout  0      50
+
+* the chip's pad and its ESD pair in front of rfin
+Xpad   rfin  vdd  0  rfin_pad
 
 Xdut   rfin  rfout  lg  lg2  en  iref  vdd  0  lna_top
 

@@ -1,5 +1,6 @@
 desense    small-signal gain of lna2g4 beside a blocker
 .include ../../ip/lna_top.sp
+.include ../rfin_pad.sp
 .param vdd=1.2
 .param low_gain=0
 .param third=0
@@ -28,6 +29,9 @@ V1     t1     0      dc 0 sin(0 {sqrt(8*50*1e-3*pow(10,wanted_dbm/10))} 2.44G)
 V2     emf    t1     dc 0 sin(0 {sqrt(8*50*1e-3*pow(10,blocker_dbm/10))} 2.52G)
 Rsrc   emf    rfin   50
 Rload  rfout  0      50
+
+* the chip's pad and its ESD pair in front of rfin
+Xpad   rfin  vdd  0  rfin_pad
 
 Xdut   rfin  rfout  lg  lg2  en  iref  vdd  0  lna_top
 

@@ -14,6 +14,9 @@ Vsrc   src    0      dc 0 ac 1
 Rsrc   src    rfin   50  noisy=0
 Rload  rfout  0      50  noisy=0
 
+* the chip's pad and its ESD pair in front of rfin
+Xpad   rfin  vdd  0  rfin_pad
+
 Xdut   rfin  rfout  lg  lg2  en  iref  vdd  0  lna_top
 
 .options sparse

@@ -13,6 +13,9 @@ Ven    en    0     dc {vdd}
 Vp1    rfin   0  dc 0 ac 1 portnum 1 z0 50
 Vp2    rfout  0  dc 0 ac 1 portnum 2 z0 50
 
+* the chip's pad and its ESD pair in front of rfin
+Xpad   rfin  vdd  0  rfin_pad
+
 Xdut   rfin  rfout  lg  lg2  en  iref  vdd  0  lna_top
 
 * KLU gives the figures of SPARSE to five digits in a third of the time

@@ -1,4 +1,4 @@
-load_ac    admittance and noise of the drain load lc_load
+load_ac    admittance and noise of the drain load, Ld with Ct and Rp
 * supply
 Vdd    vdd    0     {vdd}
 
@@ -6,6 +6,9 @@ Vdd    vdd    0     {vdd}
 Vt     out    0     dc {vdd} ac 1
 Hsense nt     0     Vt  1
 Xload  out    vdd   0  lc_load
+
+* Ct and Rp of the RF block, its other ports grounded
+Xrf    0  0  out  0  0  vdd  0  lna_rf
 
 .options sparse
 .control

@@ -1,5 +1,6 @@
 ripple_lg    lna2g4 low-gain gain under 10 MHz supply ripple
 .include ../../ip/lna_top.sp
+.include ../rfin_pad.sp
 .param vdd=1.2
 .param ripple=0.01
 * -40 dBm available at 2.44 GHz: emf amplitude sqrt(8 * 50 ohm * P)
@@ -25,6 +26,9 @@ Een    en    0     vdd  0  1
 Vsrc   src    0      dc 0 sin(0 {tone} 2.44G 120n)
 Rsrc   src    rfin   50
 Rload  rfout  0      50
+
+* the chip's pad and its ESD pair in front of rfin
+Xpad   rfin  vdd  0  rfin_pad
 
 Xdut   rfin  rfout  lg  lg2  en  iref  vdd  0  lna_top
 

@@ -1,0 +1,121 @@
+# ==========================================================================
+# rf.py    lna_rf: coupling and tank capacitors, tank resistor
+# ==========================================================================
+import os
+import sys
+
+import gdstk
+
+from layout import kit
+
+# --------------------------------------------------------------------------
+# floorplan (um)
+# --------------------------------------------------------------------------
+# Cin, Cout and the Ct column stand side by side. The pads lie below, so
+# rfin and rfout leave on the bottom edge, and the core lies above, where
+# gi, so and out leave on TopMetal1 tabs. vdd and vss leave on the right.
+COUPLING   = 57.7      # Cin and Cout sides
+TANK       = 20.5      # Ct side
+ENCLOSURE  = 0.6       # the PCell's Metal5 around MIM
+GAP        = 2.0       # between Metal5 plates
+EDGE       = 2.0       # plate top to the core-side edge
+TAB        = 6.0       # gi and so tab width
+OUT_TAB    = 4.0
+WIRE       = 2.0       # out and vdd runs to Rp
+PORT       = 1.0       # label inset from the outline
+
+DEVICES = {
+    "lna_rf_cin":  ("cmim",  {"w": f"{COUPLING:g}u", "l": f"{COUPLING:g}u"}),
+    "lna_rf_cout": ("cmim",  {"w": f"{COUPLING:g}u", "l": f"{COUPLING:g}u"}),
+    "lna_rf_ct":   ("cmim",  {"w": f"{TANK:g}u", "l": f"{TANK:g}u"}),
+    "lna_rf_rp":   ("rppd",  {"w": "2u", "l": "4u", "b": "0", "ps": "0.18u"}),
+    "lna_rf_tie":  ("ptap1", {"w": "10u", "l": "1u"}),
+}
+
+
+def plate(side):
+    return side + 2 * ENCLOSURE
+
+
+def draw(devices_folder):
+    devices = kit.devices(DEVICES, devices_folder)
+    cell = gdstk.Cell("lna_rf")
+    height = plate(COUPLING)
+    top = height + EDGE
+
+    # ======================================================================
+    # coupling capacitors
+    # ======================================================================
+    # Each MIM keeps the PCell's own Metal5 plate, which touches the pad
+    # edge at y = 0 and carries rfin or rfout.
+    labels = {}
+    x_plate = 0.0
+    for name, top_net, bottom_net in (("lna_rf_cin", "gi", "rfin"),
+                                      ("lna_rf_cout", "so", "rfout")):
+        cell.add(gdstk.Reference(devices[name], (x_plate + ENCLOSURE, ENCLOSURE)))
+        middle = x_plate + plate(COUPLING) / 2
+        kit.rect(cell, "TopMetal1", middle - TAB / 2, height - 3.0, middle + TAB / 2, top)
+        labels[top_net] = ("TopMetal1", middle, top - PORT)
+        labels[bottom_net] = ("Metal5", middle, PORT)
+        x_plate += plate(COUPLING) + GAP
+
+    # ======================================================================
+    # tank column
+    # ======================================================================
+    x_column = x_plate
+    right = x_column + plate(TANK)
+
+    # Ct at the top, out tab up to the core
+    y_tank = height - plate(TANK)
+    cell.add(gdstk.Reference(devices["lna_rf_ct"], (x_column + ENCLOSURE, y_tank + ENCLOSURE)))
+    middle = x_column + plate(TANK) / 2
+    kit.rect(cell, "TopMetal1", middle - OUT_TAB / 2, height - 3.0, middle + OUT_TAB / 2, top)
+    labels["out"] = ("TopMetal1", middle, top - PORT)
+
+    # Rp below Ct, body upright
+    x_rp = x_column + 1.2
+    y_rp = y_tank - 8.2
+    cell.add(gdstk.Reference(devices["lna_rf_rp"], (x_rp, y_rp)))
+
+    # upper head to out, through a Metal5 pad and TopVia1 into Ct's top plate
+    head = (y_rp + 4.13, y_rp + 4.43)
+    kit.vias(cell, x_rp + 0.1, head[0], x_rp + 1.9, head[1], "Metal1", "Metal2")
+    kit.rect(cell, "Metal2", x_rp, head[0], x_rp + WIRE, y_rp + 6.6)
+    kit.vias(cell, x_rp, y_rp + 4.6, x_rp + WIRE, y_rp + 6.6, "Metal2", "TopMetal1")
+    kit.rect(cell, "TopMetal1", x_rp, y_rp + 4.6, x_rp + WIRE, y_tank + ENCLOSURE + 1.5)
+
+    # lower head to vdd, along a Metal5 bar and a strap up Ct's right side
+    head = (y_rp - 0.43, y_rp - 0.13)
+    kit.vias(cell, x_rp + 0.1, head[0], x_rp + 1.9, head[1], "Metal1", "Metal5")
+    kit.rect(cell, "Metal5", x_rp, head[0] - 1.2, right, head[1])
+    kit.rect(cell, "Metal5", right - WIRE, head[0] - 1.2, right, y_tank + 0.1)
+    labels["vdd"] = ("Metal5", right - PORT, (head[1] + y_tank) / 2)
+
+    # ======================================================================
+    # substrate tie
+    # ======================================================================
+    y_tie = head[0] - 4.0
+    cell.add(gdstk.Reference(devices["lna_rf_tie"], (x_rp, y_tie)))
+    kit.vias(cell, x_rp + 0.1, y_tie + 0.08, x_rp + 9.9, y_tie + 0.92, "Metal1", "Metal5")
+    kit.rect(cell, "Metal5", x_rp, y_tie - 0.5, right, y_tie + 1.5)
+    labels["vss"] = ("Metal5", right - PORT, y_tie + 0.5)
+
+    # ======================================================================
+    # port labels
+    # ======================================================================
+    for net, (layer, x, y) in labels.items():
+        kit.label(cell, layer, x, y, net)
+    return cell
+
+
+def main(path):
+    folder = os.path.join(os.path.dirname(path), "pcells_rf")
+    cell = draw(folder)
+    library = gdstk.Library("lna_rf")
+    library.add(cell, *cell.dependencies(True))
+    library.write_gds(path)
+    print(f"rf: wrote {path}")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1] if len(sys.argv) > 1 else "build/gds/lna_rf.gds")
