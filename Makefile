@@ -107,9 +107,10 @@ datasheet: venv
 	$(PYTHON) -m lna.plots $(SIGNED) "$(SIGNED_BY)" doc/linearity_points.csv
 	$(PYTHON) -m lna.datasheet $(SIGNED) "$(SIGNED_BY)" doc/linearity_points.csv
 
-# picture of the drawn core
+# pictures of the drawn blocks
 layout-png: gds
 	$(PYTHON_EXE) layout/picture.py $(GDS) doc/layout.png
+	$(PYTHON_EXE) layout/picture.py $(RF_GDS) doc/layout_rf.png 900 420
 
 # supply before reference, once at tt
 powerup: gds

@@ -272,3 +272,17 @@ of the whole circuit, as each row says.
      - A print step of 1 ps, which sets the first step to 10 fs. All 12
        runs then finished, with IIP3 within 0.015 dB of gear at 5 ps on
        the same netlist.
+   * - The model bench found no RF block
+     - Once Ct and Rp moved into ``lna_rf``, the load's block run
+       (``load_ac``) instances it, but a command bench that names one
+       cell gets only that cell's netlist: ngspice stopped with "unknown
+       subckt ... lna_rf" (``signoff sim`` of ``model`` at tt).
+     - Both model benches name ``lna_core`` and ``lna_rf`` as their
+       cells, so the extracted RF block stands in every block run and
+       whole-circuit run of the model. The agreement at tt was 0.19 dB.
+   * - Rp's head too narrow for the via to TopMetal1
+     - A TopVia1 needs about 1.26 um of metal, and the 2 um rppd's head
+       contact strip is 0.3 um tall, so the stack could not land on it in
+       ``layout/rf.py``.
+     - A 2 um by 2 um Metal2 pad beside the head carries the stack from
+       Metal2 to TopMetal1. DRC of ``signoff/rf.toml`` finds no violation.

@@ -1,5 +1,5 @@
 # ==========================================================================
-# picture.py    PNG of the drawn core for the documents
+# picture.py    PNG of a drawn block for the documents
 # ==========================================================================
 # Runs under the Python that has the klayout module ($PYTHON_EXE).
 import os
@@ -9,7 +9,7 @@ import klayout.db as db
 import klayout.lay as lay
 
 
-def main(gds_path, png_path):
+def main(gds_path, png_path, width=800, height=900):
     properties = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech",
                               "klayout", "tech", "sg13g2.lyp")
     view = lay.LayoutView()
@@ -20,12 +20,12 @@ def main(gds_path, png_path):
     view.load_layer_props(properties)
     view.max_hier()
     view.zoom_fit()
-    view.save_image(png_path, 800, 900)
+    view.save_image(png_path, width, height)
     layout = db.Layout()
     layout.read(gds_path)
     box = layout.top_cell().dbbox()
-    print(f"picture: wrote {png_path}, core {box.width():.1f} x {box.height():.1f} um")
+    print(f"picture: wrote {png_path}, {layout.top_cell().name} {box.width():.1f} x {box.height():.1f} um")
 
 
 if __name__ == "__main__":
-    main(sys.argv[1], sys.argv[2])
+    main(sys.argv[1], sys.argv[2], *map(int, sys.argv[3:5]))
