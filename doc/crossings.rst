@@ -3,7 +3,8 @@ lna2g4 at the crossings of ranges
 =================================
 
 The benches ``sp_hg``, ``sp_lg``, ``step``, ``noise_hg``, ``tran``, ``powerdown``, ``step_vlg``, ``supply`` were run
-once on the extracted core by ``make crossings`` on commit 66f6b43 (2026-12-24), at the
+once on the extracted core and RF block, with the chip's pad at rfin, by ``make crossings``
+on commit 7a6f279 (2026-12-24), at the
 5 crossings of the specification's ranges listed below. This file was typed
 from those runs by ``lna/crossings.py``.
 
@@ -38,53 +39,53 @@ each crossing, with its limit.
      - ff_hot_highvdd
    * - hg_s21
      - >= 12 dB
-     - 14.73
-     - 13.63
-     - 16.89
-     - 15.03
-     - 15.79
+     - 14.67
+     - 13.58
+     - 16.79
+     - 14.97
+     - 15.71
    * - step_min
      - >= 8 dB
-     - 10.28
+     - 10.24
+     - 10.27
+     - 10.08
+     - 10.19
      - 10.30
-     - 10.11
-     - 10.22
-     - 10.34
    * - step_max
      - <= 12 dB
-     - 10.30
-     - 10.35
-     - 10.31
-     - 10.38
-     - 10.49
+     - 10.26
+     - 10.32
+     - 10.26
+     - 10.34
+     - 10.45
    * - hg_nf
      - <= 5 dB
-     - 2.01
-     - 2.98
+     - 2.03
+     - 3.01
      - 2.04
-     - 2.92
-     - 2.78
+     - 2.94
+     - 2.80
    * - hg_s11
      - <= -7 dB
-     - -17.77
-     - -17.73
-     - -22.08
-     - -24.65
-     - -21.57
+     - -15.38
+     - -15.07
+     - -22.57
+     - -19.62
+     - -18.11
    * - lg_s11
      - <= -7 dB
-     - -15.79
-     - -15.59
-     - -20.55
-     - -18.78
-     - -16.67
+     - -13.86
+     - -13.50
+     - -17.79
+     - -15.89
+     - -14.51
    * - hg_k
      - >= 1
-     - 33.23
-     - 32.18
-     - 28.30
-     - 27.07
-     - 24.68
+     - 21.94
+     - 22.37
+     - 20.05
+     - 20.18
+     - 18.42
    * - hg_delta
      - <= 1
      - 0.97
@@ -94,11 +95,11 @@ each crossing, with its limit.
      - 0.97
    * - lg_k
      - >= 1
-     - 267.63
-     - 269.20
-     - 254.20
-     - 246.62
-     - 232.83
+     - 121.30
+     - 129.79
+     - 118.03
+     - 126.03
+     - 116.44
    * - lg_delta
      - <= 1
      - 0.97
@@ -108,18 +109,18 @@ each crossing, with its limit.
      - 0.97
    * - function
      - >= 12 dB
-     - 15.17
-     - 14.08
-     - 16.82
-     - 15.20
-     - 15.97
+     - 15.12
+     - 14.03
+     - 16.72
+     - 15.13
+     - 15.89
    * - function_step
      - >= 8 and <= 12 dB
-     - 10.20
-     - 10.25
-     - 10.04
-     - 10.20
-     - 10.32
+     - 10.16
+     - 10.21
+     - 10.00
+     - 10.16
+     - 10.28
    * - pd_current
      - <= 1 uA
      - 0.02
@@ -136,25 +137,25 @@ each crossing, with its limit.
      - 0.58
    * - supply_s21_shift
      - <= 0.3 dB
-     - 0.13
      - 0.14
+     - 0.15
      - 0.06
-     - 0.07
+     - 0.08
      - 0.08
    * - supply_step_shift
      - <= 0.3 dB
-     - 0.01
-     - 0.01
+     - 0.02
+     - 0.02
      - 0.02
      - 0.02
      - 0.02
    * - supply_k
      - >= 1
-     - 36.75
-     - 35.54
-     - 31.79
-     - 30.15
-     - 27.65
+     - 21.05
+     - 20.63
+     - 20.98
+     - 19.71
+     - 18.50
    * - supply_delta
      - <= 1
      - 0.97
@@ -171,18 +172,18 @@ each crossing, with its limit.
      - 0.41
    * - vlg_step_min
      - >= 8 dB
-     - 9.77
-     - 9.66
-     - 9.49
-     - 9.39
-     - 9.31
+     - 9.74
+     - 9.63
+     - 9.47
+     - 9.36
+     - 9.29
    * - vlg_step_max
      - <= 12 dB
-     - 9.85
-     - 9.76
-     - 9.52
-     - 9.50
-     - 9.44
+     - 9.82
+     - 9.73
+     - 9.49
+     - 9.47
+     - 9.40
 
 The transient also prints M1's current, its shift between the ranges and
 the headroom after the range switch.
@@ -198,16 +199,16 @@ the headroom after the range switch.
      - ff_hot_highvdd
    * - tran.core_hg_ma
      - 2.214
-     - 2.291
+     - 2.290
      - 2.725
      - 2.601
      - 3.036
    * - tran.core_shift_pct
      - -0.014
-     - -0.094
-     - 0.317
-     - -0.068
-     - -0.069
+     - -0.089
+     - 0.325
+     - -0.064
+     - -0.063
    * - tran.x_min
      - 0.282
      - 0.324

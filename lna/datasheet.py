@@ -158,7 +158,7 @@ def large_signal(run, label, points_path):
 
 
 def sensitivity(run, label):
-    """S21, S11 and NF at 2.44 GHz in high gain with one outside part 10 % off, from the model at tt."""
+    """S21, S11 and NF at 2.44 GHz in high gain with one outside part off its value, from the model at tt."""
     parameters = model.load_run(Path(run) / "spec" / "model" / "tt")
     design = model.Design()
     core = parameters.high
@@ -172,12 +172,18 @@ def sensitivity(run, label):
     lines = ["| Part | Change | S21 (dB) | S11 (dB) | NF (dB) |", "|---|---|---|---|---|",
              f"| all at design values | | {base[0]:.2f} | {base[1]:.2f} | {base[2]:.2f} |"]
     changes = [(name, factor) for name in ("lg", "ls", "ld", "cin", "cout") for factor in (0.9, 1.1)]
-    changes += [("q", 6 / 8), ("q", 10 / 8)]
+    changes += [("q", 6 / 8), ("q", 10 / 8), ("pad", 0.0), ("pad", 2.0)]
+    names = {"q": "every inductor", "pad": "pad at rfin"}
     for name, factor in changes:
         changed = replace(design, **{name: getattr(design, name) * factor})
-        shown = f"Q = {changed.q:g}" if name == "q" else f"{factor - 1:+.0%}"
+        if name == "q":
+            shown = f"Q = {changed.q:g}"
+        elif name == "pad":
+            shown = f"{changed.pad * 1e15:.0f} fF"
+        else:
+            shown = f"{factor - 1:+.0%}"
         values = figures(changed)
-        lines.append(f"| {name.capitalize() if name != 'q' else 'every inductor'} | {shown} | "
+        lines.append(f"| {names.get(name, name.capitalize())} | {shown} | "
                      + " | ".join(f"{value - reference:+.2f}" for value, reference in zip(values, base)) + " |")
     lines += ["", f"Model at tt with the block runs of `{label}`; typed by `lna/datasheet.py`. "
               "The changes are given against the first line."]
