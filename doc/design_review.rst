@@ -345,3 +345,43 @@ and ``../shared`` beside it, on 8 cores on which no other job was started.
      - ``.ci/run`` on a clean clone of 52102d6: spec 501 s, faults
        191 s, the whole run 724 s, tabled in the README
        (section 4).
+
+5. Findings on the RF block, the pad and the views
+==================================================
+
+The plan's section on the RF block, the chip's pad and the abstracts was
+read against the specification and the kit's model files before they were
+built, and gave DR-29 and DR-30. Both blocks, the pad and the abstracts
+were then built as below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - DR-29
+     - The plan gave the pad's ESD pair as the input's limit near
+       +4 dBm. The kit's ``diodevss_2kv`` passes nanoamperes at 0.5 V,
+       and M1's gate, which swings about twice the pad's amplitude,
+       reaches the 1.32 V rating first.
+     - minor
+     - The datasheet's highest input is the level at which M1's peak
+       gate voltage reaches 1.32 V, in each range.
+     - HIGHEST_RUN
+   * - DR-30
+     - An abstract with obstructions only on drawn metal leaves
+       TopMetal2 open over the top plates of Cin, Cout and Ct, where a
+       router's wire across ``gi`` would couple a clock harmonic into
+       the input.
+     - serious
+     - ``layout/lef.py`` writes each block's abstract with one
+       obstruction over the whole outline on every routing layer from
+       Metal1 to TopMetal2, and pins on the metal under each label.
+     - signoff's ``lef`` check in ``signoff/core.toml`` and
+       ``signoff/rf.toml`` (3 of 3 items passed in each), the abstracts
+       of ``make gds`` read (seven OBS layers over the whole outline of
+       each block), and ``tests/test_lef.py``.

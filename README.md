@@ -6,8 +6,10 @@ SG13G2 for the receiver of an industrial wireless sensor node. It uses sg13_lv M
 the sensitivity. The low-gain range takes about 10 dB of gain away and the third range about
 20 dB, while the input match is kept, so the receiver stays out of compression when a nearby
 transmitter shares the band. With `en` low the IP draws well under 1 µA, and its core carries
-its own supply decoupling, so it holds its gain behind a bond wire. The datasheet is
-[`doc/datasheet.md`](doc/datasheet.md).
+its own supply decoupling, so it holds its gain behind a bond wire. It is delivered as two drawn
+blocks, the core and the RF block with its coupling and tank capacitors, with the inductors
+lumped beside them, and it is matched with the chip's pad and ESD pair in front of `rfin`. The
+datasheet is [`doc/datasheet.md`](doc/datasheet.md).
 
 ## 1. Design
 
@@ -36,6 +38,25 @@ sets the currents of M1 and M5 through separate replicas.
     supply:  vdd -> 30 ohm, 10 pF -> 30 ohm, 10 pF -> vdump;  bank of 40 pF, and 10 pF behind 5 ohm
 ```
 
+The IP `lna_top` joins two drawn blocks and the lumped inductors, as drawn below. The RF block
+`lna_rf` holds Cin, Cout, Ct and Rp, and the core `lna_core` everything else. Each cap_cmim's
+bottom plate, which carries about 30 fF to the substrate in a 5 pF capacitor, sits on the node
+that tolerates it: Cin's on `rfin`, Cout's on `rfout` and Ct's on `vdd`. The chip's pad and its
+2 kV ESD pair are not part of the IP, but every testbench places them at `rfin`, so the match
+and every figure assume them (section 6).
+
+```
+  50 ohm source    chip pad (85 fF)              lna_top
+  ---------------+------------------+    +------------------------------------------------+
+                 |  diodevdd_2kv    |    |          lna_rf           Lg       lna_core    |
+                 |  diodevss_2kv    +----+ rfin --- Cin ---- gi ---(5.2 nH)--- g          |
+                 |  80 um TopMetal2 |    | rfout -- Cout --- so ------------- so          |
+                 +------------------+    | vdd ---- Ct, Rp - out ------------ out         |
+                                         |   Ld (4 nH) from out to vdd                    |
+                                         |   Ls (1.37 nH) from src to vss                 |
+                                         +------------------------------------------------+
+```
+
 The modes are set by three static pins, as listed below. In power-down every cascode gate is
 held at 0 V, so M1 and M5 are each stacked under an off device, the PMOS copies are off, and the
 resistor that feeds vcas is switched off at its top, so no DC current flows. The system turns
@@ -59,24 +80,22 @@ on vdd, where the tank's supply and M4's drains meet, holds the gain behind a su
 vcas, vsh, vst, vah and vat have the same 20 ns filter and the same capacitance a finger, so
 supply ripple moves the cascode gates together. The circuits are SPICE subcircuits, one block a file, in
 `ip/`, with the reason for each size beside the device. The inductors are lumped models with a Q
-of 8 at 2.44 GHz (`ind_q8.sp`), because the kit has no inductor model. They stay outside the
-drawn core with Cin, Cout and the LC load. Every other resistor and capacitor is the kit's rppd
-or cap_cmim.
+of 8 at 2.44 GHz (`ind_q8.sp`), because the kit has no inductor model, and they stay outside the
+drawn blocks. Every other resistor and capacitor is the kit's rppd or cap_cmim.
 
 | File | Contents |
 |---|---|
 | `ip/cs_cascode.sp` | M1 as 60 single-finger rfmode=1 instances (no m=), M2 (3 fingers), Cex |
-| `ip/lc_load.sp` | Ld (4 nH), Ct, Rp |
+| `ip/lc_load.sp` | Ld (4 nH), the tank's inductor |
+| `ip/lna_rf.sp` | the drawn RF block: Cin and Cout (5 pF each), Ct and Rp of the tank |
 | `ip/steer.sp` | M2s and M3 (22 fingers each), M2a and M3a (7 each), the range logic on `vsth` gated by `enb`, the delay of the pair of 7, the four gate filters |
 | `ip/sf_buffer.sp` | M4 (50 fingers), M5 (35 fingers of the bias diode's unit), its source switch Ms5 (350 µm) |
 | `ip/bias.sp` | enable inverter, reference diode, M7's switch, PMOS copies, M1 and M5 replicas, Rb, the vcas filter, the power-down pull-ups and pull-downs |
 | `ip/supply.sp` | the two RC sections of vdump and the supply bank with its damped part |
 | `ip/ind_q8.sp` | lumped inductor with its 2.44 GHz series loss |
 | `ip/lna_core.sp` | the drawn core: input stage, steering, buffer, bias and supply |
-| `ip/lna_top.sp` | the IP: the core, Lg, Ls, the LC load, Cin, Cout and the wire loads of the lines |
-
-Note that Cout sits in `lna_top.sp` beside Cin rather than in the buffer, because both large RF
-capacitors stay outside the drawn core.
+| `ip/lna_top.sp` | the IP: the core, the RF block, Lg, Ls, Ld and the wire loads of the lines between them |
+| `benches/rfin_pad.sp` | the chip's pad in front of `rfin` for the testbenches: the kit's ESD pair and the pad's 30.7 fF, not part of the IP |
 
 ## 2. Ports
 
@@ -84,7 +103,7 @@ The ports of `lna_top` are listed below.
 
 | Port | Direction | Description |
 |---|---|---|
-| `rfin` | input | 50 Ω RF input, DC-blocked inside the IP |
+| `rfin` | input | 50 Ω RF input from the chip's pad (85 fF with its ESD pair), DC-blocked inside the IP |
 | `rfout` | output | drives the 50 Ω input of the next stage, DC-blocked inside the IP |
 | `lg` | input | static range select at CMOS levels, 0 for high gain and vdd for low gain |
 | `lg2` | input | static, vdd selects the third range whatever `lg` is |
@@ -92,6 +111,20 @@ The ports of `lna_top` are listed below.
 | `iref` | input | 50 µA reference current, sunk by a diode-connected NMOS |
 | `vdd` | supply | 1.08 to 1.32 V |
 | `vss` | supply | ground and substrate |
+
+The two drawn blocks have the ports below, each labelled on metal in its block's top cell and
+given as a PIN on that metal in the block's LEF abstract (section 8). `lna_rf` has its pad-side
+ports on its bottom edge and its core-side ports on its top edge. The ports of `lna_core` lie
+inside its outline, where its blocks meet their tracks.
+
+| Block | Port | Metal | Joined in `lna_top` to |
+|---|---|---|---|
+| `lna_rf` | `rfin`, `rfout` | Metal5 (the bottom plates of Cin and Cout) | the IP's ports |
+| `lna_rf` | `gi` | TopMetal1 | Lg |
+| `lna_rf` | `so`, `out` | TopMetal1 | the core's `so` and `out` (Ld at `out`) |
+| `lna_rf` | `vdd`, `vss` | Metal5 | the supplies |
+| `lna_core` | `g`, `src`, `so`, `lg`, `lg2`, `en`, `iref` | Metal3 | Lg, Ls, `lna_rf` and the IP's ports |
+| `lna_core` | `out`, `vdd`, `vss` | Metal5 | `lna_rf`, Ld and the supplies |
 
 ## 3. Results
 
@@ -323,7 +356,11 @@ that the noise figure is lowest at 10 to 12 S/V.
 
 Each testbench is a plain ngspice deck in `benches/`, named as the locked limits name it. Every
 source has 50 Ω and every edge a finite rise time, the reference has a 1 MΩ shunt and the output a
-50 Ω load. The figures are computed by `lna/measure.py` from the data that each deck writes, as its
+50 Ω load. Every deck that drives `rfin`, the model's whole-circuit decks among them, places the
+chip's pad of `benches/rfin_pad.sp` at `rfin` (`Xpad rfin vdd 0 rfin_pad`), so every row is judged
+with it: the kit's `diodevdd_2kv` and `diodevss_2kv` and 30.7 fF for an 80 µm TopMetal2 pad,
+85 fF in all at 27 °C. Every configuration adds the kit's `sg13g2_esd.lib` by `[spice] include`,
+because signoff's header leaves it out. The figures are computed by `lna/measure.py` from the data that each deck writes, as its
 `post` in `signoff/lna.toml`.
 
 | Testbench | Analysis | Figures |
@@ -413,14 +450,19 @@ products that Ls and the input network return to the gate, and the follower's b3
 and blocker desensitisation use M1's DC curve and the follower's shorted DC curve with an
 AC-coupled load, whose mean current is zero, so the sink current bounds the negative swing.
 
-The design values of Cin, Lg, Ls, Ld, Cout and the line loads are the model's own inputs
-(`Design`). Everything else comes from runs of the blocks at the corner, made by the bench
-`model` through `lna/blocks.py` with the decks of `benches/model/` on the extracted core: the
+The design values of Cin, Lg, Ls, Ld, Cout, the line loads and the chip's pad are the model's
+own inputs (`Design`). The pad enters as 85 fF across the source (its metal and its ESD pair at
+1.2 V and 27 °C, 82 to 88 fF from −40 to 85 °C in an AC run of `benches/rfin_pad.sp`), with 30 fF
+more for Cin's bottom plate on `rfin` (29.9 fF in the extracted `lna_rf`). The whole-circuit runs
+of the bench place the same pad, so `model_agreement` compares like with like. Everything else
+comes from runs of the blocks at the corner, made by the bench `model` through `lna/blocks.py`
+with the decks of `benches/model/` on the extracted core and RF block: the
 operating point, DC sweeps of M1 (gm1, a2, a3, gmb, the steering share, Rb) and of the follower
 (gm4, b1, b3, its large-signal curves), AC runs of the core driven at each port in turn (Ct, the
 gate's and source's capacitance to ground, gm1's phase, rg, the cascode's loss, the admittances at
-out and so), .noise runs of the core, and the AC and .noise runs of `lc_load` alone (Ct and Rp of
-the tank). The same bench then runs `lna_top` on transistors at the same corner and prints
+out and so), .noise runs of the core, and the AC and .noise runs of the tank alone (Ld of
+`lc_load` with Ct and Rp of the extracted `lna_rf`). Both model benches name both drawn blocks as
+their cells, because a command bench gets the netlists of its named cells only. The same bench then runs `lna_top` on transistors at the same corner and prints
 `s21_err_db`, the difference of the high-gain S21 at 2.44 GHz, which the row `model_agreement`
 holds within 1 dB. The model's own figures are printed beside it as `model_*`, and the
 transistors' as `ip_*`. `tests/test_model.py` checks the equations against known answers.
@@ -503,6 +545,38 @@ figures of `make rules` on this commit's GDS are given below.
 The drawn core is shown below (`make layout-png`).
 
 ![lna_core layout](doc/layout.png)
+
+The RF block `lna_rf` is drawn by `layout/rf.py` in the same way and written by `make gds` to
+`build/gds/lna_rf.gds`. Cin and Cout (57.7 µm squares) stand side by side, each on a Metal5
+bottom plate of its own, and a column on the right holds Ct (20.5 µm) with Rp and a substrate tie
+below it. Pads lie below the block, so `rfin` and `rfout` are the bottom plates at the bottom
+edge, and the core lies above it, where `gi`, `so` and `out` leave on TopMetal1 tabs of 6, 6 and
+4 µm from the top plates. Ct's bottom plate is joined to `vdd` through a 2 µm Metal5 strap, and
+Rp reaches Ct's top plate through a Metal2 pad and a via stack to TopMetal1, because its 0.3 µm
+head contact cannot hold a TopVia1. Nothing is drawn on TopMetal2. The block is 143.5 µm ×
+60.9 µm (8,739 µm², `lna_rf.area_um2` of `signoff/rf.toml`), and its extraction holds 100 fF of
+wiring capacitance, most of it the bottom plates of Cin and Cout on `rfin` (29.9 fF) and `rfout`
+(29.3 fF). The plates of Cin and Cout, 4.2 µm apart, couple `gi` to `so` by 2.0 fF, which moved
+S21 by 0.01 dB when it was left out of the extracted netlist (`sp_hg` of `signoff/rf.toml` at tt). The two blocks together take
+143,722 µm². `make rules` runs on both GDS files: `lna_rf` has no N+ area and keeps 1.06 µm of
+margin beside its wide Metal5 lines.
+
+![lna_rf layout](doc/layout_rf.png)
+
+`signoff/rf.toml` (kind analog) judges the RF block alone, with its own locked row `rf_hg_s21`
+(the high-gain S21 with `lna_rf` extracted and the core on its schematic). A slip that turns Cin
+over, its top plate on `rfin` (`tests/faults/cin_turned_over.patch`), is planted there, and LVS
+catches it, because netgen does not swap the two plates of a cap_cmim.
+
+`layout/lef.py` writes an abstract of each drawn block from its GDS, and `make gds` writes
+`build/gds/lna_core.lef` and `build/gds/lna_rf.lef` beside the GDS (neither is committed). Each
+holds the block's outline as its size, each port as a PIN on the rectangle of metal under its
+label, and OBS over the whole outline on every routing layer from Metal1 to TopMetal2. A chip's
+router must therefore not cross either block on any metal, TopMetal2 included: a TopMetal2 wire
+over Cin's top plate would couple into `gi`, ahead of M1's gate. The script fails when a label
+lies on no metal or on metal that is not a rectangle, or when the block has no label or does not
+start at the origin (`tests/test_lef.py`). `signoff/core.toml` and `signoff/rf.toml` list the
+abstracts, so signoff's `lef` check judges them.
 
 ## 9. Open items
 

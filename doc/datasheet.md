@@ -27,10 +27,13 @@ Features:
 - within 0.5 dB of its gain 277 ns or less after `en` rises
 - S21 within 0.13 dB and both steps within 0.02 dB behind a supply line of 1 nH and 0.2 Ω
 - 1.08 to 1.32 V, −40 to 85 °C, three static pins (`en`, `lg`, `lg2`)
-- drawn core of 307.9 µm × 438.4 µm, with the inductors and the RF capacitors outside it
+- two drawn blocks, the core (307.9 µm × 438.4 µm) and the RF block with Cin, Cout and the
+  tank's Ct and Rp (143.5 µm × 60.9 µm), each with a LEF abstract; the inductors are lumped
+- matched with the chip's pad and 2 kV ESD pair in front of `rfin` (85 fF)
 
-The block diagram of the IP (`lna_top`) is shown below. Cin, Lg, Ls, the tank (Ld, Ct, Rp) and
-Cout are outside the drawn core `lna_core`, which holds everything else.
+The block diagram of the IP (`lna_top`) is shown below. Cin, Cout and the tank's Ct and Rp are
+drawn in the RF block `lna_rf`, Lg, Ls and Ld are lumped, and the drawn core `lna_core` holds
+everything else.
 
 ```
  rfin -Cin- Lg -+- g --|M1|-- x -+-|M2|---- out -+- Ld || Ct || Rp --- vdd
@@ -50,7 +53,7 @@ The ports of `lna_top` and their conditions are listed below.
 
 | Port | Direction | Condition |
 |---|---|---|
-| `rfin` | input | 50 Ω source, DC-blocked by Cin inside the IP |
+| `rfin` | input | 50 Ω source through the chip's pad, which the match assumes at 85 fF (section 7.2); DC-blocked by Cin inside the IP |
 | `rfout` | output | 50 Ω load, DC-blocked by Cout inside the IP |
 | `lg` | input | static CMOS level: 0 V for high gain, vdd for low gain |
 | `lg2` | input | static CMOS level: vdd selects the third range whatever `lg` is |
@@ -70,8 +73,9 @@ feed the tank.
 | 1 | any | 1 | third range | 3 | −20.6 dB of width |
 
 The ports of the drawn core `lna_core` are `g`, `src`, `out`, `so`, `lg`, `lg2`, `en`, `iref`,
-`vdd` and `vss`, each labelled on metal in its top cell. `lna_top` joins them to Lg, Ls, the tank
-and Cout.
+`vdd` and `vss`, and those of the RF block `lna_rf` are `rfin`, `gi`, `out`, `so`, `rfout`, `vdd`
+and `vss`, each labelled on metal in its block's top cell. `lna_top` joins the core to Lg, Ls,
+Ld and the RF block.
 
 ## 3. Operating conditions
 
@@ -420,20 +424,25 @@ The drawn core (`make layout-png`, from the GDS that `make gds` builds):
 
 ### 7.1 Inductors and RF capacitors
 
-The inductors, Cin, Cout and the tank stay outside the drawn core and are placed beside it. The
-design is tuned for the values below, with every inductor at a Q of 8 at 2.44 GHz (series loss
-fixed at its 2.44 GHz value) and the line loads of `lna_top` (40 fF on the input side of Lg and
-30 fF on each of `g`, `src` and `out`).
+Cin, Cout and the tank's Ct and Rp are drawn in the RF block `lna_rf`, which is placed beside the
+core with its bottom edge towards the pads and its top edge towards the core. The inductors are
+lumped and placed beside both blocks. The design is tuned for the values below, with every
+inductor at a Q of 8 at 2.44 GHz (series loss fixed at its 2.44 GHz value) and the line loads of
+`lna_top` (40 fF on `gi` and 30 fF on each of `g`, `src` and `out`).
 
-| Part | Value | Loss at 2.44 GHz | Kit device |
-|---|---|---|---|
-| Cin | 5 pF | | cap_cmim 57.7 µm × 57.7 µm |
-| Lg | 5.2 nH | 9.96 Ω | lumped, outside the kit |
-| Ls | 1.37 nH | 2.63 Ω | lumped, outside the kit |
-| Ld | 4 nH | 7.66 Ω | lumped, outside the kit |
-| Ct (tank) | about 0.63 pF | | cap_cmim 20.5 µm × 20.5 µm |
-| Rp (tank) | about 0.55 kΩ | | rppd 2 µm × 4 µm |
-| Cout | 5 pF | | cap_cmim 57.7 µm × 57.7 µm |
+| Part | Value | Loss at 2.44 GHz | Device | Where |
+|---|---|---|---|---|
+| Cin | 5 pF | | cap_cmim 57.7 µm × 57.7 µm, bottom plate on `rfin` | `lna_rf` |
+| Lg | 5.2 nH | 9.96 Ω | lumped, outside the kit | beside the blocks |
+| Ls | 1.37 nH | 2.63 Ω | lumped, outside the kit | beside the blocks |
+| Ld | 4 nH | 7.66 Ω | lumped, outside the kit | beside the blocks |
+| Ct (tank) | about 0.63 pF | | cap_cmim 20.5 µm × 20.5 µm, bottom plate on `vdd` | `lna_rf` |
+| Rp (tank) | about 0.55 kΩ | | rppd 2 µm × 4 µm | `lna_rf` |
+| Cout | 5 pF | | cap_cmim 57.7 µm × 57.7 µm, bottom plate on `rfout` | `lna_rf` |
+
+A cap_cmim's bottom plate carries about 30 fF to the substrate in a 5 pF capacitor, so each one
+sits on the node that tolerates it. Turned over, Cin would put its 30 fF on `gi` instead of the
+50 Ω side, and Ct would put it on the tank.
 
 The model gives the effect of a part that is 10 % off its value, or of inductors with another Q,
 on the high-gain figures at tt. Lg mostly moves S11, Ls moves S21 and S11, and the tank at tt
@@ -457,7 +466,32 @@ peaks above the band, so a smaller Ld costs more gain than a larger one gains.
 
 Model at tt with the block runs of `signoff run signoff/lna.toml, .ci/run on a clean clone of 52102d6`; typed by `lna/datasheet.py`. The changes are given against the first line.
 
-### 7.2 Reference current
+### 7.2 Pad and ESD protection at `rfin`
+
+`rfin` is meant to be reached through a chip pad, and the match and every figure of this datasheet
+assume the pad below in front of it, placed by every testbench (`benches/rfin_pad.sp`). The ESD
+pair belongs to the chip's pad cell, not to the IP, and is not drawn in either block, because
+Magic does not extract the kit's ESD diodes.
+
+| Part | Connection | Capacitance at `rfin` |
+|---|---|---|
+| `diodevdd_2kv` (kit, `sg13g2_esd.lib`) | `rfin` to `vdd` | 30 fF at 0 V, about 22 fF at 1.2 V reverse |
+| `diodevss_2kv` (kit, `sg13g2_esd.lib`) | `vss` to `rfin` | 33 fF at 0 V, the pad's DC level |
+| 80 µm × 80 µm TopMetal2 pad | `rfin` to the substrate | 30.7 fF (20.7 fF of area and 10.0 fF of edge, by the coefficients of the kit's Magic extraction rules) |
+
+The pad and the pair read 82.3, 85.4 and 87.8 fF at −40, 27 and 85 °C with 1.2 V on `vdd` (AC
+run of `benches/rfin_pad.sp` at 2.44 GHz), about 770 Ω beside the 50 Ω source. With the pad put
+in front of the extracted core (`signoff sim` of `sp_hg`, `sp_lg`, `sp_vlg`, `noise_hg` and `step`
+at the four corners, the RF block still on its schematic), S21 moved by 0.04 dB or less, the
+high-gain noise figure by 0.01 dB and the step by 0.04 dB or less against the CI run of the same
+circuits without the pad (commit 52102d6). S11 moved by −1.5 to +3.1 dB, and its worst figure
+became −13.4 dB (third range, ff_cold) against a limit of −7 dB, so Lg and Cin were not retuned.
+The model gives the effect of another pad in section 7.1. The pair passes nanoamperes at 0.5 V and does
+not limit large inputs. M1's gate does: the input network swings its gate by about twice the
+pad's amplitude, so the highest input is the level at which M1's peak gate voltage reaches the
+1.32 V of the supply rating, given in section 7.6.
+
+### 7.3 Reference current
 
 `iref` takes 50 µA into a diode-connected NMOS. The bias copies it to 125 µA into a replica of
 three M1 fingers, which sets M1's 60 fingers at about 2.5 mA (2.20 to 2.73 mA over the corners,
@@ -465,7 +499,7 @@ three M1 fingers, which sets M1's 60 fingers at about 2.5 mA (2.20 to 2.73 mA ov
 Both scale with `iref`. How the figures move with the reference current was not run. The
 reference must be turned off together with `en` (section 2).
 
-### 7.3 Supply and decoupling
+### 7.4 Supply and decoupling
 
 The core decouples its own supply (section 5.4), so a bond wire and pad of about 1 nH and 0.2 Ω
 in front of `vdd` cost 0.13 dB of S21 or less. No MOS capacitor is used on `vdd`, because the gate
@@ -479,7 +513,7 @@ The IP comes up with either the reference or the supply first. With the referenc
 after `vdd` (`make powerup`, tt), the high-gain gain, the step and the power agree with the
 reference-first run within 0.01 dB and 0.01 mW.
 
-### 7.4 Range pins
+### 7.5 Range pins
 
 `lg` and `lg2` are static CMOS inputs that drive small NOR gates and inverters on a filtered
 supply. M1's current moves by −0.06 to +0.68 % between high and low gain (`core_shift_pct`,
@@ -488,7 +522,7 @@ low-gain gain from 740 ns, 215 ns later, where the step rows hold at every corne
 the third range and back settles in 223 ns or less (section 5.2), so a receiver should allow about
 250 ns after it changes the range.
 
-### 7.5 Output and large signals
+### 7.6 Output and large signals
 
 `rfout` is DC-blocked by Cout and drives 50 Ω. The follower's sink of 3.5 mA bounds the negative
 swing into 50 Ω at about 175 mV, which is −5.1 dBm of output, and this sets the compression of the
@@ -496,7 +530,7 @@ high-gain and low-gain ranges. A blocker 80 MHz above the wanted signal desensit
 1 dB at a level 2.7 to 2.9 dB below the input P1dB of the same range (transistor points of
 section 4.2).
 
-### 7.6 Receiver noise figure
+### 7.7 Receiver noise figure
 
 The stage after the IP adds its noise divided by the IP's gain. The table below gives the noise
 figure of the IP followed by a stage of 6, 10 or 14 dB of noise figure at tt, with S21 taken as
@@ -511,9 +545,30 @@ stage adds 0.6 to 3.5 dB, which is the price of the range's 10 dB of input headr
 
 S21 at 2.44 GHz and NF (worst in band) of `lna_top` on transistors at tt, bench model of `signoff run signoff/lna.toml, .ci/run on a clean clone of 52102d6`; receiver NF by Friis, typed by `lna/datasheet.py`.
 
-## 8. Verification
+## 8. Views
 
-### 8.1 Sign-off
+The IP is delivered in the views below, each built from the project's sources by the command
+given. The GDS and LEF files are built, never committed.
+
+| View | Files | Built by |
+|---|---|---|
+| SPICE | `ip/lna_top.sp` with the subcircuits it includes, one block a file; the pad for simulation in `benches/rfin_pad.sp` | written by hand |
+| GDS | `build/gds/lna_core.gds`, `build/gds/lna_rf.gds` | `make gds` (`layout/core.py`, `layout/rf.py`, the kit's PCells through KLayout) |
+| LEF | `build/gds/lna_core.lef`, `build/gds/lna_rf.lef` | `make gds` (`layout/lef.py`, from each GDS) |
+| Extracted netlist | `build/signoff/core/netlists/`, `build/signoff/rf/netlists/` | `signoff run` of `signoff/core.toml` and `signoff/rf.toml` (Magic, wiring capacitance) |
+| Touchstone | `sp_wide.s2p` (0.1 to 10 GHz) and `sp_band.s2p` (2.40 to 2.48 GHz) of each range and corner, in `build/signoff/lna/spec/sp_hg/`, `sp_lg/` and `sp_vlg/` | `signoff run signoff/lna.toml` (both blocks extracted, the pad in front of `rfin`, 50 Ω ports) |
+| Model | `lna/model.py` with the fitted parameters of each corner in `build/signoff/lna/spec/model/CORNER/model_parameters.json` | `signoff run signoff/lna.toml` (benches `model` and `model_vlg`) |
+
+Each LEF abstract gives the block's outline as its size, each port as a PIN on the rectangle of
+metal under its label, and an obstruction over the whole outline on every routing layer from
+Metal1 to TopMetal2. A router must not cross either block on any metal. Over the RF block in
+particular, a TopMetal2 wire across Cin's top plate would couple into `gi`, ahead of M1's gate.
+The ports of `lna_core` lie inside its outline, under the obstruction, so the integrator joins
+them by drawn wiring rather than by the router.
+
+## 9. Verification
+
+### 9.1 Sign-off
 
 Two configurations are signed off by `signoff run`, and CI (`.ci/run`) runs both on every
 landing. Their verdicts in the CI run of this datasheet (a clean clone of 52102d6, 724 s on
@@ -521,10 +576,10 @@ landing. Their verdicts in the CI run of this datasheet (a clean clone of 52102d
 
 | Configuration | Kind | What it judges | Verdict |
 |---|---|---|---|
-| `signoff/lna.toml` | models | every row of sections 4 and 5 on `lna_top` with the extracted core, at the four corners; the steps over 30 fixed-seed mismatch samples at tt; the model; five planted circuit faults | SIGNOFF OPEN, because the planted fault `rd_pulldown_missing` is a listed miss (section 8.3) |
+| `signoff/lna.toml` | models | every row of sections 4 and 5 on `lna_top` with the extracted core, at the four corners; the steps over 30 fixed-seed mismatch samples at tt; the model; five planted circuit faults | SIGNOFF OPEN, because the planted fault `rd_pulldown_missing` is a listed miss (section 9.3) |
 | `signoff/core.toml` | analog | DRC, LVS and extraction of `lna_core`, its row `core_hg_s21` at the four corners, and the planted layout fault | SIGNOFF PASS |
 
-### 8.2 Crossings
+### 9.2 Crossings
 
 `make crossings` ran `sp_hg`, `sp_lg`, `step`, `noise_hg`, `tran`, `powerdown`, `step_vlg` and
 `supply` once on the extracted core at five crossings of the ranges (slow devices with fast
@@ -533,7 +588,7 @@ supplies when hot). Every row that these benches judge is met at every crossing.
 high-gain S21 is 13.6 dB (ss_hot with fast passives), the highest off current 0.56 µA and the
 lowest headroom of M3 0.40 V (both fast and hot). The table is `doc/crossings.rst`.
 
-### 8.3 Planted faults
+### 9.3 Planted faults
 
 Each fault below is a patch that `signoff run` applies to a copy of the project. It must fail its
 check, and in the run of this datasheet each one does but `rd_pulldown_missing`, which is a
@@ -548,14 +603,14 @@ listed miss in `signoff/pending`.
 | `tests/faults/rd_pulldown_missing.patch` | the pull-down on rd left out | missed: `pd_current` reads 50.0 nA at tt, under its 1 µA limit |
 | `tests/faults/vdd_riser_on_vss.patch` | the riser of the buffer's vdd bus joined to the vss track in the layout | LVS of `signoff/core.toml` |
 
-### 8.4 Own rule figures
+### 9.4 Own rule figures
 
 `layout/rules.py` measures two rules of the specification on the built GDS (`make rules`, run in
 CI). The largest distance from N+ outside an NWell to a substrate tie is 12.85 µm (LU.b, at most
 20 µm). The smallest margin beside a wide line is 0.06 µm on Metal2 to Metal4 (0.300 µm against
 0.24 µm), and Metal1 and Metal5 keep 0.11 and 0.10 µm.
 
-### 8.5 What was not run
+### 9.5 What was not run
 
 - Density and antenna rules of the drawn core.
 - The large-signal points only at tt.
