@@ -21,7 +21,7 @@ SIGNED    := build/signoff/lna
 SIGNED_BY ?= signoff run signoff/lna.toml
 export PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: all venv tables sizing unit gds rules signoff test typical powerup crossings linearity ripple datasheet layout-png clean
+.PHONY: all venv tables sizing unit gds rules signoff test typical powerup crossings highest linearity ripple datasheet layout-png clean
 
 all: test
 
@@ -87,6 +87,16 @@ typical: gds
 crossings: gds
 	signoff sim -j 3 --out build/crossings crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0
 	$(PYTHON) -m lna.crossings build/crossings/spec doc/crossings.rst "make crossings" $$(git rev-parse --short HEAD) $$(date +%Y-%m-%d)
+
+# highest input of each range at ss_hot and ff_cold, once outside CI
+# The three ranges run side by side, one ngspice run each, and the table
+# step fails if any run printed no level.
+highest: gds
+	signoff sim -j 1 --out build/highest/high highest/highest.toml highest --corner ss_hot,ff_cold --samples 0 --at low_gain=0 --at third=0 & \
+	signoff sim -j 1 --out build/highest/low highest/highest.toml highest --corner ss_hot,ff_cold --samples 0 --at low_gain=1 --at third=0 & \
+	signoff sim -j 1 --out build/highest/third highest/highest.toml highest --corner ss_hot,ff_cold --samples 0 --at low_gain=0 --at third=1 & \
+	wait
+	$(PYTHON) -m lna.highest table doc/highest.rst "make highest" $$(git rev-parse --short HEAD) $$(date +%Y-%m-%d) build/highest/high build/highest/low build/highest/third
 
 # compression and blocker points at tt, once outside CI
 linearity: gds
