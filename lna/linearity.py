@@ -123,7 +123,7 @@ def points(runs):
 
 def write_points(path, run, found):
     with open(path, "w", newline="") as stream:
-        stream.write(f"# made by {run}: transient, extracted core, tt\n")
+        stream.write(f"# made by {run}: transient, extracted core and RF block with the pad at rfin, tt\n")
         table = csv.writer(stream, lineterminator="\n")
         table.writerow(["curve", "range", "level_dbm", "gain_db"])
         for curve, name, level, gain in found:

@@ -171,7 +171,7 @@ def test_eighteen_points(tmp_path):
     assert found[-1] == ("desense", "third", 0, pytest.approx(-5.0))
     linearity.write_points(tmp_path / "points.csv", "make linearity", found)
     lines = (tmp_path / "points.csv").read_text().splitlines()
-    assert lines[0] == "# made by make linearity: transient, extracted core, tt"
+    assert lines[0] == "# made by make linearity: transient, extracted core and RF block with the pad at rfin, tt"
     rows = list(csv.DictReader(lines[1:]))
     assert [row["curve"] for row in rows] == ["compression"] * 9 + ["desense"] * 9
     assert rows[4] == {"curve": "compression", "range": "low", "level_dbm": "-12", "gain_db": "5.200"}

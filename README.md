@@ -273,11 +273,11 @@ low-gain gain under supply ripple at tt, outside CI) and `make datasheet` (the c
 of the datasheet from the last `signoff run signoff/lna.toml`).
 
 The supply before the reference was run once with `make powerup` on 2026-12-24 on the circuits of
-commit 52102d6 (`tran_vdd_first` at tt, extracted core): the reference is turned on at 110 to
-120 ns after vdd has settled, and the IP comes up with 15.66 dB of high-gain transducer gain, a
-10.19 dB step and 7.53 mW, against 15.67 dB, 10.20 dB and 7.53 mW with the reference first
-(`tran` of section 3). M1 reads 2.484 mA at 480 ns against 2.491 mA, because its gate starts to
-charge only when the reference turns on.
+commit 2247af7 (`tran_vdd_first` at tt, both blocks extracted, the pad at `rfin`): the reference
+is turned on at 110 to 120 ns after vdd has settled, and the IP comes up with 15.59 dB of
+high-gain transducer gain, a 10.16 dB step and 7.53 mW, against 15.60 dB, 10.16 dB and 7.53 mW
+with the reference first (`tran` of section 3). M1 reads 2.484 mA at 480 ns against 2.490 mA,
+because its gate starts to charge only when the reference turns on.
 
 `.ci/run` prints its own wall time as its last line. On 2026-12-24 it took 724 s on a clean
 clone of commit 52102d6, with an empty HOME and `../shared` beside it, on an 8-core machine on
@@ -492,6 +492,7 @@ Each is a patch that `signoff run` applies to a copy of the project.
 | `tests/faults/rc_switch_tied_on.patch` | the switch at the top of Rc with its gate on vss, so it never opens | `pd_current` (103 µA at tt) |
 | `tests/faults/rd_pulldown_missing.patch` | the pull-down on rd left out | missed: `pd_current` reads 50 nA at tt (listed in `signoff/pending`) |
 | `tests/faults/vdd_riser_on_vss.patch` | the riser of the buffer's vdd bus joined to the vss track in the layout | LVS (`signoff/core.toml`) |
+| `tests/faults/cin_turned_over.patch` | Cin drawn turned over in `lna_rf`, its top plate on `rfin` | LVS (`signoff/rf.toml`) |
 
 In the run of section 3 the model holds the high-gain S21 within 0.08 to 0.17 dB of the
 transistors at the four corners and the third range's within 0.15 to 0.21 dB, and the Ls fault

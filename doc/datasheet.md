@@ -507,7 +507,7 @@ leakage of sg13_lv oxide would spend the power-down budget. The cascode gates an
 gates are filtered from `vdd` on chip with 20 ns time constants. In the low-gain range, 10 mV of
 ripple at 10 MHz on `vdd` modulates the gain by 0.107 dB and its phase by 0.055 degrees
 (sidebands at −44 dBc), against a floor of −94 dBc without ripple (`make ripple`, bench
-`ripple_lg`, transient at tt, extracted core, run before the dump node and the bank were added).
+`ripple_lg`, transient at tt, extracted core, run before the dump node, the bank, the RF block and the pad were added).
 
 The IP comes up with either the reference or the supply first. With the reference turned on
 after `vdd` (`make powerup`, tt), the high-gain gain, the step and the power agree with the
@@ -602,20 +602,27 @@ listed miss in `signoff/pending`.
 | `tests/faults/rc_switch_tied_on.patch` | the switch at the top of Rc with its gate on vss | `pd_current` (79 to 131 µA) |
 | `tests/faults/rd_pulldown_missing.patch` | the pull-down on rd left out | missed: `pd_current` reads 50.0 nA at tt, under its 1 µA limit |
 | `tests/faults/vdd_riser_on_vss.patch` | the riser of the buffer's vdd bus joined to the vss track in the layout | LVS of `signoff/core.toml` |
+| `tests/faults/cin_turned_over.patch` | Cin drawn turned over in `lna_rf`, its top plate on `rfin` and its bottom plate on `gi` | LVS of `signoff/rf.toml` |
 
 ### 9.4 Own rule figures
 
-`layout/rules.py` measures two rules of the specification on the built GDS (`make rules`, run in
-CI). The largest distance from N+ outside an NWell to a substrate tie is 12.85 µm (LU.b, at most
-20 µm). The smallest margin beside a wide line is 0.06 µm on Metal2 to Metal4 (0.300 µm against
-0.24 µm), and Metal1 and Metal5 keep 0.11 and 0.10 µm.
+`layout/rules.py` measures two rules of the specification on both built GDS files (`make rules`,
+run in CI). In the core, the largest distance from N+ outside an NWell to a substrate tie is
+12.85 µm (LU.b, at most 20 µm). The smallest margin beside a wide line is 0.06 µm on Metal2 to
+Metal4 (0.300 µm against 0.24 µm), and Metal1 and Metal5 keep 0.11 and 0.10 µm. The RF block has
+no N+ area, and its wide Metal5 lines keep 1.06 µm of margin.
 
 ### 9.5 What was not run
 
-- Density and antenna rules of the drawn core.
+- Density and antenna rules of the drawn blocks.
+- The RF block's row `rf_hg_s21` with the core extracted too: `signoff/rf.toml` holds the core on
+  its schematic, as its locked row says, and `signoff/lna.toml` judges every row with both
+  blocks extracted.
+- ESD stress itself: the pad's diodes enter only as small-signal loads and as the large-signal
+  path of section 7.6.
 - The large-signal points only at tt.
 - The supply ripple and the supply-first power-up only at tt, and the ripple only before the
-  dump node and the bank were added.
+  dump node, the bank, the RF block and the pad were added.
 - Noise in the time domain: ngspice has no periodic noise analysis, so every noise figure comes
   from `.noise`.
 - The replica node on the extracted core (the probe is not renamed there; `signoff/pending`,
