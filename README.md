@@ -265,12 +265,13 @@ scipy, scikit-rf, gdstk, matplotlib, pytest) are pinned in `requirements.txt` an
 
 The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that everything that failed is listed in `signoff/pending`, which CI prints. Other targets
-are `make gds` (the drawn core), `make tables` (gm/ID tables), `make sizing` (the gm/ID sweep,
-outside CI), `make crossings` (the crossings of the ranges, outside CI), `make layout-png` (the
-picture of the core), `make powerup` (the supply before the reference, once at tt, outside CI),
-`make linearity` (compression and blocker transients at tt, outside CI), `make ripple` (the
-low-gain gain under supply ripple at tt, outside CI) and `make datasheet` (the curves and tables
-of the datasheet from the last `signoff run signoff/lna.toml`).
+are `make gds` (both drawn blocks and their LEF abstracts), `make tables` (gm/ID tables), `make
+sizing` (the gm/ID sweep, outside CI), `make crossings` (the crossings of the ranges, outside CI),
+`make highest` (the highest input of each range at ss_hot and ff_cold, outside CI), `make
+layout-png` (the pictures of both blocks), `make powerup` (the supply before the reference, once
+at tt, outside CI), `make linearity` (compression and blocker transients at tt, outside CI), `make
+ripple` (the low-gain gain under supply ripple at tt, outside CI) and `make datasheet` (the curves
+and tables of the datasheet from the last `signoff run signoff/lna.toml`).
 
 The supply before the reference was run once with `make powerup` on 2026-12-24 on the circuits of
 commit 2247af7 (`tran_vdd_first` at tt, both blocks extracted, the pad at `rfin`): the reference
@@ -383,11 +384,16 @@ Every deck but the noise decks runs with ngspice's KLU solver, which gives the f
 to four or five digits (tt, extracted core, the benches of section 3) in about half to a third of
 the time. The noise decks keep SPARSE, because KLU breaks `.noise` in this ngspice.
 
-Three configurations outside `signoff/` hold the benches that run once outside CI, at tt on the
-extracted core: `linearity/linearity.toml` (`compress` and `desense`, one tone or a wanted tone
-and a blocker 80 MHz above it, 70 ns at a 5 ps step, read from 20 to 70 ns, `lna/linearity.py`),
-`ripple/ripple.toml` (`ripple_lg`, 10 mV of 10 MHz ripple on vdd in the low-gain range, read
-from 600 to 700 ns, `lna/ripple.py`) and `crossings/crossings.toml`.
+Four configurations outside `signoff/` hold the benches that run once outside CI, on both
+extracted blocks with the pad, at tt unless named: `linearity/linearity.toml` (`compress` and
+`desense`, one tone or a wanted tone and a blocker 80 MHz above it, 70 ns at a 5 ps step, read
+from 20 to 70 ns, `lna/linearity.py`), `ripple/ripple.toml` (`ripple_lg`, 10 mV of 10 MHz ripple
+on vdd in the low-gain range, read from 600 to 700 ns, `lna/ripple.py`),
+`crossings/crossings.toml` (the five crossings of `doc/crossings.rst`) and `highest/highest.toml`
+(`highest`, at ss_hot and ff_cold, `lna/highest.py`). `highest` steps a 2.44 GHz tone from −10 to
++5 dBm available in 16 steps of 20 cycles, with the pad in place, reads M1's peak and mean gate
+voltage over the last 10 cycles of each step (trapezoidal integration at 10 ps, reltol 1e-4), and
+gives the level at which the peak reaches 1.32 V by interpolation.
 
 `core_shift_pct` is 100·(`core_lg_ma`/`core_hg_ma` − 1), M1's current read in Ls in both ranges.
 The time steps were chosen at tt on the schematic, while Ct was still being tuned, by the runs
