@@ -207,9 +207,9 @@ kept below.
 The power-down, the third range and the supply decoupling were reviewed
 before they were built, and one more measurement at review gave DR-26.
 Each finding is covered as below. The figures that cover them are those
-of ``signoff run signoff/lna.toml`` on the extracted core in the clean-clone
-CI run of 52102d6, given in the README (section 3) and the datasheet
-(section 5).
+of ``signoff run signoff/lna.toml`` with both blocks extracted and the
+chip's pad at rfin, in the clean-clone CI run of 66bc688, given in the
+README (section 3) and the datasheet (section 5).
 
 .. list-table::
    :header-rows: 1
@@ -325,8 +325,9 @@ and ``../shared`` beside it, on 8 cores on which no other job was started.
        (``TMPDIR``), removed after it.
      - Three clean clones running ``make gds`` at once, twice: 6 good
        builds of 6 (5 of 6 before the fix, one FileNotFoundError on
-       ``bondpad_code_pre.py``). In the clean-clone CI run of 52102d6
-       every fault was judged on its row, and none failed in its build.
+       ``bondpad_code_pre.py``). In the clean-clone CI runs of 52102d6
+       and 66bc688 every fault was judged on its row, and none failed in
+       its build.
    * - DR-28
      - The spec took 1048 s (about 8,400 CPU-seconds) and the faults
        625 s, against budgets of 700 s and 300 s. ``tran`` and ``wake``
@@ -343,7 +344,9 @@ and ``../shared`` beside it, on 8 cores on which no other job was started.
        presets the range logic so that its operating points solve
        without gmin stepping.
      - ``.ci/run`` on a clean clone of 52102d6: spec 501 s, faults
-       191 s, the whole run 724 s, tabled in the README
+       191 s, the whole run 724 s. On a clean clone of 66bc688, with
+       both blocks extracted and the pad in every testbench: spec 603 s,
+       faults 206 s, the whole run 845 s, tabled in the README
        (section 4).
 
 5. Findings on the RF block, the pad and the views

@@ -46,8 +46,8 @@ FOLLOWER_WINDOW = 0.06
 # Starting levels of the range logic, as expressions of the deck's pins.
 # From all nodes at zero the NOR gates and inverters make Newton's first
 # operating point swing between states, and ngspice falls back to gmin
-# stepping. Named after the extracted core's nets, so a schematic netlist
-# ignores them with a warning.
+# stepping. Named after the extracted core's nets, so the model benches run
+# on the extracted core only: on the schematic ngspice stops at these lines.
 LOGIC_LEVELS = {
     "enb":         "0",
     "xsteer_hg":   "{vdd*(1-low_gain)*(1-third)}",

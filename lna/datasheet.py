@@ -84,7 +84,7 @@ def model_table(run, label):
             cells.append(cell)
         lines.append(f"| {text} | {unit} | " + " | ".join(cells) + " |")
     lines += ["", f"Run: `{label}`, bench model; typed by `lna/datasheet.py` from each corner's "
-              "`model_figures.json` of the benches model and model_vlg. In brackets: lna_top on transistors (extracted core), from the same bench, "
+              "`model_figures.json` of the benches model and model_vlg. In brackets: lna_top on transistors (both blocks extracted), from the same bench, "
               "or for IIP3 from the two-tone benches `iip3_hg` and `iip3_lg` of the same run."]
     return "\n".join(lines)
 

@@ -37,8 +37,8 @@ def worst(values, low_is_bad):
     return min(values) if low_is_bad else max(values)
 
 
-# signoff calls the netlists of the configuration "configured"; lna_core has
-# its layout and parasitics = "c" there, so they are the extracted core
+# signoff calls the netlists of the configuration "configured"; lna_core and
+# lna_rf have their layouts and parasitics = "c" there, so both are extracted
 NETLISTS = {"configured": "extracted"}
 
 

@@ -78,10 +78,10 @@ on vdd, where the tank's supply and M4's drains meet, holds the gain behind a su
 1 nH and 0.2 Ω, and 10 pF of it sits behind 5 Ω to damp its resonance with the line.
 
 vcas, vsh, vst, vah and vat have the same 20 ns filter and the same capacitance a finger, so
-supply ripple moves the cascode gates together. The circuits are SPICE subcircuits, one block a file, in
-`ip/`, with the reason for each size beside the device. The inductors are lumped models with a Q
-of 8 at 2.44 GHz (`ind_q8.sp`), because the kit has no inductor model, and they stay outside the
-drawn blocks. Every other resistor and capacitor is the kit's rppd or cap_cmim.
+supply ripple moves the cascode gates together. The circuits are SPICE subcircuits, one block a
+file, in `ip/`, with the reason for each size beside the device. The inductors are lumped models
+with a Q of 8 at 2.44 GHz (`ind_q8.sp`), because the kit has no inductor model, and they stay
+outside the drawn blocks. Every other resistor and capacitor is the kit's rppd or cap_cmim.
 
 | File | Contents |
 |---|---|
@@ -129,96 +129,112 @@ inside its outline, where its blocks meet their tracks.
 ## 3. Results
 
 The tables below give the worst figure of each row at each corner, first the rows of the
-specification and then the project's own rows of the modes, the third range and the supply.
-Every figure comes from the extracted core: `lna_core` drawn by `layout/core.py` and extracted
-with its wiring capacitance, inside the schematic's inductors, load and RF capacitors. They come
-from `signoff run signoff/lna.toml` as `.ci/run` ran it on a clean clone of commit 52102d6 on
-2026-12-24, and were typed from that run's `spec/values.csv` by `lna/results.py`. The figure in
-brackets is the move from the schematic of the same circuits (`signoff sim --schematic` of the
-same benches on the same commit, mismatch left out, so the mismatch rows and the model rows have
-none). The corners are tt (1.20 V, 27 °C), ss_hot (1.08 V, 85 °C), ss_cold (1.08 V, −40 °C)
-and ff_cold (1.32 V, −40 °C), with the passives at their matching corners. The mismatch rows
-hold 30 fixed-seed samples at tt. Every binding row and every own row is met at every corner,
-and the stretch row on the high-gain IIP3, which gates nothing, is missed at ss_cold. That run
-ended SIGNOFF OPEN, because the planted fault `rd_pulldown_missing` is a listed miss (section 9).
-The datasheet gives the same figures as minimum,
-typical and maximum, with the model's figures beside the transistors'.
+specification and then the project's own rows of the modes, the third range and the supply. Every
+figure comes from both drawn blocks extracted with their wiring capacitance, `lna_core` drawn by
+`layout/core.py` and `lna_rf` by `layout/rf.py`, inside the schematic's inductors and line loads,
+with the chip's pad of `benches/rfin_pad.sp` at `rfin`. They come from `signoff run
+signoff/lna.toml` as `.ci/run` ran it on a clean clone of commit 66bc688 on 2026-12-25, and were
+typed from that run's `spec/values.csv` by `lna/results.py`. The figure in brackets is the move
+from the schematic of the same circuits with the same pad (`signoff sim --schematic` of the same
+benches on the same commit, mismatch left out). The mismatch rows have no schematic figure, and
+neither have the model rows, because the model benches run on the extracted core only (their
+`.nodeset` lines name its nets, and ngspice stops at them on the schematic). The corners are tt
+(1.20 V, 27 °C), ss_hot (1.08 V, 85 °C), ss_cold (1.08 V, −40 °C) and ff_cold (1.32 V, −40 °C),
+with the passives at their matching corners. The mismatch rows hold 30 fixed-seed samples at tt.
+Every binding row and every own row is met at every corner, and the stretch row on the high-gain
+IIP3, which gates nothing, is missed at ss_cold. That run ended SIGNOFF OPEN, because the planted
+fault `rd_pulldown_missing` is a listed miss (section 9). The datasheet gives the same figures as
+minimum, typical and maximum, with the model's figures beside the transistors'.
 
 | Row | Limit | Unit | tt | ss_hot | ss_cold | ff_cold | Netlist |
 |---|---|---|---|---|---|---|---|
-| hg_s21 | >= 12 | dB | 15.46 (+0.61) | 15.05 (+1.16) | 16.26 (+1.20) | 15.58 (+0.39) | extracted |
-| step_min | >= 8 | dB | 10.25 (+0.26) | 10.02 (+0.35) | 10.08 (+0.34) | 10.40 (+0.11) | extracted |
-| step_max | <= 12 | dB | 10.37 (+0.10) | 10.20 (+0.22) | 10.22 (+0.20) | 10.44 (-0.03) | extracted |
-| step_min_mismatch | >= 8 | dB | 10.11 (worst of 30) |  |  |  | extracted |
-| step_max_mismatch | <= 12 | dB | 10.58 (worst of 30) |  |  |  | extracted |
-| hg_nf | <= 5 | dB | 2.54 (-0.26) | 3.12 (-0.32) | 2.12 (-0.26) | 1.93 (-0.20) | extracted |
-| lg_iip3 | >= -8 | dBm | 1.84 (-0.27) | 1.16 (-0.48) | -1.81 (-0.50) | 1.86 (-0.10) | extracted |
-| hg_s11 | <= -7 | dB | -22.96 (-2.98) | -26.19 (-8.38) | -24.09 (-6.69) | -17.06 (+4.90) | extracted |
-| lg_s11 | <= -7 | dB | -18.32 (+7.74) | -24.64 (-2.84) | -23.62 (-3.18) | -14.68 (+5.97) | extracted |
-| hg_k | >= 1 |  | 29.23 (+6.89) | 35.18 (+8.30) | 36.53 (+7.93) | 26.29 (+6.77) | extracted |
+| hg_s21 | >= 12 | dB | 15.40 (+0.55) | 14.97 (+1.05) | 16.17 (+1.09) | 15.51 (+0.33) | extracted |
+| step_min | >= 8 | dB | 10.21 (+0.21) | 9.99 (+0.31) | 10.05 (+0.29) | 10.36 (+0.05) | extracted |
+| step_max | <= 12 | dB | 10.33 (+0.05) | 10.17 (+0.17) | 10.18 (+0.14) | 10.40 (-0.08) | extracted |
+| step_min_mismatch | >= 8 | dB | 10.09 (worst of 30) |  |  |  | extracted |
+| step_max_mismatch | <= 12 | dB | 10.45 (worst of 30) |  |  |  | extracted |
+| hg_nf | <= 5 | dB | 2.55 (-0.24) | 3.12 (-0.30) | 2.12 (-0.24) | 1.95 (-0.18) | extracted |
+| lg_iip3 | >= -8 | dBm | 1.66 (-0.35) | 1.03 (-0.53) | -1.87 (-0.50) | 1.69 (-0.22) | extracted |
+| hg_s11 | <= -7 | dB | -18.85 (+3.74) | -25.00 (-4.78) | -24.42 (-5.14) | -14.97 (+8.31) | extracted |
+| lg_s11 | <= -7 | dB | -15.70 (+8.69) | -19.53 (+6.80) | -19.61 (+3.60) | -13.07 (+5.73) | extracted |
+| hg_k | >= 1 |  | 21.08 (-1.26) | 24.54 (-2.34) | 24.17 (-4.44) | 18.39 (-1.13) | extracted |
 | hg_delta | <= 1 |  | 0.97 (-0.00) | 0.96 (-0.00) | 0.97 (-0.00) | 0.97 (-0.00) | extracted |
-| lg_k | >= 1 |  | 260.88 (+38.63) | 303.51 (+39.41) | 303.04 (+16.13) | 226.71 (+23.60) | extracted |
+| lg_k | >= 1 |  | 124.86 (-97.41) | 140.07 (-124.07) | 130.96 (-155.98) | 108.92 (-94.22) | extracted |
 | lg_delta | <= 1 |  | 0.97 (-0.00) | 0.96 (-0.00) | 0.97 (-0.00) | 0.97 (-0.00) | extracted |
 | power | <= 12 | mW | 7.53 (+0.00) |  |  |  | extracted |
-| function_tt | >= 12 | dB | 15.67 (+0.83) |  |  |  | extracted |
-| function | >= 12 | dB | 15.67 (+0.83) | 14.97 (+1.09) | 16.13 (+1.11) | 16.00 (+0.55) | extracted |
-| function_step_tt | >= 8 and <= 12 | dB | 10.20 (+0.21) |  |  |  | extracted |
-| function_step | >= 8 and <= 12 | dB | 10.20 (+0.21) | 9.94 (+0.32) | 9.95 (+0.29) | 10.34 (+0.06) | extracted |
-| model_agreement | <= 1 | dB | 0.11 | 0.17 | 0.11 | 0.08 | extracted |
-| hg_nf_stretch (stretch) | <= 3.5 | dB | 2.54 (-0.26) |  |  |  | extracted |
-| hg_iip3_stretch (stretch) | >= -10 | dBm | -9.60 (-0.57) | -9.70 (-0.91) | -11.86 (-0.81) | -9.32 (-0.17) | extracted |
+| function_tt | >= 12 | dB | 15.60 (+0.74) |  |  |  | extracted |
+| function | >= 12 | dB | 15.60 (+0.74) | 14.89 (+0.99) | 16.05 (+1.00) | 15.93 (+0.48) | extracted |
+| function_step_tt | >= 8 and <= 12 | dB | 10.16 (+0.15) |  |  |  | extracted |
+| function_step | >= 8 and <= 12 | dB | 10.16 (+0.15) | 9.91 (+0.28) | 9.92 (+0.24) | 10.30 (+0.00) | extracted |
+| model_agreement | <= 1 | dB | 0.18 | 0.20 | 0.15 | 0.17 | extracted |
+| hg_nf_stretch (stretch) | <= 3.5 | dB | 2.55 (-0.24) |  |  |  | extracted |
+| hg_iip3_stretch (stretch) | >= -10 | dBm | -9.56 (-0.51) | -9.67 (-0.86) | -11.83 (-0.75) | -9.28 (-0.11) | extracted |
 
-Run: `signoff run signoff/lna.toml (.ci/run, clean clone of 52102d6)`; values typed by `lna/results.py` from its `spec/values.csv`.
+Run: `signoff run signoff/lna.toml (.ci/run, clean clone of 66bc688)`; values typed by `lna/results.py` from its `spec/values.csv`.
 In brackets: the move from the schematic run of the same benches.
 
 | Row | Limit | Unit | tt | ss_hot | ss_cold | ff_cold | Netlist |
 |---|---|---|---|---|---|---|---|
 | wake_time | <= 1000 | ns | 225.41 (+0.00) | 266.39 (+0.00) | 276.64 (+0.00) | 184.43 (+0.00) | extracted |
 | mode_x_min | >= 0.2 | V | 0.44 (-0.01) | 0.32 (-0.00) | 0.28 (-0.00) | 0.55 (-0.01) | extracted |
-| vlg_model_agreement | <= 1 | dB | 0.21 | 0.20 | 0.20 | 0.15 | extracted |
-| vlg_iip3 | >= -8 | dBm | 4.75 (-0.82) | 5.81 (-0.93) | 9.68 (-4.48) | 5.56 (-0.83) | extracted |
-| vlg_step_min_mismatch | >= 8 | dB | 9.22 (worst of 30) |  |  |  | extracted |
-| vlg_step_max_mismatch | <= 12 | dB | 9.84 (worst of 30) |  |  |  | extracted |
+| vlg_model_agreement | <= 1 | dB | 0.20 | 0.21 | 0.21 | 0.13 | extracted |
+| vlg_iip3 | >= -8 | dBm | 5.07 (-0.70) | 6.17 (-0.68) | 10.94 (-2.45) | 5.99 (-0.65) | extracted |
+| vlg_step_min_mismatch | >= 8 | dB | 9.34 (worst of 30) |  |  |  | extracted |
+| vlg_step_max_mismatch | <= 12 | dB | 9.98 (worst of 30) |  |  |  | extracted |
 | pd_current | <= 1 | uA | 0.04 (-0.00) | 0.05 (-0.00) | 0.03 (-0.00) | 0.03 (-0.00) | extracted |
 | iref_max | <= 1.32 | V | 0.59 (-0.00) | 0.66 (-0.00) | 0.60 (-0.00) | 0.52 (-0.00) | extracted |
-| supply_s21_shift | <= 0.3 | dB | 0.07 (+0.01) | 0.04 (-0.00) | 0.05 (-0.00) | 0.13 (+0.01) | extracted |
-| supply_step_shift | <= 0.3 | dB | 0.02 (-0.01) | 0.01 (-0.01) | 0.01 (-0.01) | 0.01 (-0.01) | extracted |
-| supply_k | >= 1 |  | 32.68 (+9.12) | 38.89 (+10.57) | 40.52 (+10.57) | 29.37 (+8.76) | extracted |
+| supply_s21_shift | <= 0.3 | dB | 0.08 (+0.01) | 0.04 (-0.00) | 0.05 (-0.00) | 0.14 (+0.01) | extracted |
+| supply_step_shift | <= 0.3 | dB | 0.02 (-0.00) | 0.02 (-0.01) | 0.01 (-0.01) | 0.02 (-0.01) | extracted |
+| supply_k | >= 1 |  | 20.35 (-4.23) | 23.05 (-6.13) | 23.44 (-8.05) | 18.92 (-3.43) | extracted |
 | supply_delta | <= 1 |  | 0.97 (-0.00) | 0.96 (-0.00) | 0.97 (-0.00) | 0.97 (-0.00) | extracted |
-| supply_dump_headroom | >= 0.35 | V | 0.48 (+0.00) | 0.49 (+0.00) | 0.54 (+0.00) | 0.48 (-0.00) | extracted |
-| vlg_step_min | >= 8 | dB | 9.52 (-0.02) | 9.54 (-0.01) | 9.68 (-0.00) | 9.61 (-0.04) | extracted |
-| vlg_step_max | <= 12 | dB | 9.62 (-0.05) | 9.58 (-0.04) | 9.71 (-0.03) | 9.72 (-0.06) | extracted |
-| vlg_s11 | <= -7 | dB | -17.95 (+8.81) | -23.90 (-1.49) | -23.02 (-2.19) | -14.47 (+5.71) | extracted |
-| vlg_k | >= 1 |  | 1334.83 (-808.19) | 1528.54 (-1036.21) | 1429.93 (-1510.71) | 1132.35 (-878.06) | extracted |
+| supply_dump_headroom | >= 0.35 | V | 0.48 (+0.00) | 0.49 (+0.00) | 0.54 (+0.00) | 0.48 (+0.00) | extracted |
+| vlg_step_min | >= 8 | dB | 9.49 (-0.05) | 9.52 (-0.03) | 9.66 (-0.02) | 9.58 (-0.07) | extracted |
+| vlg_step_max | <= 12 | dB | 9.59 (-0.08) | 9.55 (-0.06) | 9.68 (-0.05) | 9.69 (-0.09) | extracted |
+| vlg_s11 | <= -7 | dB | -15.39 (+8.21) | -19.04 (+8.37) | -19.13 (+4.60) | -12.87 (+5.54) | extracted |
+| vlg_k | >= 1 |  | 468.56 (-1674.76) | 536.62 (-2028.48) | 489.04 (-2451.94) | 421.49 (-1589.18) | extracted |
 | vlg_delta | <= 1 |  | 0.97 (-0.00) | 0.96 (-0.00) | 0.97 (-0.00) | 0.97 (-0.00) | extracted |
 
-Run: `signoff run signoff/lna.toml (.ci/run, clean clone of 52102d6)`; values typed by `lna/results.py` from its `spec/values.csv`.
+Run: `signoff run signoff/lna.toml (.ci/run, clean clone of 66bc688)`; values typed by `lna/results.py` from its `spec/values.csv`.
 In brackets: the move from the schematic run of the same benches.
 
-Lg, Ct and Rp were retuned on the extracted core, so the schematic sits off its match, which is
-most of the move in S11. The extraction gives 2134 fF of wiring in all (the figure
-`lna_core.wiring_fF` of `signoff/core.toml`). The high-gain noise figure is 2.54 dB extracted and
-2.80 dB on the schematic at tt (`noise_hg`). |Δ| is highest at 0.1 GHz, where Cin and Cout
-reflect nearly all of the signal. S21 at ss_hot, where it has the least margin, keeps 3.05 dB
-above its limit. The stretch row on the high-gain IIP3 is missed at ss_cold (−11.86 dBm),
-because the buffer at 3.5 mA sets it. It gates nothing and is listed in `signoff/pending`. The
-third range's IIP3 at ss_cold (9.68 dBm) sits 4.5 dB below the schematic's, because its IM3 products
-are weak there, so a small change of the circuit moves it far. The off current is 28 to 52 nA at the
-four corners, and 0.56 µA at the worst leakage (ff, 1.32 V, 85 °C) in `doc/crossings.rst`.
+Against the CI run of commit 52102d6, in which the core alone was extracted and no pad stood at
+`rfin`, the pad and the extracted RF block lowered S21 by 0.06 to 0.09 dB and the step by 0.03 to
+0.04 dB, and raised the high-gain noise figure by 0.02 dB or less. S11 moved by −0.3 to +5.1 dB,
+and its worst figure is −12.87 dB (third range, ff_cold) against the limit of −7 dB, so Ct, Lg and
+Cin were not retuned on the extracted pair. Lg, Ct and Rp had been retuned on the extracted core
+before, so the schematic sits off its match, which is most of the move in S11. The extraction
+gives 2134 fF of wiring in the core and 100 fF in the RF block (the figures `lna_core.wiring_fF`
+of `signoff/core.toml` and `lna_rf.wiring_fF` of `signoff/rf.toml`). The high-gain noise figure
+is 2.55 dB extracted and 2.79 dB on the schematic at tt (`noise_hg`). |Δ| is highest at 0.1 GHz,
+where Cin and Cout reflect nearly all of the signal. S21 at ss_hot, where it has the least margin,
+keeps 2.97 dB above its limit. The stretch row on the high-gain IIP3 is missed at ss_cold
+(−11.83 dBm), because the buffer at 3.5 mA sets it. It gates nothing and is listed in
+`signoff/pending`. The third range's IIP3 at ss_cold (10.94 dBm) sits 2.5 dB below the
+schematic's, because its IM3 products are weak there, so a small change of the circuit moves it
+far. The off current is 29 to 52 nA at the four corners, and 0.56 µA at the worst leakage (ff,
+1.32 V, 85 °C) in `doc/crossings.rst`.
 
 `signoff run signoff/core.toml` of the same CI run holds the core alone: DRC finds no violation,
-LVS matches, and `core_hg_s21` is met at all four corners (15.05 dB at ss_hot). Its verdict is
-SIGNOFF PASS.
+LVS matches, signoff's `lef` check passes on its abstract, and `core_hg_s21` is met at all four
+corners (15.06 dB at ss_hot). `signoff run signoff/rf.toml` holds the RF block alone in the same
+way, with the core on its schematic, and its locked row `rf_hg_s21` reads the figures below. Both
+verdicts are SIGNOFF PASS, and the planted slip of each (section 7) is caught by its LVS.
+
+| Row | Limit | Unit | tt | ss_hot | ss_cold | ff_cold | Netlist |
+|---|---|---|---|---|---|---|---|
+| rf_hg_s21 | >= 12 | dB | 14.82 | 13.84 | 15.00 | 15.16 | `lna_rf` extracted, the core on its schematic |
+
+Run: `signoff run signoff/rf.toml` (.ci/run, clean clone of 66bc688), from its `spec/values.csv`.
 
 The transient testbench `tran` of the same run also prints the currents and the headroom after
 the range switch. M1's current is read in Ls. The buffer has no supply node of its own inside the
 IP, so its current is printed together with the bias.
 
-| Figure (tran, extracted) | tt | ss_hot | ss_cold | ff_cold |
+| Figure (tran, both blocks extracted) | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
 | M1 current, high gain (mA) | 2.49 | 2.28 | 2.20 | 2.73 |
 | M1 current, low gain (mA) | 2.49 | 2.29 | 2.21 | 2.73 |
-| shift of M1's current, `core_shift_pct` (%) | +0.01 | +0.45 | +0.68 | −0.06 |
+| shift of M1's current, `core_shift_pct` (%) | +0.03 | +0.46 | +0.71 | −0.05 |
 | x, high gain (V) | 0.590 | 0.464 | 0.412 | 0.710 |
 | x, low gain (V) | 0.586 | 0.460 | 0.409 | 0.708 |
 | buffer and bias, high gain (mA) | 3.78 | 3.45 | 3.37 | 4.13 |
@@ -231,17 +247,17 @@ readings after the ramp and after `en` falls, each averaged over 4.12 to 5.12 µ
 power-down starts. The settling times are read in the load inductor, to within 1 % of the
 high-gain current. S21 is the lowest across the band.
 
-| Figure (extracted) | tt | ss_hot | ss_cold | ff_cold |
+| Figure (both blocks extracted) | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| off current after the ramp (nA, `powerdown`) | 40.3 | 51.7 | 28.3 | 31.0 |
-| off current after `en` falls (nA, `powerdown`) | 40.5 | 49.1 | 28.7 | 32.3 |
+| off current after the ramp (nA, `powerdown`) | 40.3 | 51.9 | 28.3 | 31.1 |
+| off current after `en` falls (nA, `powerdown`) | 40.6 | 49.4 | 28.8 | 32.4 |
 | on current of vdd and iref (mA, `powerdown`) | 6.31 | 5.78 | 5.62 | 6.90 |
 | wake time to within 0.5 dB (ns, `wake`) | 225 | 266 | 277 | 184 |
 | settling, high gain to the third range (ns, `wake`) | 182 | 217 | 223 | 153 |
-| settling, third range to high gain (ns, `wake`) | 155 | 197 | 194 | 120 |
-| S21, high gain, on an ideal supply and behind the line (dB, `supply`) | 15.46, 15.40 | 15.05, 15.09 | 16.26, 16.31 | 15.58, 15.46 |
-| S21, low gain, on an ideal supply and behind the line (dB, `supply`) | 5.09, 5.02 | 4.93, 4.91 | 6.10, 6.10 | 5.14, 5.02 |
-| S21, third range, on an ideal supply and behind the line (dB, `supply`) | −4.53, −4.60 | −4.64, −4.66 | −3.60, −3.61 | −4.58, −4.71 |
+| settling, third range to high gain (ns, `wake`) | 155 | 196 | 194 | 120 |
+| S21, high gain, on an ideal supply and behind the line (dB, `supply`) | 15.40, 15.35 | 14.97, 15.00 | 16.17, 16.22 | 15.51, 15.40 |
+| S21, low gain, on an ideal supply and behind the line (dB, `supply`) | 5.07, 5.00 | 4.91, 4.89 | 6.08, 6.08 | 5.11, 4.99 |
+| S21, third range, on an ideal supply and behind the line (dB, `supply`) | −4.52, −4.60 | −4.64, −4.66 | −3.60, −3.61 | −4.58, −4.71 |
 
 The S-parameters of the three ranges at the four corners, from the same run, are drawn below.
 
@@ -280,31 +296,32 @@ high-gain transducer gain, a 10.16 dB step and 7.53 mW, against 15.60 dB, 10.16 
 with the reference first (`tran` of section 3). M1 reads 2.484 mA at 480 ns against 2.490 mA,
 because its gate starts to charge only when the reference turns on.
 
-`.ci/run` prints its own wall time as its last line. On 2026-12-24 it took 724 s on a clean
-clone of commit 52102d6, with an empty HOME and `../shared` beside it, on an 8-core machine on
-which no other job was started during the run. The parts are tabled below against the CI budget
-of 1200 s that the RF block will share. The first row is read from the file times of the clone
-(the venv, the GDS and the sign-off logs), and the others from the times that `signoff run`
-prints. The two configurations run side by side, so `signoff/core.toml` adds no time of its own.
+`.ci/run` prints its own wall time as its last line. On 2026-12-25 it took 845 s on a clean
+clone of commit 66bc688, with both blocks drawn and extracted and the pad in every testbench, an
+empty HOME and `../shared` beside it, on an 8-core machine on which no other job was started
+during the run. The parts are tabled below against the CI budget of 1200 s. The first row is
+read from the file times of the clone (the venv, the GDS and the sign-off logs), and the others
+from the times that `signoff run` prints. The three configurations start side by side, so
+`signoff/core.toml` and `signoff/rf.toml` add no time of their own.
 
 | Part | Measured (s) | Budget (s) |
 |---|---|---|
-| set-up, unit tests, `make gds`, `make rules` | 32 | 90 |
-| spec of `signoff/lna.toml` | 501 | 700 |
-| faults of `signoff/lna.toml` | 191 | 300 |
-| `signoff/core.toml`, beside `lna.toml` | 16 | 100 |
-| the whole of `.ci/run` | 724 | 1100 before the RF block, 1200 with it |
+| set-up, unit tests, `make gds`, `make rules` | 34 | 90 |
+| spec of `signoff/lna.toml` | 603 | 700 |
+| faults of `signoff/lna.toml` | 206 | 300 |
+| `signoff/core.toml` and `signoff/rf.toml`, beside `lna.toml` | 31 and 29 | 100 |
+| the whole of `.ci/run` | 845 | 1200 |
 
-A second clean-clone run on the same machine, of commit b80bb8a (comments and documents changed
-since 52102d6), took 817 s (spec 570 s, faults 202 s) with the same values to the last digit, so
-the times of one run can differ by about 10 % on these shared machines.
+The clean-clone run of commit 52102d6 on 2026-12-24, with the core alone drawn and no pad, took
+724 s (spec 501 s, faults 191 s) under the same load, and a second run of commit b80bb8a
+(comments and documents changed since 52102d6) took 817 s with the same values to the last
+digit, so the times of one run can differ by about 10 % on these shared machines.
 
-The spec is bound by `wake`, whose runs take 320 to 350 s each. Sign-off starts the runs in the
+The spec is bound by `wake`, whose runs took 384 to 415 s each. Sign-off starts the runs in the
 order of the rows, the locked rows first, so the own rows are ordered longest bench first, and
-the runs of `wake` started 144 s into the spec and ended at 496 s. The spec's runs took 3,333 s in
-all, against about 5,750 s before these changes. The faults are
-bound by the Ls fault, which reruns the model bench at four corners; each corner takes about a
-minute with its block runs three at a time.
+the runs of `wake` started 175 to 184 s into the spec and ended 560 to 597 s into it. The faults
+are bound by the Ls fault (203 s), which reruns the model bench at four corners; each corner
+takes about a minute with its block runs three at a time.
 
 ## 5. Sizing by gm/ID
 
@@ -350,8 +367,8 @@ rounded to 60, so that a replica of three fingers at 125 µA sets exactly 2.5 mA
 Ls (1.37 nH) were taken from this step in the sweep made before Rp and M3 took their final values,
 and lie within 2.5 % of the table's. Ls is kept, and Lg was retuned to 5.2 nH on the extracted
 core (section 3). The table was made with the first cut's cascode, before M2 was split into fixed
-and switched groups. Note that the high-gain IIP3 is set by the buffer, so the score rises where the gain falls, and
-that the noise figure is lowest at 10 to 12 S/V.
+and switched groups. Note that the high-gain IIP3 is set by the buffer, so the score rises where
+the gain falls, and that the noise figure is lowest at 10 to 12 S/V.
 
 ## 6. Testbenches
 
@@ -361,8 +378,8 @@ source has 50 Ω and every edge a finite rise time, the reference has a 1 MΩ sh
 chip's pad of `benches/rfin_pad.sp` at `rfin` (`Xpad rfin vdd 0 rfin_pad`), so every row is judged
 with it: the kit's `diodevdd_2kv` and `diodevss_2kv` and 30.7 fF for an 80 µm TopMetal2 pad,
 85 fF in all at 27 °C. Every configuration adds the kit's `sg13g2_esd.lib` by `[spice] include`,
-because signoff's header leaves it out. The figures are computed by `lna/measure.py` from the data that each deck writes, as its
-`post` in `signoff/lna.toml`.
+because signoff's header leaves it out. The figures are computed by `lna/measure.py` from the data
+that each deck writes, as its `post` in `signoff/lna.toml`.
 
 | Testbench | Analysis | Figures |
 |---|---|---|
@@ -456,22 +473,23 @@ products that Ls and the input network return to the gate, and the follower's b3
 and blocker desensitisation use M1's DC curve and the follower's shorted DC curve with an
 AC-coupled load, whose mean current is zero, so the sink current bounds the negative swing.
 
-The design values of Cin, Lg, Ls, Ld, Cout, the line loads and the chip's pad are the model's
-own inputs (`Design`). The pad enters as 85 fF across the source (its metal and its ESD pair at
-1.2 V and 27 °C, 82 to 88 fF from −40 to 85 °C in an AC run of `benches/rfin_pad.sp`), with 30 fF
-more for Cin's bottom plate on `rfin` (29.9 fF in the extracted `lna_rf`). The whole-circuit runs
-of the bench place the same pad, so `model_agreement` compares like with like. Everything else
-comes from runs of the blocks at the corner, made by the bench `model` through `lna/blocks.py`
-with the decks of `benches/model/` on the extracted core and RF block: the
-operating point, DC sweeps of M1 (gm1, a2, a3, gmb, the steering share, Rb) and of the follower
-(gm4, b1, b3, its large-signal curves), AC runs of the core driven at each port in turn (Ct, the
-gate's and source's capacitance to ground, gm1's phase, rg, the cascode's loss, the admittances at
-out and so), .noise runs of the core, and the AC and .noise runs of the tank alone (Ld of
-`lc_load` with Ct and Rp of the extracted `lna_rf`). Both model benches name both drawn blocks as
-their cells, because a command bench gets the netlists of its named cells only. The same bench then runs `lna_top` on transistors at the same corner and prints
-`s21_err_db`, the difference of the high-gain S21 at 2.44 GHz, which the row `model_agreement`
-holds within 1 dB. The model's own figures are printed beside it as `model_*`, and the
-transistors' as `ip_*`. `tests/test_model.py` checks the equations against known answers.
+The design values of Cin, Lg, Ls, Ld, Cout, the line loads and the chip's pad are the model's own
+inputs (`Design`). The pad enters as 85 fF across the source (its metal and its ESD pair at 1.2 V
+and 27 °C, 82 to 88 fF from −40 to 85 °C in an AC run of `benches/rfin_pad.sp`), with 30 fF more
+for Cin's bottom plate on `rfin` (29.9 fF in the extracted `lna_rf`). The whole-circuit runs of
+the bench place the same pad, so `model_agreement` compares like with like. Everything else comes
+from runs of the blocks at the corner, made by the bench `model` through `lna/blocks.py` with the
+decks of `benches/model/` on the extracted core and RF block: the operating point, DC sweeps of M1
+(gm1, a2, a3, gmb, the steering share, Rb) and of the follower (gm4, b1, b3, its large-signal
+curves), AC runs of the core driven at each port in turn (Ct, the gate's and source's capacitance
+to ground, gm1's phase, rg, the cascode's loss, the admittances at out and so), .noise runs of the
+core, and the AC and .noise runs of the tank alone (Ld of `lc_load` with Ct and Rp of the
+extracted `lna_rf`). Both model benches name both drawn blocks as their cells, because a command
+bench gets the netlists of its named cells only. The same bench then runs `lna_top` on transistors
+at the same corner and prints `s21_err_db`, the difference of the high-gain S21 at 2.44 GHz, which
+the row `model_agreement` holds within 1 dB. The model's own figures are printed beside it as
+`model_*`, and the transistors' as `ip_*`. `tests/test_model.py` checks the equations against
+known answers.
 
 The third range is fitted by a bench of its own, `model_vlg`, from the same block runs in that
 range, and its row `vlg_model_agreement` holds the third range's S21 within 1 dB. Keeping it apart
@@ -479,11 +497,11 @@ lets the Ls fault rerun only the high and low ranges.
 
 The block runs of one corner go three at a time, each in a folder of its own: both ranges'
 operating points first, then their DC, AC and noise runs, the follower's sweep, the tank and the
-runs of `lna_top`. From all nodes at zero, Newton's first operating point swings between states
-of the range logic, and ngspice then falls back to gmin stepping, so every deck of the bench
-gets `.nodeset` levels for five nets of the logic in its range (`LOGIC_LEVELS` in
-`lna/blocks.py`). In the CI run of section 3 none of the 144 runs of the benches `model` and `model_vlg`
-and of the Ls fault at the four corners needed gmin stepping. A 1 TΩ `rshunt` did not do this, because the
+runs of `lna_top`. From all nodes at zero, Newton's first operating point swings between states of
+the range logic, and ngspice then falls back to gmin stepping, so every deck of the bench gets
+`.nodeset` levels for five nets of the logic in its range (`LOGIC_LEVELS` in `lna/blocks.py`). In
+the CI run of section 3 none of the 144 runs of the benches `model` and `model_vlg` and of the Ls
+fault at the four corners needed gmin stepping. A 1 TΩ `rshunt` did not do this, because the
 singular nodes sit inside the PSP devices (`doc/failures.rst`).
 
 The planted faults change the way `lna_top` joins the blocks, a block outside the core, the
@@ -500,11 +518,11 @@ Each is a patch that `signoff run` applies to a copy of the project.
 | `tests/faults/vdd_riser_on_vss.patch` | the riser of the buffer's vdd bus joined to the vss track in the layout | LVS (`signoff/core.toml`) |
 | `tests/faults/cin_turned_over.patch` | Cin drawn turned over in `lna_rf`, its top plate on `rfin` | LVS (`signoff/rf.toml`) |
 
-In the run of section 3 the model holds the high-gain S21 within 0.08 to 0.17 dB of the
-transistors at the four corners and the third range's within 0.15 to 0.21 dB, and the Ls fault
-moves the high-gain difference to 3.4 to 3.9 dB. Its noise figure reads 0.18 to 0.21 dB above the
-transistors, and its high-gain IIP3 2.5 to 3.0 dB above the two-tone benches. Its compression and
-blocker levels at tt are 1.0 to 3.4 dB above the transistor points of `make linearity` in high
+In the run of section 3 the model holds the high-gain S21 within 0.15 to 0.20 dB of the
+transistors at the four corners and the third range's within 0.13 to 0.21 dB, and the Ls fault
+moves the high-gain difference to 3.5 to 4.1 dB. Its noise figure reads 0.16 to 0.20 dB above the
+transistors, and its high-gain IIP3 2.5 to 3.1 dB above the two-tone benches. Its compression and
+blocker levels at tt are 0.9 to 3.4 dB above the transistor points of `make linearity` in high
 and low gain and 2.9 to 4.1 dB below them in the third range, so the transistor figures are the
 ones to design with. The datasheet (sections 4 and 6) gives the model's figures, its noise terms
 and the large-signal points, and `doc/failures.rst` records how the model was brought to this.
@@ -560,13 +578,13 @@ below it. Pads lie below the block, so `rfin` and `rfout` are the bottom plates 
 edge, and the core lies above it, where `gi`, `so` and `out` leave on TopMetal1 tabs of 6, 6 and
 4 µm from the top plates. Ct's bottom plate is joined to `vdd` through a 2 µm Metal5 strap, and
 Rp reaches Ct's top plate through a Metal2 pad and a via stack to TopMetal1, because its 0.3 µm
-head contact cannot hold a TopVia1. Nothing is drawn on TopMetal2. The block is 143.5 µm ×
-60.9 µm (8,739 µm², `lna_rf.area_um2` of `signoff/rf.toml`), and its extraction holds 100 fF of
-wiring capacitance, most of it the bottom plates of Cin and Cout on `rfin` (29.9 fF) and `rfout`
-(29.3 fF). The plates of Cin and Cout, 4.2 µm apart, couple `gi` to `so` by 2.0 fF, which moved
-S21 by 0.01 dB when it was left out of the extracted netlist (`sp_hg` of `signoff/rf.toml` at tt). The two blocks together take
-143,722 µm². `make rules` runs on both GDS files: `lna_rf` has no N+ area and keeps 1.06 µm of
-margin beside its wide Metal5 lines.
+head contact cannot hold a TopVia1. Nothing is drawn on TopMetal2. The block is 143.5 µm × 60.9 µm
+(8,739 µm², `lna_rf.area_um2` of `signoff/rf.toml`), and its extraction holds 100 fF of wiring
+capacitance, most of it the bottom plates of Cin and Cout on `rfin` (29.9 fF) and `rfout` (29.3
+fF). The plates of Cin and Cout, 4.2 µm apart, couple `gi` to `so` by 2.0 fF, which moved S21 by
+0.01 dB when it was left out of the extracted netlist (`sp_hg` of `signoff/rf.toml` at tt). The
+two blocks together take 143,722 µm². `make rules` runs on both GDS files: `lna_rf` has no N+ area
+and keeps 1.06 µm of margin beside its wide Metal5 lines.
 
 ![lna_rf layout](doc/layout_rf.png)
 
@@ -588,10 +606,10 @@ abstracts, so signoff's `lef` check judges them.
 ## 9. Open items
 
 `signoff/pending` lists what is not met or not built, and CI prints it. It holds three rows. The
-stretch row `hg_iip3_stretch` is missed at ss_cold (−11.86 dBm against −10 dBm), where the
+stretch row `hg_iip3_stretch` is missed at ss_cold (−11.83 dBm against −10 dBm), where the
 buffer's 3.5 mA sets it, and gates nothing. The planted fault `rd_pulldown_missing` is missed:
 with every cascode gate held low in power-down, a charged gate of M1 finds no drain path, and the
-off current rises only from 40.5 to 50.0 nA at tt. It is kept as a listed miss, so `signoff run
+off current rises only from 40.6 to 50.0 nA at tt. It is kept as a listed miss, so `signoff run
 signoff/lna.toml` ends SIGNOFF OPEN, and the fault `rc_switch_tied_on` is caught in its place.
 `rx_extracted` is a tool row: signoff does not rename a probe two levels into the extracted core,
 so the replica node is read from operating points of the schematic. Every row of the
