@@ -11,8 +11,8 @@
 * input network
 * Ls from gm1 Ls/Ct = 50 ohm less the losses (gm/ID step 14 of
 * lna/sizing.csv). Lg from Lg + Ls = (1/Ct + 1/Cin)/w0^2, retuned on the
-* extracted core from 4.24 nH to 5.2 nH, which holds S11 below -14 dB in
-* both ranges at every corner.
+* extracted core from 4.24 nH to 5.2 nH. With the chip's pad at rfin S11
+* stays below -12.8 dB; a larger Lg matches better but adds noise.
 XLg    gi    gl    ind_q8    l=5.2n
 XLs    sl    vss   ind_q8    l=1.37n
 

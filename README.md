@@ -200,19 +200,35 @@ In brackets: the move from the schematic run of the same benches.
 Against the CI run of commit 52102d6, in which the core alone was extracted and no pad stood at
 `rfin`, the pad and the extracted RF block lowered S21 by 0.06 to 0.09 dB and the step by 0.03 to
 0.04 dB, and raised the high-gain noise figure by 0.02 dB or less. S11 moved by −0.3 to +5.1 dB,
-and its worst figure is −12.87 dB (third range, ff_cold) against the limit of −7 dB, so Ct, Lg and
-Cin were not retuned on the extracted pair. Lg, Ct and Rp had been retuned on the extracted core
-before, so the schematic sits off its match, which is most of the move in S11. The extraction
-gives 2134 fF of wiring in the core and 100 fF in the RF block (the figures `lna_core.wiring_fF`
-of `signoff/core.toml` and `lna_rf.wiring_fF` of `signoff/rf.toml`). The high-gain noise figure
-is 2.55 dB extracted and 2.79 dB on the schematic at tt (`noise_hg`). |Δ| is highest at 0.1 GHz,
-where Cin and Cout reflect nearly all of the signal. S21 at ss_hot, where it has the least margin,
-keeps 2.97 dB above its limit. The stretch row on the high-gain IIP3 is missed at ss_cold
-(−11.83 dBm), because the buffer at 3.5 mA sets it. It gates nothing and is listed in
-`signoff/pending`. The third range's IIP3 at ss_cold (10.94 dBm) sits 2.5 dB below the
-schematic's, because its IM3 products are weak there, so a small change of the circuit moves it
-far. The off current is 29 to 52 nA at the four corners, and 0.56 µA at the worst leakage (ff,
+and its worst figure is −12.87 dB (third range, ff_cold) against the limit of −7 dB, so Lg was
+swept on the extracted pair to see what a retune would give (below). Lg, Ct and Rp had been
+retuned on the extracted core before, so the schematic sits off its match, which is most of the
+move in S11. The extraction gives 2134 fF of wiring in the core and 100 fF in the RF block (the
+figures `lna_core.wiring_fF` of `signoff/core.toml` and `lna_rf.wiring_fF` of `signoff/rf.toml`).
+The high-gain noise figure is 2.55 dB extracted and 2.79 dB on the schematic at tt (`noise_hg`).
+|Δ| is highest at 0.1 GHz, where Cin and Cout reflect nearly all of the signal. S21 at ss_hot,
+where it has the least margin, keeps 2.97 dB above its limit. The stretch row on the high-gain
+IIP3 is missed at ss_cold (−11.83 dBm), because the buffer at 3.5 mA sets it. It gates nothing and
+is listed in `signoff/pending`. The third range's IIP3 at ss_cold (10.94 dBm) sits 2.5 dB below
+the schematic's, because its IM3 products are weak there, so a small change of the circuit moves
+it far. The off current is 29 to 52 nA at the four corners, and 0.56 µA at the worst leakage (ff,
 1.32 V, 85 °C) in `doc/crossings.rst`.
+
+Lg was raised on a copy of the same commit, and `sp_hg`, `sp_lg`, `sp_vlg` and `noise_hg` were
+run at the four corners by `signoff sim` on 2026-12-25 with both blocks extracted and the pad at
+`rfin`. The worst figures over the corners are given below, the first line from the CI run.
+
+| Lg (nH) | S11, high gain (dB) | S11, low gain (dB) | S11, third range (dB) | NF at tt (dB) | NF at ss_hot (dB) | S21 at ss_hot (dB) |
+|---|---|---|---|---|---|---|
+| 5.2 (kept) | −14.97 | −13.07 | −12.87 | 2.55 | 3.12 | 14.97 |
+| 5.6 | −17.65 | −14.93 | −14.65 | 2.61 | 3.20 | 14.89 |
+| 6.0 | −17.30 | −16.81 | −16.43 | 2.69 | 3.30 | 14.78 |
+
+A larger Lg brings the match back below −14 dB, but its series loss at a Q of 8 sits ahead of M1,
+so every 0.4 nH adds 0.06 to 0.1 dB of noise figure and takes about 0.1 dB of S21. Lg is kept at
+5.2 nH, because the noise figure sets the sensitivity and S11 keeps 5.9 dB of margin. Cin moves
+S11 by 0.7 dB or less when it is 10 % off (datasheet, section 7.1), and S21 moved by 0.09 dB or
+less, so neither Cin nor Ct was retuned.
 
 `signoff run signoff/core.toml` of the same CI run holds the core alone: DRC finds no violation,
 LVS matches, signoff's `lef` check passes on its abstract, and `core_hg_s21` is met at all four

@@ -495,11 +495,12 @@ of `benches/rfin_pad.sp` at 2.44 GHz), about 770 Ω beside the 50 Ω source. In 
 4, with the pad in front of `rfin` and the RF block extracted beside the core, S21 is 0.06 to 0.09
 dB lower, the high-gain noise figure 0.02 dB or less higher and the step 0.03 to 0.04 dB smaller
 than in the CI run of commit 52102d6, which had neither. S11 moved by −0.3 to +5.1 dB, and its
-worst figure is −12.87 dB (third range, ff_cold) against a limit of −7 dB, so Lg, Cin and Ct were
-not retuned. The model gives the effect of another pad in section 7.1. The pair passes nanoamperes
-at 0.5 V and does not limit large inputs. M1's gate does: the input network swings its gate by
-about twice the pad's amplitude, so the highest input is the level at which M1's peak gate voltage
-reaches the 1.32 V of the supply rating, given in section 7.6.
+worst figure is −12.87 dB (third range, ff_cold) against a limit of −7 dB. An Lg of 5.6 or 6.0 nH
+brings the worst S11 to −14.7 or −16.4 dB, but adds 0.08 or 0.18 dB of noise figure at ss_hot, so
+Lg stays at 5.2 nH (README, section 3). The model gives the effect of another pad in section 7.1.
+The pair passes nanoamperes at 0.5 V and does not limit large inputs. M1's gate does: the input
+network swings its gate by about twice the pad's amplitude, so the highest input is the level at
+which M1's peak gate voltage reaches the 1.32 V of the supply rating, given in section 7.6.
 
 ### 7.3 Reference current
 
