@@ -374,7 +374,10 @@ were then built as below.
      - minor
      - The datasheet's highest input is the level at which M1's peak
        gate voltage reaches 1.32 V, in each range.
-     - HIGHEST_RUN
+     - ``make highest`` (``doc/highest.rst``), run once on commit 66bc688
+       on 2026-12-25 with both blocks extracted and the pad at rfin, at
+       ss_hot and ff_cold: +1.6, +2.9 and +2.5 dBm in high gain, low gain
+       and the third range, ff_cold setting each.
    * - DR-30
      - An abstract with obstructions only on drawn metal leaves
        TopMetal2 open over the top plates of Cin, Cout and Ct, where a

@@ -280,7 +280,10 @@ The S-parameters of the three ranges at the four corners, from the same run, are
 ![S21 and S11](doc/s_parameters.png)
 
 The supply before the reference (`make powerup`, `tran_vdd_first` at tt) is recorded in
-section 4, and the crossings of the ranges are in `doc/crossings.rst`.
+section 4, and the crossings of the ranges are in `doc/crossings.rst`. The highest input, at which
+M1's peak gate voltage reaches 1.32 V, is +1.6 dBm in high gain, +2.9 dBm in low gain and
++2.5 dBm in the third range, each set at ff_cold (`make highest` on commit 66bc688, both blocks
+extracted with the pad, `doc/highest.rst`).
 
 ## 4. Set-up and commands
 
@@ -328,10 +331,13 @@ from the times that `signoff run` prints. The three configurations start side by
 | `signoff/core.toml` and `signoff/rf.toml`, beside `lna.toml` | 31 and 29 | 100 |
 | the whole of `.ci/run` | 845 | 1200 |
 
-The clean-clone run of commit 52102d6 on 2026-12-24, with the core alone drawn and no pad, took
-724 s (spec 501 s, faults 191 s) under the same load, and a second run of commit b80bb8a
-(comments and documents changed since 52102d6) took 817 s with the same values to the last
-digit, so the times of one run can differ by about 10 % on these shared machines.
+A second clean-clone run, of commit 378c8d1 (a comment in `ip/lna_top.sp`, the same lines in the
+two fault patches that hold it as context, and documents changed since 66bc688), took 936 s (spec
+650 s, faults 242 s) with one or two ngspice runs of `make highest` beside it, and gave the same
+values to the last digit in all three configurations. The clean-clone run of commit 52102d6 on
+2026-12-24, with the core alone drawn and no pad, took 724 s (spec 501 s, faults 191 s) on idle
+cores, and a second run of commit b80bb8a took 817 s with the same values, so the times of one run
+can differ by about 10 % on these shared machines.
 
 The spec is bound by `wake`, whose runs took 384 to 415 s each. Sign-off starts the runs in the
 order of the rows, the locked rows first, so the own rows are ordered longest bench first, and

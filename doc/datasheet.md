@@ -30,6 +30,8 @@ Features:
 - two drawn blocks, the core (307.9 µm × 438.4 µm) and the RF block with Cin, Cout and the
   tank's Ct and Rp (143.5 µm × 60.9 µm), each with a LEF abstract; the inductors are lumped
 - matched with the chip's pad and 2 kV ESD pair in front of `rfin` (85 fF)
+- highest input +1.6 dBm in high gain, +2.9 dBm in low gain and +2.5 dBm in the third range,
+  where M1's gate peaks at 1.32 V
 
 The block diagram of the IP (`lna_top`) is shown below. Cin, Cout and the tank's Ct and Rp are
 drawn in the RF block `lna_rf`, Lg, Ls and Ld are lumped, and the drawn core `lna_core` holds
@@ -542,6 +544,22 @@ high-gain and low-gain ranges. A blocker 80 MHz above the wanted signal desensit
 1 dB at a level 2.7 to 2.9 dB below the input P1dB of the same range (transistor points of
 section 4.2).
 
+The highest input is set by M1's gate, not by the pad's ESD pair (section 7.2). `make highest`
+raises a 2.44 GHz tone from −10 dBm in steps of 1 dB of available power, with both blocks
+extracted and the pad in front of `rfin`, and reads M1's peak gate voltage over the last 10 of the
+20 cycles of each step. The level at which that peak reaches the 1.32 V rating is given below at
+ss_hot and ff_cold, and the lower of the two is the range's highest input. It is a rating for the
+device, far above the compression of section 4.2. The gate's mean level fell by 5 mV or less over
+the sweep, so the short hold reads close to a steady tone.
+
+| Range | ss_hot (dBm) | ff_cold (dBm) | Highest input (dBm) |
+|---|---|---|---|
+| high gain | +2.7 | +1.6 | +1.6 |
+| low gain | +3.5 | +2.9 | +2.9 |
+| third range | +3.2 | +2.5 | +2.5 |
+
+Bench `highest` of `make highest` on commit 66bc688 (2026-12-25), both blocks extracted, the pad at `rfin`; from `doc/highest.rst`.
+
 ### 7.7 Receiver noise figure
 
 The stage after the IP adds its noise divided by the IP's gain. The table below gives the noise
@@ -635,6 +653,7 @@ no N+ area, and its wide Metal5 lines keep 1.06 µm of margin.
 - ESD stress itself: the pad's diodes enter only as small-signal loads and as the large-signal
   path of section 7.6.
 - The large-signal points only at tt.
+- The highest input only at ss_hot and ff_cold, at 2.44 GHz, and with a hold of 20 cycles a step.
 - The supply ripple and the supply-first power-up only at tt, and the ripple only before the
   dump node, the bank, the RF block and the pad were added.
 - Noise in the time domain: ngspice has no periodic noise analysis, so every noise figure comes
