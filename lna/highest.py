@@ -8,13 +8,12 @@
 """
 
 import argparse
-import re
 import sys
 from pathlib import Path
 
 import numpy
 
-from lna.measure import MeasureError, in_run_folder, print_figures
+from lna.measure import MeasureError, in_run_folder, print_figures, run_figures
 
 # highest gate voltage of sg13_lv
 LIMIT_V = 1.32
@@ -27,7 +26,6 @@ RANGES = ("high", "low", "third")
 
 # range pins of each range; lg2 selects the third range whatever lg is
 PINS = {(0.0, 0.0): "high", (1.0, 0.0): "low", (0.0, 1.0): "third", (1.0, 1.0): "third"}
-FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 HEADER = ["level_dbm", "peak_v", "mean_v"]
 
 
@@ -99,20 +97,6 @@ def level_figures(path):
 # table of every run
 # --------------------------------------------------------------------------
 
-def printed(folder):
-    """Every 'name = value' line of a run's log and of its post."""
-    found = {}
-    for name in ("run.log", "post.log"):
-        path = folder / name
-        if not path.is_file():
-            raise MeasureError(f"{folder} has no {name}")
-        for line in path.read_text(errors="replace").splitlines():
-            match = FIGURE.match(line)
-            if match:
-                found[match.group(1).lower()] = float(match.group(2))
-    return found
-
-
 def corner_of(folder):
     """The corner whose name starts the run folder's name (longest first)."""
     for corner in sorted(CORNERS, key=len, reverse=True):
@@ -123,7 +107,7 @@ def corner_of(folder):
 
 def result(folder):
     """(corner, range, figures) of one run folder."""
-    figures = printed(folder)
+    figures = run_figures(folder)
     missing = [name for name in ("low_gain", "third", "highest_dbm", "peak_lowest_v", "lowest_dbm")
                if name not in figures]
     if missing:

@@ -10,19 +10,17 @@
 import argparse
 import csv
 import math
-import re
 import sys
 from pathlib import Path
 
-from lna.measure import (MeasureError, dbm, in_run_folder, print_figures, read_table, tone_amplitude,
-                         transducer_gain_db)
+from lna.measure import (MeasureError, dbm, in_run_folder, print_figures, read_table, run_figures,
+                         tone_amplitude, transducer_gain_db)
 from lna.model import available_dbm, emf_amplitude
 CURVES = {"compress": "compression", "desense": "desense"}
 RANGES = ("high", "low", "third")
 
 # range pins of each range; lg2 selects the third range whatever lg is
 PINS = {(0.0, 0.0): "high", (1.0, 0.0): "low", (0.0, 1.0): "third", (1.0, 1.0): "third"}
-FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 
 # swept parameter of each deck, and the figure of post that reads it back
 SWEPT = {
@@ -63,24 +61,10 @@ def gain_figures(path, wanted, blocker, start, stop):
 # table of points
 # --------------------------------------------------------------------------
 
-def printed(folder):
-    """Every 'name = value' line of a run's log and of its post."""
-    found = {}
-    for name in ("run.log", "post.log"):
-        path = folder / name
-        if not path.is_file():
-            raise MeasureError(f"{folder} has no {name}")
-        for line in path.read_text(errors="replace").splitlines():
-            match = FIGURE.match(line)
-            if match:
-                found[match.group(1).lower()] = float(match.group(2))
-    return found
-
-
 def point(bench, folder):
     """(curve, range, level in dBm, gain in dB) of one run folder."""
     parameter, readback = SWEPT[bench]
-    figures = printed(folder)
+    figures = run_figures(folder)
     missing = [name for name in ("low_gain", "third", parameter, readback, "gain_db") if name not in figures]
     if missing:
         raise MeasureError(f"{folder} printed no {', '.join(missing)}")

@@ -17,6 +17,7 @@ that is not numbers, so that sign-off never reads a figure from bad data.
 import argparse
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -302,6 +303,23 @@ def print_figures(figures):
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0
+
+
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
+
+
+def run_figures(folder):
+    """Every 'name = value' line of a run's log and of its post."""
+    found = {}
+    for name in ("run.log", "post.log"):
+        path = Path(folder) / name
+        if not path.is_file():
+            raise MeasureError(f"{folder} has no {name}")
+        for line in path.read_text(errors="replace").splitlines():
+            match = FIGURE.match(line)
+            if match:
+                found[match.group(1).lower()] = float(match.group(2))
+    return found
 
 
 def in_run_folder(name):
