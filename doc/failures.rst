@@ -286,3 +286,24 @@ of the whole circuit, as each row says.
        ``layout/rf.py``.
      - A 2 um by 2 um Metal2 pad beside the head carries the stack from
        Metal2 to TopMetal1. DRC of ``signoff/rf.toml`` finds no violation.
+   * - The pad lifted S11 above the -14 dB that Lg had been tuned for
+     - The pad and its ESD pair add 85 fF across the source and Cin's
+       bottom plate 30 fF more, which moved S11 by up to +5.1 dB. The
+       worst figure became -12.87 dB (third range, ff_cold) in the
+       clean-clone CI run of 66bc688, against the -14 dB that the
+       comment on Lg in ``ip/lna_top.sp`` still promised.
+     - Lg of 5.6 and 6.0 nH restored -14.65 and -16.43 dB but cost 0.08
+       and 0.18 dB of noise figure at ss_hot (``signoff sim`` of
+       ``sp_hg``, ``sp_lg``, ``sp_vlg`` and ``noise_hg`` at four
+       corners). Lg stays at 5.2 nH with 5.9 dB of margin on the -7 dB
+       limit, and the comment now gives -12.8 dB.
+   * - The model benches stopped on the schematic
+     - Their ``.nodeset`` lines name the range logic by its extracted
+       net names (``xcore.xsteer_hg``), and on the schematic ngspice
+       stopped at line 8 of ``core_op_high.sp`` (``signoff sim
+       --schematic`` of ``model`` and ``model_vlg`` at four corners),
+       where a code comment had said that the lines are ignored there.
+     - Not changed, because sign-off judges the extracted blocks only.
+       The comment in ``lna/blocks.py`` and the README now say that the
+       model benches run on the extracted core only, and the README's
+       results give no schematic figure for the model rows.
