@@ -334,10 +334,12 @@ from the times that `signoff run` prints. The three configurations start side by
 A second clean-clone run, of commit 378c8d1 (a comment in `ip/lna_top.sp`, the same lines in the
 two fault patches that hold it as context, and documents changed since 66bc688), took 936 s (spec
 650 s, faults 242 s) with one or two ngspice runs of `make highest` beside it, and gave the same
-values to the last digit in all three configurations. The clean-clone run of commit 52102d6 on
-2026-12-24, with the core alone drawn and no pad, took 724 s (spec 501 s, faults 191 s) on idle
-cores, and a second run of commit b80bb8a took 817 s with the same values, so the times of one run
-can differ by about 10 % on these shared machines.
+values to the last digit in all three configurations. A third, of commit d4e244a (the shared
+reader of printed figures in `lna/measure.py` and documents), took 850 s on idle cores with the
+same values. The clean-clone run of commit 52102d6 on 2026-12-24, with the core alone drawn and no
+pad, took 724 s (spec 501 s, faults 191 s) on idle cores, and a second run of commit b80bb8a took
+817 s with the same values, so the times of one run can differ by about 10 % on these shared
+machines.
 
 The spec is bound by `wake`, whose runs took 384 to 415 s each. Sign-off starts the runs in the
 order of the rows, the locked rows first, so the own rows are ordered longest bench first, and
