@@ -33,7 +33,7 @@ Xdut   rfin  rfout  lg  lg2  en  iref  vdd  0  lna_top
 * KLU gives the figures of SPARSE to five digits in a third of the time
 .options klu
 .control
-save i(vdd) i(vref) v(xdut.xcore.x) v(xdut.so)
+save i(vdd) i(vref) v(xdut.xcore.x) v(xdut.so) v(xdut.gl)
 tran 10n 12.2u
 
 * current of vdd and the reference pin together
@@ -47,6 +47,14 @@ meas tran pd_ramp_ua avg total from=4.12u to=5.12u
 meas tran pd_fall_ua avg total from=11.2u to=12.2u
 let pd_current = max(pd_ramp_ua, pd_fall_ua)
 print pd_current
+
+* M1's gate at the end of each reading
+* Rb carries no current in power-down, so the gate follows rd, which the
+* pull-down holds at vss. Without it the gate keeps its on-state charge.
+meas tran gate_ramp find v(xdut.gl) at=5.12u
+meas tran gate_fall find v(xdut.gl) at=12.2u
+let pd_gate = max(abs(gate_ramp), abs(gate_fall))
+print pd_gate
 
 * on current, for reference
 meas tran on_current avg total from=7.0u to=7.2u

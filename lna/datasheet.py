@@ -116,7 +116,7 @@ def transistor_level(points, reference, drop):
 
 def large_signal(run, label, points_path):
     parameters = model.load_run(Path(run) / "spec" / "model" / "tt")
-    design = model.Design()
+    design = model.Design().at_temperature(parameters.temp_c)
     points = read_points(points_path)
     lines = ["| Curve | Range | Level (dBm) | Transistors (dB) | Model (dB) | Model less transistors (dB) |",
              "|---|---|---|---|---|---|"]
@@ -160,7 +160,7 @@ def large_signal(run, label, points_path):
 def sensitivity(run, label):
     """S21, S11 and NF at 2.44 GHz in high gain with one outside part off its value, from the model at tt."""
     parameters = model.load_run(Path(run) / "spec" / "model" / "tt")
-    design = model.Design()
+    design = model.Design().at_temperature(parameters.temp_c)
     core = parameters.high
 
     def figures(changed):

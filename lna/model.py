@@ -42,6 +42,9 @@ class Design:
     cout:        float = 5.0e-12
     q:           float = 8.0
     q_frequency: float = 2.44e9
+    loss_tc1:    float = 3.0e-3      # per K, the series loss of ind_q8
+    tnom_c:      float = 27.0
+    temp_c:      float = 27.0        # the corner's, set by the model bench
     line_gi:     float = 40e-15
     line_gl:     float = 30e-15
     line_sl:     float = 30e-15
@@ -52,8 +55,12 @@ class Design:
     load_ohms:   float = 50.0
 
     def series_ohms(self, inductance):
-        """Loss of a lumped inductor, fixed at its Q-frequency value."""
-        return 2 * math.pi * self.q_frequency * inductance / self.q
+        """Loss of a lumped inductor at its Q-frequency value, at temp_c."""
+        warming = 1 + self.loss_tc1 * (self.temp_c - self.tnom_c)
+        return 2 * math.pi * self.q_frequency * inductance / self.q * warming
+
+    def at_temperature(self, temp_c):
+        return replace(self, temp_c=float(temp_c))
 
 
 @dataclass

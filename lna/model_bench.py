@@ -89,7 +89,7 @@ def main(argv=None):
         env = environment()
         folder = Path(env["SIGNOFF_DIR"])
         header, netlist = env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]
-        design = model.Design()
+        design = model.Design().at_temperature(env["SIGNOFF_TEMP"])
         with ThreadPoolExecutor(blocks.WORKERS) as pool:
             joined = blocks.top_without_core(folder)
             whole = {name: blocks.whole_runs(pool, folder, header, netlist, name, joined) for name in ranges}

@@ -59,7 +59,8 @@ def noise_figure(run, label, out):
         axis.plot(table["frequency"] / 1e9, nf, "o-", color=COLOURS[corner], label=f"{corner} transistors",
                   markersize=3, linewidth=1)
         parameters = model.load(Path(run) / "spec" / "model" / corner / "model_parameters.json")
-        predicted = model.noise_figure_db(model.Design(), parameters, parameters.high, band)
+        design = model.Design().at_temperature(parameters.temp_c)
+        predicted = model.noise_figure_db(design, parameters, parameters.high, band)
         axis.plot(band / 1e9, predicted, "--", color=COLOURS[corner], label=f"{corner} model", linewidth=1)
     axis.set_xlabel("frequency (GHz)")
     axis.set_ylabel("NF (dB), high gain")
@@ -90,7 +91,7 @@ def model_curve(function, levels, small, drop):
 
 def linearity(run, label, points_path, out):
     parameters = model.load_run(Path(run) / "spec" / "model" / "tt")
-    design = model.Design()
+    design = model.Design().at_temperature(parameters.temp_c)
     points = read_points(points_path)
     levels = numpy.arange(-50.0, 5.01, 0.5)
     figure, (compression, blocker) = pyplot.subplots(1, 2, figsize=(8, 3.2))

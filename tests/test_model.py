@@ -361,3 +361,13 @@ def test_error_or_exit_code_fails():
     assert spice.failure("Error: no such model\n", 0).startswith("Error")
     assert spice.failure("vg0 = 0.5\n", 1) == "exit code 1"
     assert spice.failure("Note: Dynamic gmin stepping completed\ntimestep too small\n", 0) == "timestep too small"
+
+
+def test_inductor_loss_follows_temperature():
+    # tc1 = 3e-3/K against 27 C: Q of 8 at 27 C, 10.0 at -40 C and 6.81 at 85 C
+    design = model.Design()
+    reactance = 2 * math.pi * 2.44e9 * design.ld
+    for temp_c, q in ((27.0, 8.0), (-40.0, 10.01), (85.0, 6.813)):
+        loss = design.at_temperature(temp_c).series_ohms(design.ld)
+        assert reactance / loss == pytest.approx(q, rel=1e-3)
+    assert design.at_temperature(85.0).series_ohms(design.ls) > design.series_ohms(design.ls)
