@@ -38,6 +38,21 @@ SPINES = {"vdd": 0.5, "vss": 1.7, "vdump": 3.3, "g": 4.5, "rctop": 5.7,
 # spines left of the filters
 FILTER_SPINES = {"lg2b": 141.0, "drvah": 143.0, "drvat": 145.0}
 
+# pins (um)
+STUB         = 8.0     # TopMetal2 stubs of vss, src and g in from the left edge
+RF_WIDTH     = 2.0     # TopMetal2 width (TM2.a)
+SRC_WIDTH    = 3.0     # carries M1's current to Ls
+SUPPLY_WIDTH = 3.0     # 48 mA at 16 mA/um
+PIN_SPACE    = 4.5     # TopMetal2 pin to pin, beyond the 4 um pitch
+PLATE_CLEAR  = 2.3     # TopMetal2 pin to a MIM plate, beyond TM2.b
+PLATE_MARGIN = 0.6     # Metal5 plate beyond its MIM (MIM.c)
+SO_JOG       = 7.5     # so's Metal3 jog left, clear of out's riser
+SUPPLY_JOG   = 4.0     # vdd's TopMetal1 riser off the bus
+LINE         = 0.6     # lines of the static pins
+STATIC_STUB  = 4.0     # their Metal3 pins in from the right edge
+LINE_SPACE   = 1.4
+LINE_CLEAR   = 1.0     # first line above the vss bus or the logic's pads
+
 
 def place(cell, block, origin, mirror=False):
     """Place a block; with mirror its y axis is turned over (ports up)."""
@@ -126,6 +141,20 @@ def jog(cell, port, x, layer="Metal5"):
     stub = wire(cell, layer, min(port[0], x), port[1], max(port[2], x + RISER), port[3])
     land(cell, layer, stub, port)
     return (x, port[1], x + RISER, port[3]), stub
+
+
+def static_line(cell, x0, x1, y, right):
+    """Metal2 from the foot of a Metal3 drop to a Metal3 pin at the right edge.
+
+    The pin is a short stub, so that a global router sees it at the edge
+    rather than along a line deep inside the block.
+    """
+    end = right - STATIC_STUB
+    kit.vias(cell, x0, y, x1, y + LINE, "Metal2", "Metal3")
+    wire(cell, "Metal2", x0, y, end + 1.5, y + LINE)
+    kit.vias(cell, end, y, end + 1.5, y + LINE, "Metal2", "Metal3")
+    stub = wire(cell, "Metal3", end, y, right, y + LINE)
+    return ("Metal3", stub)
 
 
 def draw(folder):
@@ -333,21 +362,86 @@ def draw(folder):
             channel.join(net, piece)
 
     # ======================================================================
-    # port labels
+    # pins at the outline
     # ======================================================================
-    labels = {
-        "g":    ("Metal3", stage["g"][0]),
-        "src":  ("Metal3", stage["src"][0]),
-        "out":  ("Metal5", out),
-        "so":   ("Metal3", buffer["so"][0]),
-        "lg":   ("Metal3", logic["lg"][0]),
-        "lg2":  ("Metal3", logic["lg2"][0]),
-        "en":   ("Metal3", buffer["en"][0]),
-        "iref": ("Metal3", buffer["iref"][0]),
-        "vdd":  ("Metal5", vdd_bus),
-        "vss":  ("Metal5", bus),
-    }
-    for net, (layer, box) in labels.items():
+    (_, _), (right, _) = cell.bounding_box()
+    pins = {}
+
+    # g, src, out and so leave by the left edge, the nearest to each, on
+    # TopMetal2, which holds nothing else here. Each pin is one stub, so its
+    # cut-out in the abstract holds no other metal. vss and vdd take the same
+    # edge on TopMetal2, vss on the bus that carries it and vdd from the
+    # buffer's bus, which draws the current.
+    plate = stage["cex"][0]
+
+    # vss, the bus's left end
+    kit.vias(cell, 0.0, bus[1], STUB, bus[3], "Metal5", "TopMetal2")
+    pins["vss"] = ("TopMetal2", (0.0, bus[1], STUB, bus[3]))
+
+    # src, a Metal5 bridge into Cex's bottom plate
+    y = plate[1] - PLATE_MARGIN
+    wire(cell, "Metal5", 0.0, y, plate[0], y + SRC_WIDTH)
+    kit.vias(cell, 0.0, y, STUB, y + SRC_WIDTH, "Metal5", "TopMetal2")
+    pins["src"] = ("TopMetal2", (0.0, y, STUB, y + SRC_WIDTH))
+
+    # g, a TopMetal1 tab into Cex's top plate
+    y = kit.snap(y + SRC_WIDTH + PIN_SPACE)
+    wire(cell, "TopMetal1", 0.0, y, plate[0] + PLATE_MARGIN, y + RF_WIDTH)
+    kit.vias(cell, 0.0, y, STUB, y + RF_WIDTH, "TopMetal1", "TopMetal2")
+    pins["g"] = ("TopMetal2", (0.0, y, STUB, y + RF_WIDTH))
+
+    # out, up from the left end of its Metal5 wire and over Cex, clear of
+    # the plates that carry g and src
+    x0, x1 = out[0], out[0] + RF_WIDTH
+    y = kit.snap(plate[3] + PLATE_MARGIN + PLATE_CLEAR)
+    kit.cut_array(cell, "TopVia1", x0, out[1], x1, out[3])
+    wire(cell, "TopMetal1", x0, out[1], x1, y + RF_WIDTH)
+    kit.vias(cell, x0, y, x1, y + RF_WIDTH, "TopMetal1", "TopMetal2")
+    wire(cell, "TopMetal2", 0.0, y, x1, y + RF_WIDTH)
+    pins["out"] = ("TopMetal2", (0.0, y, x1, y + RF_WIDTH))
+
+    # so, left on Metal3 from under out's riser, then up on Metal4
+    port = buffer["so"][0]
+    x0, x1 = port[0] - SO_JOG, port[0] - SO_JOG + RF_WIDTH
+    y = kit.snap(y + RF_WIDTH + PIN_SPACE)
+    wire(cell, "Metal3", x0, port[1], port[2], port[3])
+    kit.vias(cell, x0, port[1], x1, port[3], "Metal3", "Metal4")
+    wire(cell, "Metal4", x0, port[1], x1, y + RF_WIDTH)
+    kit.vias(cell, x0, y, x1, y + RF_WIDTH, "Metal4", "TopMetal2")
+    wire(cell, "TopMetal2", 0.0, y, x1, y + RF_WIDTH)
+    pins["so"] = ("TopMetal2", (0.0, y, x1, y + RF_WIDTH))
+
+    # vdd, TopVia1 along the whole bus so that no part of it carries more
+    # than its own pad's share
+    x0, x1 = vdd_bus[0], vdd_bus[0] + SUPPLY_JOG
+    y = kit.snap(y + RF_WIDTH + PIN_SPACE)
+    kit.vias(cell, *vdd_bus, "Metal5", "TopMetal1")
+    wire(cell, "TopMetal1", x0, vdd_bus[1], x1, y + SUPPLY_WIDTH)
+    kit.vias(cell, x0, y, x1, y + SUPPLY_WIDTH, "TopMetal1", "TopMetal2")
+    wire(cell, "TopMetal2", 0.0, y, x1, y + SUPPLY_WIDTH)
+    pins["vdd"] = ("TopMetal2", (0.0, y, x1, y + SUPPLY_WIDTH))
+
+    # iref and en go down to the gap above the vss bus and along it to the
+    # right edge, away from every RF net. iref, the left one, takes the
+    # lower line, so the two never cross.
+    y = bus[3] + LINE_CLEAR
+    for net in ("iref", "en"):
+        port = buffer[net][0]
+        wire(cell, "Metal3", port[0], y, port[2], port[3])
+        pins[net] = static_line(cell, port[0], port[2], y, right)
+        y += LINE + LINE_SPACE
+
+    # lg and lg2 go up off the logic's top edge and right to the edge.
+    # lg2, the right one, takes the lower line.
+    y = logic["lg2"][0][3] + LINE_CLEAR
+    for net in ("lg2", "lg"):
+        port = logic[net][0]
+        wire(cell, "Metal3", port[0], port[1], port[2], y + LINE)
+        pins[net] = static_line(cell, port[0], port[2], y, right)
+        y += LINE + LINE_SPACE
+
+    # labels in the top cell
+    for net, (layer, box) in pins.items():
         kit.label(cell, layer, (box[0] + box[2]) / 2, (box[1] + box[3]) / 2, net)
     return cell
 

@@ -15,6 +15,7 @@ M1_FINGERS      = 60      # two islands of half each
 REPLICA_FINGERS = 3
 M2R_W           = 8.0     # um, total
 M2R_FINGERS     = 2
+CEX_SIDE        = 16.3    # um, MIM side of Cex
 
 # --------------------------------------------------------------------------
 # cascode row, left to right
@@ -130,7 +131,7 @@ def draw(devices_folder):
         "input_stage_tie_row": ptap(x_tie + 1.0 - 0.2, 1),
         "input_stage_tie_col": ptap(1, Ct + 4.0 - (A0 - 3.6)),
         "input_stage_tie_rep": ptap(tie_width, 1),
-        "input_stage_cex":     ("cmim", {"w": "16.3u", "l": "16.3u"}),
+        "input_stage_cex":     ("cmim", {"w": f"{CEX_SIDE:g}u", "l": f"{CEX_SIDE:g}u"}),
     }
     device = kit.devices(specs, devices_folder)
     cell = gdstk.Cell("input_stage")
@@ -247,6 +248,7 @@ def draw(devices_folder):
     place("input_stage_cex", cap_x, cap_y)
     kit.rect(cell, "TopMetal1", cap_x + 16.0, A0 + 1.4, X0 - 1.4, A0 + 3.6)
     port("g", X0 - 1.0, At - 1.5, X0, At + 0.48)
+    ports["cex"] = [tuple(kit.snap(v) for v in (cap_x, cap_y, cap_x + CEX_SIDE, cap_y + CEX_SIDE))]
 
     # ======================================================================
     # cascode row

@@ -30,9 +30,11 @@ LAYERS = {
     "Metal5":    (67, 0),
     "TopVia1":   (125, 0),
     "TopMetal1": (126, 0),
+    "TopVia2":   (133, 0),
+    "TopMetal2": (134, 0),
 }
-METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
-CUTS = ["Via1", "Via2", "Via3", "Via4", "TopVia1"]
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
+CUTS = ["Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2"]
 
 # cut size, cut space, enclosure used on every side
 # Arrays of more than three rows and three columns take the wider space of
@@ -45,6 +47,7 @@ CUT_RULES = {
     "Via3":    (0.19, 0.22, 0.05),
     "Via4":    (0.19, 0.22, 0.05),
     "TopVia1": (0.42, 0.42, 0.42),
+    "TopVia2": (0.90, 1.06, 0.50),
 }
 
 GRID = 0.005

@@ -12,17 +12,22 @@ from layout import kit
 # floorplan (um)
 # --------------------------------------------------------------------------
 # Cin, Cout and the Ct column stand side by side. The pads lie below, so
-# rfin and rfout leave on the bottom edge, and the core lies above, where
-# gi, so and out leave on TopMetal1 tabs. vdd and vss leave on the right.
-COUPLING   = 57.7      # Cin and Cout sides
-TANK       = 20.5      # Ct side
-ENCLOSURE  = 0.6       # the PCell's Metal5 around MIM
-GAP        = 2.0       # between Metal5 plates
-EDGE       = 2.0       # plate top to the core-side edge
-TAB        = 6.0       # gi and so tab width
-OUT_TAB    = 4.0
-WIRE       = 2.0       # out and vdd runs to Rp
-PORT       = 1.0       # label inset from the outline
+# rfin and rfout leave on the bottom edge on their own Metal5 plates, and
+# the core lies above, where gi, so and out leave on TopMetal2 pads atop
+# TopMetal1 tabs. vdd and vss leave on the right on TopMetal2.
+COUPLING    = 57.7     # Cin and Cout sides
+TANK        = 20.5     # Ct side
+ENCLOSURE   = 0.6      # the PCell's Metal5 around MIM
+GAP         = 2.0      # between Metal5 plates
+PIN         = 2.0      # TopMetal2 pin width (TM2.a)
+PLATE_CLEAR = 2.3      # TopMetal2 pin to a plate, beyond TM2.b
+EDGE        = PLATE_CLEAR + PIN    # plate top to the core-side edge
+SUPPLY_PAD  = 4.0      # vdd and vss pins in from the right edge
+PIN_SPACE   = 4.5      # TopMetal2 pin to pin, beyond the 4 um pitch
+TAB         = 6.0      # gi and so tab width
+OUT_TAB     = 4.0
+WIRE        = 2.0      # out and vdd runs to Rp
+PORT        = 1.0      # label inset from the outline
 
 DEVICES = {
     "lna_rf_cin":  ("cmim",  {"w": f"{COUPLING:g}u", "l": f"{COUPLING:g}u"}),
@@ -55,7 +60,8 @@ def draw(devices_folder):
         cell.add(gdstk.Reference(devices[name], (x_plate + ENCLOSURE, ENCLOSURE)))
         middle = x_plate + plate(COUPLING) / 2
         kit.rect(cell, "TopMetal1", middle - TAB / 2, height - 3.0, middle + TAB / 2, top)
-        labels[top_net] = ("TopMetal1", middle, top - PORT)
+        kit.vias(cell, middle - TAB / 2, top - PIN, middle + TAB / 2, top, "TopMetal1", "TopMetal2")
+        labels[top_net] = ("TopMetal2", middle, top - PIN / 2)
         labels[bottom_net] = ("Metal5", middle, PORT)
         x_plate += plate(COUPLING) + GAP
 
@@ -70,7 +76,8 @@ def draw(devices_folder):
     cell.add(gdstk.Reference(devices["lna_rf_ct"], (x_column + ENCLOSURE, y_tank + ENCLOSURE)))
     middle = x_column + plate(TANK) / 2
     kit.rect(cell, "TopMetal1", middle - OUT_TAB / 2, height - 3.0, middle + OUT_TAB / 2, top)
-    labels["out"] = ("TopMetal1", middle, top - PORT)
+    kit.vias(cell, middle - OUT_TAB / 2, top - PIN, middle + OUT_TAB / 2, top, "TopMetal1", "TopMetal2")
+    labels["out"] = ("TopMetal2", middle, top - PIN / 2)
 
     # Rp below Ct, body upright
     x_rp = x_column + 1.2
@@ -89,7 +96,6 @@ def draw(devices_folder):
     kit.vias(cell, x_rp + 0.1, head[0], x_rp + 1.9, head[1], "Metal1", "Metal5")
     kit.rect(cell, "Metal5", x_rp, head[0] - 1.2, right, head[1])
     kit.rect(cell, "Metal5", right - WIRE, head[0] - 1.2, right, y_tank + 0.1)
-    labels["vdd"] = ("Metal5", right - PORT, (head[1] + y_tank) / 2)
 
     # ======================================================================
     # substrate tie
@@ -98,7 +104,17 @@ def draw(devices_folder):
     cell.add(gdstk.Reference(devices["lna_rf_tie"], (x_rp, y_tie)))
     kit.vias(cell, x_rp + 0.1, y_tie + 0.08, x_rp + 9.9, y_tie + 0.92, "Metal1", "Metal5")
     kit.rect(cell, "Metal5", x_rp, y_tie - 0.5, right, y_tie + 1.5)
-    labels["vss"] = ("Metal5", right - PORT, y_tie + 0.5)
+
+    # ======================================================================
+    # supply pins
+    # ======================================================================
+    # vss on its bar, and vdd on the strap between that pin and Ct's plates.
+    # Rp carries only the few tens of uA set by Ld's drop, so TM2.a would do.
+    vss = (right - SUPPLY_PAD, y_tie - 0.5, right, y_tie + 1.5)
+    vdd = (right - SUPPLY_PAD, vss[3] + PIN_SPACE, right, y_tank - PLATE_CLEAR)
+    for net, box in (("vss", vss), ("vdd", vdd)):
+        kit.vias(cell, *box, "Metal5", "TopMetal2")
+        labels[net] = ("TopMetal2", (box[0] + box[2]) / 2, (box[1] + box[3]) / 2)
 
     # ======================================================================
     # port labels
