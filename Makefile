@@ -21,7 +21,7 @@ SIGNED    := build/signoff/lna
 SIGNED_BY ?= signoff run signoff/lna.toml
 export PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: all venv tables sizing unit gds rules signoff test typical powerup crossings highest linearity ripple datasheet layout-png clean
+.PHONY: all venv tables sizing unit gds rules route-trial signoff test typical powerup crossings highest linearity ripple datasheet layout-png clean
 
 all: test
 
@@ -53,6 +53,16 @@ gds: venv
 rules: gds
 	OPENBLAS_NUM_THREADS=1 $(PYTHON) -m layout.rules $(GDS)
 	OPENBLAS_NUM_THREADS=1 $(PYTHON) -m layout.rules $(RF_GDS)
+
+# a chip router on each abstract, signal pins only, once outside CI
+route-trial: gds
+	@for block in lna_core lna_rf; do \
+	  mkdir -p build/route_trial/$$block; \
+	  BLOCK=$$block LEF=build/gds/$$block.lef OUT=build/route_trial/$$block \
+	    openroad -no_init -threads 2 -exit layout/route_trial.tcl > build/route_trial/$$block/trial.log 2>&1; \
+	  status=$$?; grep "route_trial:\|ERROR" build/route_trial/$$block/trial.log; \
+	  test $$status = 0 || { echo "route-trial: $$block failed, see build/route_trial/$$block/trial.log"; exit 1; }; \
+	done
 
 # sign-off, every configuration
 signoff: gds
