@@ -391,3 +391,37 @@ were then built as below.
        ``signoff/rf.toml`` (3 of 3 items passed in each), the abstracts
        of ``make gds`` read (seven OBS layers over the whole outline of
        each block), and ``tests/test_lef.py``.
+
+6. Findings from a router trial
+===============================
+
+A chip router was run on both abstracts as an integrator would run it,
+and gave DR-31, which was fixed as below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - DR-31
+     - The ports of ``lna_core`` lie inside its outline under OBS on
+       every layer, and OpenROAD's detailed router finds no access point
+       for ``en``. Pins at the edge alone are not enough, because each
+       pin would still sit inside the OBS of its own layer.
+     - serious
+     - Every port of both blocks is carried to the outline, the RF nets
+       and the supplies on TopMetal2 and the core's static pins on
+       Metal3 (``layout/core.py``, ``layout/rf.py``). ``layout/lef.py``
+       cuts each pin out of the OBS of its own layer, grown by one
+       routing pitch, keeps every other layer whole and keeps the
+       capacitor plates covered on TopMetal1 and TopMetal2 (DR-30). It
+       fails if other metal lies in a cut-out.
+     - ``tests/test_lef.py`` (every pin touches the outline, no OBS within
+       its layer's spacing of a pin, known-answer cases of each fault),
+       signoff's ``lef`` check in ``signoff/core.toml`` and
+       ``signoff/rf.toml``, and ``make route-trial``, in which both
+       blocks route with no violation.

@@ -113,18 +113,20 @@ The ports of `lna_top` are listed below.
 | `vss` | supply | ground and substrate |
 
 The two drawn blocks have the ports below, each labelled on metal in its block's top cell and
-given as a PIN on that metal in the block's LEF abstract (section 8). `lna_rf` has its pad-side
-ports on its bottom edge and its core-side ports on its top edge. The ports of `lna_core` lie
-inside its outline, where its blocks meet their tracks.
+given as a PIN on that metal in the block's LEF abstract (section 8). Every pin touches its
+block's outline. `lna_rf` has its pad-side ports on its bottom edge and its core-side ports on
+its top edge. The RF ports of `lna_core` leave by its left edge, the nearest to each, between its
+supply pins, and its static pins leave by its right edge.
 
-| Block | Port | Metal | Joined in `lna_top` to |
-|---|---|---|---|
-| `lna_rf` | `rfin`, `rfout` | Metal5 (the bottom plates of Cin and Cout) | the IP's ports |
-| `lna_rf` | `gi` | TopMetal1 | Lg |
-| `lna_rf` | `so`, `out` | TopMetal1 | the core's `so` and `out` (Ld at `out`) |
-| `lna_rf` | `vdd`, `vss` | Metal5 | the supplies |
-| `lna_core` | `g`, `src`, `so`, `lg`, `lg2`, `en`, `iref` | Metal3 | Lg, Ls, `lna_rf` and the IP's ports |
-| `lna_core` | `out`, `vdd`, `vss` | Metal5 | `lna_rf`, Ld and the supplies |
+| Block | Port | Edge | Metal | Joined in `lna_top` to |
+|---|---|---|---|---|
+| `lna_rf` | `rfin`, `rfout` | bottom | Metal5 (the bottom plates of Cin and Cout) | the IP's ports |
+| `lna_rf` | `gi` | top | TopMetal2 | Lg |
+| `lna_rf` | `so`, `out` | top | TopMetal2 | the core's `so` and `out` (Ld at `out`) |
+| `lna_rf` | `vdd`, `vss` | right | TopMetal2 | the supplies |
+| `lna_core` | `g`, `src`, `out`, `so` | left | TopMetal2 | Lg, Ls, `lna_rf` and Ld |
+| `lna_core` | `vdd`, `vss` | left | TopMetal2 | the supplies |
+| `lna_core` | `lg`, `lg2`, `en`, `iref` | right | Metal3 | the IP's ports |
 
 ## 3. Results
 
@@ -305,7 +307,8 @@ sizing` (the gm/ID sweep, outside CI), `make crossings` (the crossings of the ra
 `make highest` (the highest input of each range at ss_hot and ff_cold, outside CI), `make
 layout-png` (the pictures of both blocks), `make powerup` (the supply before the reference, once
 at tt, outside CI), `make linearity` (compression and blocker transients at tt, outside CI), `make
-ripple` (the low-gain gain under supply ripple at tt, outside CI) and `make datasheet` (the curves
+ripple` (the low-gain gain under supply ripple at tt, outside CI), `make route-trial` (a chip
+router on both abstracts, outside CI) and `make datasheet` (the curves
 and tables of the datasheet from the last `signoff run signoff/lna.toml`).
 
 The supply before the reference was run once with `make powerup` on 2026-12-24 on the circuits of
@@ -575,8 +578,17 @@ range's filters.
 | `layout/passives.py` | Rb, Cr, Rc, Cc, Rs, Cs and the vsh and vst filters (`passives`); the vah and vat filters and the delay (`filters`) | the MIM capacitors of each block on one vss plate |
 | `layout/supply.py` | the dump node's RC sections and the supply bank | 14 equal MIMs on one vss plate, joined on TopMetal1 |
 
-Every port of `lna_core` is labelled on metal in the top cell. Substrate ties run along every NMOS
-row. `layout/rules.py` measures two rules of the specification on the built GDS, and `make test`
+Every port of `lna_core` is labelled in the top cell on the pin that carries it to the outline.
+`g`, `src`, `out` and `so` leave by the left edge on TopMetal2, which holds nothing else in the
+core. `g` and `src` take 8 µm stubs into the top and bottom plates of Cex, while `out` and `so`
+rise from their own wires to TopMetal2 runs that pass above Cex, clear of its plates, so that `out`
+couples no more than 0.64 fF into `g`. `vss` takes the left end of its bus. `vdd` comes off the
+buffer's bus, which draws its current, through TopVia1 along the whole bus. The static pins are
+Metal3 stubs at the right edge, fed by Metal2 lines that run above the vss bus and above the range
+logic, away from every RF net. This wiring raises the core's extraction from 2134 fF to 2195 fF
+(6.4 fF of it on `out`, 2.8 fF on `g`, 3.8 fF on `src` and 9.8 fF on `so`), and at tt it moves
+the high-gain S21, S11 and noise figure by +0.03, −0.37 and +0.01 dB (`sp_hg` and `noise_hg` of
+`signoff/lna.toml`). Substrate ties run along every NMOS row. `layout/rules.py` measures two rules of the specification on the built GDS, and `make test`
 runs it: the largest distance from any N+ area outside an NWell to a substrate tie (LU.b, at most
 20 µm), and the smallest space beside each wide line on Metal1 to Metal5 and TopMetal2. The
 figures of `make rules` on this commit's GDS are given below.
@@ -600,14 +612,14 @@ The RF block `lna_rf` is drawn by `layout/rf.py` in the same way and written by 
 bottom plate of its own, and a column on the right holds Ct (20.5 µm) with Rp and a substrate tie
 below it. Pads lie below the block, so `rfin` and `rfout` are the bottom plates at the bottom
 edge, and the core lies above it, where `gi`, `so` and `out` leave on TopMetal1 tabs of 6, 6 and
-4 µm from the top plates. Ct's bottom plate is joined to `vdd` through a 2 µm Metal5 strap, and
+4 µm from the top plates, which end in TopMetal2 pins 2.3 µm clear of the plates. Ct's bottom plate is joined to `vdd` through a 2 µm Metal5 strap, and
 Rp reaches Ct's top plate through a Metal2 pad and a via stack to TopMetal1, because its 0.3 µm
-head contact cannot hold a TopVia1. Nothing is drawn on TopMetal2. The block is 143.5 µm × 60.9 µm
-(8,739 µm², `lna_rf.area_um2` of `signoff/rf.toml`), and its extraction holds 100 fF of wiring
-capacitance, most of it the bottom plates of Cin and Cout on `rfin` (29.9 fF) and `rfout` (29.3
+head contact cannot hold a TopVia1. `vdd` and `vss` leave by the right edge on TopMetal2 pads over
+that strap and over the tie's bar. The block is 143.5 µm × 63.2 µm (9,069 µm², `lna_rf.area_um2`
+of `signoff/rf.toml`), and its extraction holds 103 fF of wiring capacitance, most of it the bottom plates of Cin and Cout on `rfin` (29.9 fF) and `rfout` (29.3
 fF). The plates of Cin and Cout, 4.2 µm apart, couple `gi` to `so` by 2.0 fF, which moved S21 by
 0.01 dB when it was left out of the extracted netlist (`sp_hg` of `signoff/rf.toml` at tt). The
-two blocks together take 143,722 µm². `make rules` runs on both GDS files: `lna_rf` has no N+ area
+two blocks together take 144,052 µm². `make rules` runs on both GDS files: `lna_rf` has no N+ area
 and keeps 1.06 µm of margin beside its wide Metal5 lines.
 
 ![lna_rf layout](doc/layout_rf.png)
@@ -619,13 +631,26 @@ catches it, because netgen does not swap the two plates of a cap_cmim.
 
 `layout/lef.py` writes an abstract of each drawn block from its GDS, and `make gds` writes
 `build/gds/lna_core.lef` and `build/gds/lna_rf.lef` beside the GDS (neither is committed). Each
-holds the block's outline as its size, each port as a PIN on the rectangle of metal under its
-label, and OBS over the whole outline on every routing layer from Metal1 to TopMetal2. A chip's
-router must therefore not cross either block on any metal, TopMetal2 included: a TopMetal2 wire
-over Cin's top plate would couple into `gi`, ahead of M1's gate. The script fails when a label
-lies on no metal or on metal that is not a rectangle, or when the block has no label or does not
-start at the origin (`tests/test_lef.py`). `signoff/core.toml` and `signoff/rf.toml` list the
-abstracts, so signoff's `lef` check judges them.
+holds the block's outline as its size, each port as a PIN on the rectangles of metal under its
+label, and OBS over the whole outline on every routing layer from Metal1 to TopMetal2, but for a
+cut-out around each pin on the pin's own layer, the pin grown by that layer's routing pitch in the
+kit's technology LEF. On TopMetal1 and TopMetal2 a cut-out never opens a capacitor's plates (its
+MIM and the Metal5 around it) unless the pin itself is drawn there. A chip's router thus reaches
+every pin and still crosses no plate, which matters most over the RF block, where a TopMetal2
+wire across Cin's top plate would couple into `gi`, ahead of M1's gate. The script fails when a
+pin does not touch the outline, when an OBS comes within its layer's spacing of a pin, when other
+metal lies in a cut-out, when a label lies on no metal or on metal that is not a rectangle, or
+when the block has no label or does not start at the origin (`tests/test_lef.py`).
+`signoff/core.toml` and `signoff/rf.toml` list the abstracts, so signoff's `lef` check judges
+them.
+
+`make route-trial` places each abstract in a die with the kit's technology LEF, joins its signal
+pins to die pins with OpenROAD's `place_pins`, and runs `global_route` and `detailed_route`
+(`layout/route_trial.tcl`). It fails on global-routing congestion, on a pin with no access point
+and on any violation of the detailed router. The supply pins need a power grid, so they are left
+out. It runs outside CI, and both blocks route with no violation. The abstracts of the commit
+before the pins were brought to the outline fail it, the core's with congestion around its
+inner pins and, where congestion is allowed, with no access point for `en`.
 
 ## 9. Open items
 

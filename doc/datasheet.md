@@ -28,7 +28,7 @@ Features:
 - S21 within 0.14 dB and both steps within 0.02 dB behind a supply line of 1 nH and 0.2 Ω
 - 1.08 to 1.32 V, −40 to 85 °C, three static pins (`en`, `lg`, `lg2`)
 - two drawn blocks, the core (307.9 µm × 438.4 µm) and the RF block with Cin, Cout and the
-  tank's Ct and Rp (143.5 µm × 60.9 µm), each with a LEF abstract; the inductors are lumped
+  tank's Ct and Rp (143.5 µm × 63.2 µm), each with a LEF abstract whose pins touch the outline; the inductors are lumped
 - matched with the chip's pad and 2 kV ESD pair in front of `rfin` (85 fF)
 - highest input +1.6 dBm in high gain, +2.9 dBm in low gain and +2.5 dBm in the third range,
   where M1's gate peaks at 1.32 V
@@ -589,12 +589,38 @@ given. The GDS and LEF files are built, never committed.
 | Touchstone | `sp_wide.s2p` (0.1 to 10 GHz) and `sp_band.s2p` (2.40 to 2.48 GHz) of each range and corner, in `build/signoff/lna/spec/sp_hg/`, `sp_lg/` and `sp_vlg/` | `signoff run signoff/lna.toml` (both blocks extracted, the pad in front of `rfin`, 50 Ω ports) |
 | Model | `lna/model.py` with the fitted parameters of each corner in `build/signoff/lna/spec/model/CORNER/model_parameters.json` | `signoff run signoff/lna.toml` (benches `model` and `model_vlg`) |
 
-Each LEF abstract gives the block's outline as its size, each port as a PIN on the rectangle of
-metal under its label, and an obstruction over the whole outline on every routing layer from
-Metal1 to TopMetal2. A router must not cross either block on any metal. Over the RF block in
-particular, a TopMetal2 wire across Cin's top plate would couple into `gi`, ahead of M1's gate.
-The ports of `lna_core` lie inside its outline, under the obstruction, so the integrator joins
-them by drawn wiring rather than by the router.
+Each LEF abstract gives the block's outline as its size and each port as a PIN on the metal under
+its label, and every pin touches the outline. Every routing layer from Metal1 to TopMetal2 is
+obstructed over the whole outline, except that each pin is cut out of the obstruction of its own
+layer, grown by one routing pitch of that layer (0.42 µm on Metal3 and Metal5, 4 µm on TopMetal2).
+No other metal lies in a cut-out. On TopMetal1 and TopMetal2 the plates of every capacitor stay
+obstructed, so a router never crosses them. Over the RF block in particular, a TopMetal2 wire
+across Cin's top plate would couple into `gi`, ahead of M1's gate. The pins of both blocks are
+listed below, with each pin's extent along its edge.
+
+| Block | Pin | Edge | Metal | Width (µm) |
+|---|---|---|---|---|
+| `lna_core` | `g`, `out`, `so` | left | TopMetal2 | 2.0 |
+| `lna_core` | `src` | left | TopMetal2 | 3.0 |
+| `lna_core` | `vdd` | left | TopMetal2 | 3.0 |
+| `lna_core` | `vss` | left | TopMetal2 | 4.0 |
+| `lna_core` | `lg`, `lg2`, `en`, `iref` | right | Metal3 | 0.6 |
+| `lna_rf` | `rfin`, `rfout` | bottom | Metal5 | 58.9 |
+| `lna_rf` | `gi`, `so` | top | TopMetal2 | 6.0 |
+| `lna_rf` | `out` | top | TopMetal2 | 4.0 |
+| `lna_rf` | `vdd` | right | TopMetal2 | 4.3 |
+| `lna_rf` | `vss` | right | TopMetal2 | 2.0 |
+
+The supply pins are held to the kit's current density for TopMetal2, 16 mA/µm for 11 years at
+105 °C (SG13G2 process specification, rev. 1.2, section 2.15). The core draws about 7.6 mA at
+ff_cold, for which the 2 µm minimum width of TopMetal2 would already carry 32 mA. Each supply pin
+of the core reaches its Metal5 bus through at least 2 TopVia2 (10 mA each) and 28 TopVia1
+(1.4 mA each). `lna_rf` carries no DC current on its supplies beyond the few tens of µA that
+Ld's drop drives through Rp.
+
+`make route-trial` places each abstract in a die with the kit's technology LEF and routes its
+signal pins to die pins with OpenROAD. Both blocks route with no violation and no pin without an
+access point.
 
 ## 9. Verification
 
