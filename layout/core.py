@@ -46,6 +46,7 @@ SUPPLY_WIDTH = 3.0     # 48 mA at 16 mA/um
 PIN_SPACE    = 4.5     # TopMetal2 pin to pin, beyond the 4 um pitch
 PLATE_CLEAR  = 2.3     # TopMetal2 pin to a MIM plate, beyond TM2.b
 PLATE_MARGIN = 0.6     # Metal5 plate beyond its MIM (MIM.c)
+OUT_LANDING  = 4.0     # out's TopVia1 row along its Metal5 wire
 SO_JOG       = 7.5     # so's Metal3 jog left, clear of out's riser
 SUPPLY_JOG   = 4.0     # vdd's TopMetal1 riser off the bus
 LINE         = 0.6     # lines of the static pins
@@ -391,10 +392,12 @@ def draw(folder):
     pins["g"] = ("TopMetal2", (0.0, y, STUB, y + RF_WIDTH))
 
     # out, up from the left end of its Metal5 wire and over Cex, clear of
-    # the plates that carry g and src
+    # the plates that carry g and src. M1's current comes in here from Ld,
+    # so the landing holds four TopVia1 of 1.4 mA each.
     x0, x1 = out[0], out[0] + RF_WIDTH
     y = kit.snap(plate[3] + PLATE_MARGIN + PLATE_CLEAR)
-    kit.cut_array(cell, "TopVia1", x0, out[1], x1, out[3])
+    kit.cut_array(cell, "TopVia1", x0, out[1], x0 + OUT_LANDING, out[3])
+    wire(cell, "TopMetal1", x0, out[1] - 0.12, x0 + OUT_LANDING, out[3] + 0.12)
     wire(cell, "TopMetal1", x0, out[1], x1, y + RF_WIDTH)
     kit.vias(cell, x0, y, x1, y + RF_WIDTH, "TopMetal1", "TopMetal2")
     wire(cell, "TopMetal2", 0.0, y, x1, y + RF_WIDTH)

@@ -582,11 +582,11 @@ Every port of `lna_core` is labelled in the top cell on the pin that carries it 
 `g`, `src`, `out` and `so` leave by the left edge on TopMetal2, which holds nothing else in the
 core. `g` and `src` take 8 µm stubs into the top and bottom plates of Cex, while `out` and `so`
 rise from their own wires to TopMetal2 runs that pass above Cex, clear of its plates, so that `out`
-couples no more than 0.64 fF into `g`. `vss` takes the left end of its bus. `vdd` comes off the
+couples no more than 0.65 fF into `g`. `vss` takes the left end of its bus. `vdd` comes off the
 buffer's bus, which draws its current, through TopVia1 along the whole bus. The static pins are
 Metal3 stubs at the right edge, fed by Metal2 lines that run above the vss bus and above the range
 logic, away from every RF net. This wiring raises the core's extraction from 2134 fF to 2195 fF
-(6.4 fF of it on `out`, 2.8 fF on `g`, 3.8 fF on `src` and 9.8 fF on `so`), and at tt it moves
+(6.6 fF of it on `out`, 2.8 fF on `g`, 3.8 fF on `src` and 9.8 fF on `so`), and at tt it moves
 the high-gain S21, S11 and noise figure by +0.03, −0.37 and +0.01 dB (`sp_hg` and `noise_hg` of
 `signoff/lna.toml`). Substrate ties run along every NMOS row. `layout/rules.py` measures two rules of the specification on the built GDS, and `make test`
 runs it: the largest distance from any N+ area outside an NWell to a substrate tie (LU.b, at most
