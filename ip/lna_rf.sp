@@ -25,9 +25,13 @@ XCout  so    rfout  cap_cmim  w=57.7u  l=57.7u
 XCt    out   vdd    cap_cmim  w=20.5u  l=20.5u
 
 * tank's shunt loss
-* About 0.55 kohm against 0.49 kohm of Ld's own loss. It spends the spare
-* gain of the extracted core, so S21 is near 15.5 dB at tt and 15.1 dB at
-* ss_hot, and the buffer's IP3 refers to a higher input level.
-XRp    out   vdd    vss  rppd  w=2u  l=4u
+* About 0.55 kohm against 0.49 kohm of Ld's own loss, so S21 is near 15.4 dB
+* at tt. rsil (+3100 ppm/K), where rppd is nearly flat, so Rp rises when
+* Ld's loss rises at 85 C and falls when it falls at -40 C: the tank's
+* loss and the gain hold flatter over temperature, which raises S21 at
+* ss_hot and the high-gain IIP3 at the cold corners. Two legs of
+* 19.8 um, so that it fits below Ct.
+XRpa   out   rpm    vss  rsil  w=0.5u  l=19.8u
+XRpb   rpm   vdd    vss  rsil  w=0.5u  l=19.8u
 
 .ends

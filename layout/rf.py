@@ -26,14 +26,16 @@ SUPPLY_PAD  = 4.0      # vdd and vss pins in from the right edge
 PIN_SPACE   = 4.5      # TopMetal2 pin to pin, beyond the 4 um pitch
 TAB         = 6.0      # gi and so tab width
 OUT_TAB     = 4.0
-WIRE        = 2.0      # out and vdd runs to Rp
+WIRE        = 2.0      # vdd strap
 PORT        = 1.0      # label inset from the outline
+LEG         = 19.8     # each of Rp's two rsil legs
+LEG_PITCH   = 2.0
 
 DEVICES = {
     "lna_rf_cin":  ("cmim",  {"w": f"{COUPLING:g}u", "l": f"{COUPLING:g}u"}),
     "lna_rf_cout": ("cmim",  {"w": f"{COUPLING:g}u", "l": f"{COUPLING:g}u"}),
     "lna_rf_ct":   ("cmim",  {"w": f"{TANK:g}u", "l": f"{TANK:g}u"}),
-    "lna_rf_rp":   ("rppd",  {"w": "2u", "l": "4u", "b": "0", "ps": "0.18u"}),
+    "lna_rf_rp":   ("rsil",  {"w": "0.5u", "l": f"{LEG:g}u", "b": "0", "ps": "0.18u"}),
     "lna_rf_tie":  ("ptap1", {"w": "10u", "l": "1u"}),
 }
 
@@ -79,28 +81,37 @@ def draw(devices_folder):
     kit.vias(cell, middle - OUT_TAB / 2, top - PIN, middle + OUT_TAB / 2, top, "TopMetal1", "TopMetal2")
     labels["out"] = ("TopMetal2", middle, top - PIN / 2)
 
-    # Rp below Ct, body upright
+    # Rp below Ct, two upright rsil legs in series, joined at their feet
     x_rp = x_column + 1.2
-    y_rp = y_tank - 8.2
-    cell.add(gdstk.Reference(devices["lna_rf_rp"], (x_rp, y_rp)))
+    legs = (x_rp, x_rp + LEG_PITCH)
+    y_top = y_tank - 3.0
+    y_foot = y_top - LEG
+    for x in legs:
+        cell.add(gdstk.Reference(devices["lna_rf_rp"], (x, y_foot)))
+    kit.rect(cell, "Metal1", legs[0] + 0.02, y_foot - 0.33, legs[1] + 0.48, y_foot - 0.07)
 
-    # upper head to out, through a Metal5 pad and TopVia1 into Ct's top plate
-    head = (y_rp + 4.13, y_rp + 4.43)
-    kit.vias(cell, x_rp + 0.1, head[0], x_rp + 1.9, head[1], "Metal1", "Metal2")
-    kit.rect(cell, "Metal2", x_rp, head[0], x_rp + WIRE, y_rp + 6.6)
-    kit.vias(cell, x_rp, y_rp + 4.6, x_rp + WIRE, y_rp + 6.6, "Metal2", "TopMetal1")
-    kit.rect(cell, "TopMetal1", x_rp, y_rp + 4.6, x_rp + WIRE, y_tank + ENCLOSURE + 1.5)
+    # first leg's head to out, through a Metal2 pad and TopVia1 into Ct's top plate
+    x = legs[0]
+    kit.rect(cell, "Metal1", x + 0.02, y_top + 0.07, x + 0.48, y_top + 0.9)
+    kit.vias(cell, x + 0.02, y_top + 0.4, x + 0.48, y_top + 0.9, "Metal1", "Metal2")
+    kit.rect(cell, "Metal2", x - 1.0, y_top + 0.4, x + 1.0, y_top + 2.4)
+    kit.vias(cell, x - 1.0, y_top + 0.4, x + 1.0, y_top + 2.4, "Metal2", "TopMetal1")
+    kit.rect(cell, "TopMetal1", x - 1.0, y_top + 0.4, x + 1.0, y_tank + ENCLOSURE + 1.5)
 
-    # lower head to vdd, along a Metal5 bar and a strap up Ct's right side
-    head = (y_rp - 0.43, y_rp - 0.13)
-    kit.vias(cell, x_rp + 0.1, head[0], x_rp + 1.9, head[1], "Metal1", "Metal5")
-    kit.rect(cell, "Metal5", x_rp, head[0] - 1.2, right, head[1])
-    kit.rect(cell, "Metal5", right - WIRE, head[0] - 1.2, right, y_tank + 0.1)
+    # second leg's head to vdd, up into Ct's bottom plate on Metal5
+    x = legs[1]
+    kit.rect(cell, "Metal1", x + 0.02, y_top + 0.07, x + 0.48, y_top + 0.9)
+    kit.vias(cell, x + 0.02, y_top + 0.4, x + 0.48, y_top + 0.9, "Metal1", "Metal5")
+    kit.rect(cell, "Metal5", x - 0.1, y_top + 0.4, x + 0.6, y_tank + 0.1)
+
+    # vdd strap down Ct's right side to the supply pin
+    y_strap = y_foot - 2.0
+    kit.rect(cell, "Metal5", right - WIRE, y_strap, right, y_tank + 0.1)
 
     # ======================================================================
     # substrate tie
     # ======================================================================
-    y_tie = head[0] - 4.0
+    y_tie = y_strap - 4.0
     cell.add(gdstk.Reference(devices["lna_rf_tie"], (x_rp, y_tie)))
     kit.vias(cell, x_rp + 0.1, y_tie + 0.08, x_rp + 9.9, y_tie + 0.92, "Metal1", "Metal5")
     kit.rect(cell, "Metal5", x_rp, y_tie - 0.5, right, y_tie + 1.5)
