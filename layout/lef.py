@@ -75,8 +75,18 @@ def technology(path=None):
         spacings += [float(v) for v in re.findall(r"^\s*WIDTH\s+0(?:\.0*)?\s+([\d.]+)", body, re.M)]
         if not pitch or not spacings:
             raise AbstractError(f"{path} gives no pitch or spacing for {layer}")
-        rules[layer] = (float(pitch.group(1)), min(spacings))
+        table = [(float(row[0]), max(float(v) for v in row[1].split()))
+                 for row in re.findall(r"^\s*WIDTH\s+([\d.]+)\s+([\d.\s]+?)\s*;?\s*$", body, re.M)]
+        rules[layer] = (float(pitch.group(1)), min(spacings), table)
     return rules
+
+
+def clearance(rules, layer, box):
+    """Space that the kit asks beside a pin of this width, at the longest run."""
+    _, spacing, table = rules[layer]
+    width = min(box[2] - box[0], box[3] - box[1])
+    wide = [space for least, space in table if width >= least - GRAIN]
+    return max([spacing] + wide)
 
 
 # --------------------------------------------------------------------------
@@ -225,7 +235,7 @@ def obstruction(width, height, pins, plates, rules):
     for layer in ROUTING:
         shapes = [box for found in pins.values() for box in found.get(layer, [])]
         pitch = rules[layer][0]
-        cuts = [common(grow(box, pitch), outline) for box in shapes]
+        cuts = [common(grow(box, max(pitch, clearance(rules, layer, box))), outline) for box in shapes]
         boxes = [outline]
         for cut in cuts:
             boxes = subtract(boxes, cut)
@@ -251,8 +261,8 @@ def faults(width, height, pins, layers, metal, rules):
         if not any(touches(box, width, height) for box in boxes):
             found.append(f"pin {pin} does not touch the outline")
         for layer, shapes in pins[pin].items():
-            spacing = rules[layer][1]
             for box in shapes:
+                spacing = clearance(rules, layer, box)
                 for block in layers[layer]:
                     if gap(box, block) < spacing - GRAIN:
                         found.append(f"the OBS on {layer} at {' '.join(number(v) for v in block)} "

@@ -83,7 +83,18 @@ def area(boxes):
 def test_kit_pitch_and_spacing():
     rules = lef.technology()
     for layer, (pitch, spacing) in KIT.items():
-        assert rules[layer] == (pitch, spacing), layer
+        assert rules[layer][:2] == (pitch, spacing), layer
+
+
+def test_wide_pin_keeps_the_wide_spacing():
+    # Metal5 asks 0.21 um beside a narrow line, 0.24 um past 0.39 um and 0.6 um past 10 um
+    rules = lef.technology()
+    assert lef.clearance(rules, "Metal5", (0, 0, 0.3, 5)) == 0.21
+    assert lef.clearance(rules, "Metal5", (0, 0, 1, 5)) == 0.24
+    assert lef.clearance(rules, "Metal5", (0, 0, 58.9, 58.9)) == 0.6
+    assert lef.clearance(rules, "TopMetal2", (0, 0, 6, 2)) == 2.0
+    layers = lef.obstruction(80, 80, {"rfin": {"Metal5": [(0, 0, 40, 40)]}}, [], rules)
+    assert min(box[0] for box in layers["Metal5"] if box[1] < 40) == 40.6
 
 
 def test_pins_on_label_metal(tmp_path):
