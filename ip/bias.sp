@@ -72,7 +72,7 @@ XM10d  nb    pb    vdd   vdd   sg13_lv_pmos  w=16u  l=2u     ng=1
 * one M5 finger at 100 uA, so the 35 fingers of M5 take 3.5 mA
 * Its source shares M5's tail above the sink switch, so the 35:1 ratio
 * holds through the switch's drop.
-XM5r   nb    nb    tail  vss   sg13_lv_nmos  w=5u   l=0.5u   ng=1
+XM5r   nb    nb    tail  vss   sg13_lv_nmos  w=5u   l=1u     ng=1
 
 
 * nb pull-down, holds M5 off

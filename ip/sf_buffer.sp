@@ -60,44 +60,48 @@ XM4_48  vdd  out  so   vss  sg13_lv_nmos  w=5u  l=0.13u  ng=1  rfmode=1
 XM4_49  vdd  out  so   vss  sg13_lv_nmos  w=5u  l=0.13u  ng=1  rfmode=1
 XM4_50  vdd  out  so   vss  sg13_lv_nmos  w=5u  l=0.13u  ng=1  rfmode=1
 
-* sink, 35 x 5u / 0.5u
+* sink, 35 x 5u / 1u
 * Each finger mirrors the one-finger diode on nb (100 uA, rfmode off like it), so 35
-* fingers sink 3.5 mA for an output IP3 of +6 dBm. Vds - Vdsat stays above 0.2 V at ss.
-XM5_01  so   nb   tail vss  sg13_lv_nmos  w=5u  l=0.5u   ng=1
-XM5_02  so   nb   tail vss  sg13_lv_nmos  w=5u  l=0.5u   ng=1
-XM5_03  so   nb   tail vss  sg13_lv_nmos  w=5u  l=0.5u   ng=1
-XM5_04  so   nb   tail vss  sg13_lv_nmos  w=5u  l=0.5u   ng=1
-XM5_05  so   nb   tail vss  sg13_lv_nmos  w=5u  l=0.5u   ng=1
-XM5_06  so   nb   tail vss  sg13_lv_nmos  w=5u  l=0.5u   ng=1
-XM5_07  so   nb   tail vss  sg13_lv_nmos  w=5u  l=0.5u   ng=1
-XM5_08  so   nb   tail vss  sg13_lv_nmos  w=5u  l=0.5u   ng=1
-XM5_09  so   nb   tail vss  sg13_lv_nmos  w=5u  l=0.5u   ng=1
-XM5_10  so   nb   tail vss  sg13_lv_nmos  w=5u  l=0.5u   ng=1
-XM5_11  so   nb   tail vss  sg13_lv_nmos  w=5u  l=0.5u   ng=1
-XM5_12  so   nb   tail vss  sg13_lv_nmos  w=5u  l=0.5u   ng=1
-XM5_13  so   nb   tail vss  sg13_lv_nmos  w=5u  l=0.5u   ng=1
-XM5_14  so   nb   tail vss  sg13_lv_nmos  w=5u  l=0.5u   ng=1
-XM5_15  so   nb   tail vss  sg13_lv_nmos  w=5u  l=0.5u   ng=1
-XM5_16  so   nb   tail vss  sg13_lv_nmos  w=5u  l=0.5u   ng=1
-XM5_17  so   nb   tail vss  sg13_lv_nmos  w=5u  l=0.5u   ng=1
-XM5_18  so   nb   tail vss  sg13_lv_nmos  w=5u  l=0.5u   ng=1
-XM5_19  so   nb   tail vss  sg13_lv_nmos  w=5u  l=0.5u   ng=1
-XM5_20  so   nb   tail vss  sg13_lv_nmos  w=5u  l=0.5u   ng=1
-XM5_21  so   nb   tail vss  sg13_lv_nmos  w=5u  l=0.5u   ng=1
-XM5_22  so   nb   tail vss  sg13_lv_nmos  w=5u  l=0.5u   ng=1
-XM5_23  so   nb   tail vss  sg13_lv_nmos  w=5u  l=0.5u   ng=1
-XM5_24  so   nb   tail vss  sg13_lv_nmos  w=5u  l=0.5u   ng=1
-XM5_25  so   nb   tail vss  sg13_lv_nmos  w=5u  l=0.5u   ng=1
-XM5_26  so   nb   tail vss  sg13_lv_nmos  w=5u  l=0.5u   ng=1
-XM5_27  so   nb   tail vss  sg13_lv_nmos  w=5u  l=0.5u   ng=1
-XM5_28  so   nb   tail vss  sg13_lv_nmos  w=5u  l=0.5u   ng=1
-XM5_29  so   nb   tail vss  sg13_lv_nmos  w=5u  l=0.5u   ng=1
-XM5_30  so   nb   tail vss  sg13_lv_nmos  w=5u  l=0.5u   ng=1
-XM5_31  so   nb   tail vss  sg13_lv_nmos  w=5u  l=0.5u   ng=1
-XM5_32  so   nb   tail vss  sg13_lv_nmos  w=5u  l=0.5u   ng=1
-XM5_33  so   nb   tail vss  sg13_lv_nmos  w=5u  l=0.5u   ng=1
-XM5_34  so   nb   tail vss  sg13_lv_nmos  w=5u  l=0.5u   ng=1
-XM5_35  so   nb   tail vss  sg13_lv_nmos  w=5u  l=0.5u   ng=1
+* fingers sink 3.5 mA for an output IP3 of +6 dBm. At L = 1 um the sink's output
+* conductance, which moves with the output swing, adds less third-order current to so,
+* and the 35:1 ratio holds closer at ss_cold, where so sits 0.17 V below nb. That gave
+* +0.5 dB of high-gain IIP3 at tt, ss_cold and ff_cold against L = 0.5 um (schematic);
+* 1.5 um and 2 um lost it again at ss_hot, where Vdsat grows.
+XM5_01  so   nb   tail vss  sg13_lv_nmos  w=5u  l=1u     ng=1
+XM5_02  so   nb   tail vss  sg13_lv_nmos  w=5u  l=1u     ng=1
+XM5_03  so   nb   tail vss  sg13_lv_nmos  w=5u  l=1u     ng=1
+XM5_04  so   nb   tail vss  sg13_lv_nmos  w=5u  l=1u     ng=1
+XM5_05  so   nb   tail vss  sg13_lv_nmos  w=5u  l=1u     ng=1
+XM5_06  so   nb   tail vss  sg13_lv_nmos  w=5u  l=1u     ng=1
+XM5_07  so   nb   tail vss  sg13_lv_nmos  w=5u  l=1u     ng=1
+XM5_08  so   nb   tail vss  sg13_lv_nmos  w=5u  l=1u     ng=1
+XM5_09  so   nb   tail vss  sg13_lv_nmos  w=5u  l=1u     ng=1
+XM5_10  so   nb   tail vss  sg13_lv_nmos  w=5u  l=1u     ng=1
+XM5_11  so   nb   tail vss  sg13_lv_nmos  w=5u  l=1u     ng=1
+XM5_12  so   nb   tail vss  sg13_lv_nmos  w=5u  l=1u     ng=1
+XM5_13  so   nb   tail vss  sg13_lv_nmos  w=5u  l=1u     ng=1
+XM5_14  so   nb   tail vss  sg13_lv_nmos  w=5u  l=1u     ng=1
+XM5_15  so   nb   tail vss  sg13_lv_nmos  w=5u  l=1u     ng=1
+XM5_16  so   nb   tail vss  sg13_lv_nmos  w=5u  l=1u     ng=1
+XM5_17  so   nb   tail vss  sg13_lv_nmos  w=5u  l=1u     ng=1
+XM5_18  so   nb   tail vss  sg13_lv_nmos  w=5u  l=1u     ng=1
+XM5_19  so   nb   tail vss  sg13_lv_nmos  w=5u  l=1u     ng=1
+XM5_20  so   nb   tail vss  sg13_lv_nmos  w=5u  l=1u     ng=1
+XM5_21  so   nb   tail vss  sg13_lv_nmos  w=5u  l=1u     ng=1
+XM5_22  so   nb   tail vss  sg13_lv_nmos  w=5u  l=1u     ng=1
+XM5_23  so   nb   tail vss  sg13_lv_nmos  w=5u  l=1u     ng=1
+XM5_24  so   nb   tail vss  sg13_lv_nmos  w=5u  l=1u     ng=1
+XM5_25  so   nb   tail vss  sg13_lv_nmos  w=5u  l=1u     ng=1
+XM5_26  so   nb   tail vss  sg13_lv_nmos  w=5u  l=1u     ng=1
+XM5_27  so   nb   tail vss  sg13_lv_nmos  w=5u  l=1u     ng=1
+XM5_28  so   nb   tail vss  sg13_lv_nmos  w=5u  l=1u     ng=1
+XM5_29  so   nb   tail vss  sg13_lv_nmos  w=5u  l=1u     ng=1
+XM5_30  so   nb   tail vss  sg13_lv_nmos  w=5u  l=1u     ng=1
+XM5_31  so   nb   tail vss  sg13_lv_nmos  w=5u  l=1u     ng=1
+XM5_32  so   nb   tail vss  sg13_lv_nmos  w=5u  l=1u     ng=1
+XM5_33  so   nb   tail vss  sg13_lv_nmos  w=5u  l=1u     ng=1
+XM5_34  so   nb   tail vss  sg13_lv_nmos  w=5u  l=1u     ng=1
+XM5_35  so   nb   tail vss  sg13_lv_nmos  w=5u  l=1u     ng=1
 
 * sink switch, 7 x 50u / 0.13u
 * Off in power-down, it stacks M5 under so, which M4 holds near vdd, and
