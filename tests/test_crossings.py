@@ -14,7 +14,7 @@ def write_runs(spec, s21_by_corner):
             ("step", "step_min_db = 10\nstep_max_db = 10.5\n"),
             ("noise_hg", "nf_max_db = 3.1\n"),
             ("tran", "hg_gain_db = 15\nstep_db = 10\niref_max = 0.9\n"),
-            ("powerdown", "pd_current = 0.05\n"),
+            ("powerdown", "pd_current = 0.05\npd_gate = 0.001\n"),
             ("step_vlg", "step_min_db = 10\nstep_max_db = 10.4\n"),
             ("supply", "s21_shift_db = 0.1\nstep_shift_db = 0.1\nk_min = 20\ndelta_max = 0.97\n"
                        "dump_headroom_v = 0.45\n"),
