@@ -11,12 +11,15 @@ from layout import kit
 X_MID      = 20.0      # axis of the sink, follower and mirror rows
 Y_SWITCH   = -5.7      # M5 source switch row, gate bar top -0.2
 Y_REF      = 2.2       # reference row, Activ top 6.2
-Y_SINK     = 8.6       # M5 row
-Y_FOLLOW   = 14.5      # M4 row
-Y_MIRROR   = 22.0      # PMOS row
+Y_SINK     = 8.6       # lower M5 row
+Y_DIODE    = 14.6      # upper M5 row, M5r at its centre
+Y_FOLLOW   = 20.5      # M4 row
+Y_MIRROR   = 28.0      # PMOS row
 X_NB       = 39.2      # Metal3 line of nb
 X_PB       = 40.3      # Metal3 line of pb
 
+SINK_PITCH = 1.38      # M5 finger pitch at L = 1 um
+SINK_SLOTS = 19        # finger slots in each M5 row
 STRIP      = 0.29      # Metal1 over a source or drain, wide enough for Via1
 VIA_SPACE  = 0.29      # V1.b1 and V2.b1 in arrays larger than 3 x 3
 
@@ -31,9 +34,9 @@ def pmos(w, l, ng):
 
 DEVICES = {
     "bb_follower": nmos("50u", "0.13u", "10"),
-    "bb_sink_17":  nmos("85u", "0.5u", "17"),
-    "bb_sink_18":  nmos("90u", "0.5u", "18"),
-    "bb_sink_1":   nmos("5u", "0.5u", "1"),
+    "bb_sink_19":  nmos("95u", "1u", "19"),
+    "bb_sink_8":   nmos("40u", "1u", "8"),
+    "bb_sink_1":   nmos("5u", "1u", "1"),
     "bb_ref":      nmos("4u", "4u", "1"),
     "bb_mirror":   pmos("16u", "2u", "1"),
     "bb_switch":   nmos("350u", "0.13u", "70"),
@@ -95,56 +98,77 @@ def gate_bar(cell, x0, x1, edge, side):
 
 
 # --------------------------------------------------------------------------
-# M5 sink row with the M5r diode at its centre
+# M5 sink in two rows, the M5r diode at the centre of the upper one
 # --------------------------------------------------------------------------
-def sink_row(cell, devices):
-    pitch, y = 0.88, Y_SINK
-    left = X_MID - 16.87
-    diode = left + 18 * pitch
+# At L = 1 um a single row of M5 and M5r would run 54 um, against the
+# follower's 29 um and the block's 40 um. Folded into two rows of 19 slots it
+# stays under the follower, which keeps the so plane as short as the follower
+# row and leaves the core's signal row as it is.
+def sink_strips(cell, origin, fingers, y):
+    # even strips to tail, odd strips to so
+    for k in range(fingers + 1):
+        x = origin + 0.15 + SINK_PITCH * k
+        strip(cell, x, y, y + 5)
+        if k % 2:
+            strip_via(cell, x, y + 2.75, y + 5)
+        else:
+            strip_via(cell, x, y, y + 2.25)
+
+
+def sink_rows(cell, devices):
+    pitch, length = SINK_PITCH, SINK_PITCH - 0.38
+    left = X_MID - (SINK_SLOTS * pitch + 0.3) / 2
+    end = left + SINK_SLOTS * pitch + 0.3
+    diode = left + 9 * pitch
     right = diode + 2 * pitch
-    end = right + 18 * pitch + 0.3
-    place(cell, devices["bb_sink_17"], left, y)
+
+    # lower row, 19 fingers
+    place(cell, devices["bb_sink_19"], left, Y_SINK)
+    sink_strips(cell, left, 19, Y_SINK)
+
+    # upper row, 8 fingers either side of M5r
+    y = Y_DIODE
+    place(cell, devices["bb_sink_8"], left, y)
     place(cell, devices["bb_sink_1"], diode, y)
-    place(cell, devices["bb_sink_18"], right, y)
+    place(cell, devices["bb_sink_8"], right, y)
+    sink_strips(cell, left, 8, y)
+    sink_strips(cell, right, 8, y)
 
     # M5r keeps the finger grid on its own Activ island, so it sits two pitches
     # from each neighbour with a narrowed poly dummy in the empty slot.
-    for x in (diode - 0.29, right - 0.29):
-        kit.rect(cell, "GatPoly", x - 0.22, y - 0.18, x + 0.22, y + 5.18)
+    gap = pitch - 0.3
+    for x in (diode - gap / 2, right - gap / 2):
+        kit.rect(cell, "GatPoly", x - gap / 2 + 0.07, y - 0.18, x + gap / 2 - 0.07, y + 5.18)
 
-    # poly dummies at the row ends
-    for x in (left - 0.57, end + 0.07):
-        kit.rect(cell, "GatPoly", x, y - 0.18, x + 0.5, y + 5.18)
-
-    # even strips to vss, odd strips to so
-    for origin, count in ((left, 18), (right, 19)):
-        for k in range(count):
-            x = origin + 0.15 + pitch * k
-            strip(cell, x, y, y + 5)
-            if k % 2:
-                strip_via(cell, x, y + 2.75, y + 5)
-            else:
-                strip_via(cell, x, y, y + 2.25)
-
-    # M5r source to vss, drain down to the nb bar
+    # M5r source to tail, drain down to the nb bar
     strip(cell, diode + 0.15, y, y + 5)
     strip_via(cell, diode + 0.15, y, y + 2.25)
-    strip(cell, diode + 1.03, y - 0.35, y + 5)
+    strip(cell, diode + 0.15 + pitch, y - 0.35, y + 5)
 
-    # nb gate bar out to its Metal3 line
+    # poly dummies at both ends of each row, nb gate bars out to the Metal3 line
     x_end = end - 0.34
-    gate_bar(cell, left + 0.34, x_end, y, -1)
-    kit.rect(cell, "Metal1", x_end, y - 0.5, X_NB + 0.6, y - 0.2)
-    stack(cell, X_NB, y - 0.6, X_NB + 0.6, y)
+    for row in (Y_SINK, Y_DIODE):
+        for x in (left - 0.07 - length, end + 0.07):
+            kit.rect(cell, "GatPoly", x, row - 0.18, x + length, row + 5.18)
+        gate_bar(cell, left + 0.34, x_end, row, -1)
+        kit.rect(cell, "Metal1", x_end, row - 0.5, X_NB + 0.6, row - 0.2)
+        stack(cell, X_NB, row - 0.6, X_NB + 0.6, row)
 
     # substrate tie on its own vss line
-    place(cell, devices["bb_ptap"], 1.4, y - 1.8)
-    kit.rect(cell, "Metal2", 1.4, y - 1.8, 38.6, y - 0.8)
-    vias(cell, "Via1", 1.63, y - 1.77, 38.37, y - 0.83)
+    place(cell, devices["bb_ptap"], 1.4, Y_SINK - 1.8)
+    kit.rect(cell, "Metal2", 1.4, Y_SINK - 1.8, 38.6, Y_SINK - 0.8)
+    vias(cell, "Via1", 1.63, Y_SINK - 1.77, 38.37, Y_SINK - 0.83)
 
-    # M5 and M5r sources on tail, above the sink switch
-    kit.rect(cell, "Metal2", 1.4, y - 0.5, 38.6, y + 2.25)
-    return left, end
+    # tail under both rows' sources, the two planes joined at the left end
+    # above the sink switch
+    kit.rect(cell, "Metal2", 1.4, Y_SINK - 0.5, 38.6, Y_SINK + 2.25)
+    kit.rect(cell, "Metal2", 1.4, Y_SINK + 2.25, 5.2, y - 0.5)
+    kit.rect(cell, "Metal2", 1.4, y - 0.5, 34.6, y + 2.25)
+
+    # so of the lower row over its drains, joined to the upper row's at the
+    # right end
+    kit.rect(cell, "Metal2", left, Y_SINK + 2.75, 36.6, Y_SINK + 5)
+    kit.rect(cell, "Metal2", 35.1, Y_SINK + 2.75, 36.6, y + 3.0)
 
 
 # --------------------------------------------------------------------------
@@ -292,7 +316,7 @@ def draw(devices_folder):
     devices = kit.devices(DEVICES, devices_folder)
     cell = gdstk.Cell("buffer_bias")
 
-    sink_left, sink_right = sink_row(cell, devices)
+    sink_rows(cell, devices)
     follow_left, follow_right, out = follower_row(cell, devices)
     rd = mirror_row(cell, devices)
     iref, copy = reference_row(cell, devices)
@@ -300,12 +324,12 @@ def draw(devices_folder):
     ports = {}
 
     # so between the sink drains and the follower sources
-    kit.rect(cell, "Metal2", sink_left, Y_SINK + 2.75, sink_right, Y_FOLLOW - 0.1)
-    kit.rect(cell, "Metal2", follow_left, Y_SINK + 2.75, follow_right, Y_FOLLOW + 2.25)
+    kit.rect(cell, "Metal2", 3.4, Y_DIODE + 2.75, 36.6, Y_FOLLOW - 0.1)
+    kit.rect(cell, "Metal2", follow_left, Y_DIODE + 2.75, follow_right, Y_FOLLOW + 2.25)
 
     # port pads
-    so = [(3.4, 11.6, 4.9, 13.1), (35.1, 11.6, 36.6, 13.1)]
-    vdd = [(x - 1.0, 18.0, x + 1.0, 20.0) for x in (9.0, 20.0, 31.0)]
+    so = [(x, Y_DIODE + 3.0, x + 1.5, Y_DIODE + 4.5) for x in (3.4, 35.1)]
+    vdd = [(x - 1.0, Y_FOLLOW + 3.5, x + 1.0, Y_FOLLOW + 5.5) for x in (9.0, 20.0, 31.0)]
     vss = [(x - 1.0, Y_SINK - 1.8, x + 1.0, Y_SINK - 0.8) for x in (12.0, 20.0, 30.0)] + switch_vss
     for pad in so + vdd + vss:
         stack(cell, *pad, "Metal2")
