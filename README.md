@@ -560,7 +560,7 @@ kit's PCells gets a temporary folder of its own (`TMPDIR`, in `layout/kit.py`), 
 PCell loader writes its preprocessed modules to fixed names there and deletes them, and
 sign-off builds the faults' copies side by side. Three clean clones running `make gds` at once
 gave 6 good builds of 6 in two rounds, against 5 of 6 without it. The core is
-307.9 µm × 438.4 µm (134,983 µm², the figure `lna_core.area_um2` of `signoff/core.toml`), against
+307.9 µm × 444.4 µm (136,831 µm², the figure `lna_core.area_um2` of `signoff/core.toml`), against
 138 µm × 164 µm (22,563 µm²) before the modes and the decoupling were added. The supply bank and
 the dump node's capacitors take 196 µm of its height, 14 cap_cmim of 5 pF. Above them sit the
 input stage, the buffer and bias, the enable switches and the range logic, then a channel of
@@ -570,7 +570,7 @@ range's filters.
 | File | Block | Matching |
 |---|---|---|
 | `layout/input_stage.py` | M1, its replica, M2r, the cascode row, Cex | M1 in two 30-finger halves with gate contacts at both ends, the replica and its cascode copy in the middle of M1's row, dummies at both ends; M2 and the pair of 7 interleaved about the row's centre among M3, M2s at both ends with shared drains; one M3a finger ends the row, because the 29 fingers that drain into vdump are odd in number |
-| `layout/buffer_bias.py` | M4, M5 and its replica, the sink switch, the PMOS mirror, the reference diode | M5's replica inside M5's row with poly dummies, its source on the sink's tail; the PMOS copies in one row with the diode at the centre |
+| `layout/buffer_bias.py` | M4, M5 and its replica, the sink switch, the PMOS mirror, the reference diode | M5 in two rows of 19 finger slots, its replica at the centre of the upper row on an island of its own, poly dummies at both ends of each row, the replica's source on the sink's tail; the PMOS copies in one row with the diode at the centre |
 | `layout/controls.py` | the enable switches (`switches`) and the range logic (`logic`) | NMOS and PMOS in two rows with substrate and well ties every six devices |
 | `layout/passives.py` | Rb, Cr, Rc, Cc, Rs, Cs and the vsh and vst filters (`passives`); the vah and vat filters and the delay (`filters`) | the MIM capacitors of each block on one vss plate |
 | `layout/supply.py` | the dump node's RC sections and the supply bank | 14 equal MIMs on one vss plate, joined on TopMetal1 |
@@ -583,7 +583,7 @@ figures of `make rules` on this commit's GDS are given below.
 
 | Figure | Value | Required | Margin |
 |---|---|---|---|
-| LU.b, largest N+ to tie distance | 12.85 µm | at most 20 µm | 7.15 µm |
+| LU.b, largest N+ to tie distance | 17.70 µm | at most 20 µm | 2.30 µm |
 | Metal1, space beside a wide line | 0.330 µm | 0.22 µm | 0.110 µm |
 | Metal2, space beside a wide line | 0.300 µm | 0.24 µm | 0.060 µm |
 | Metal3, space beside a wide line | 0.300 µm | 0.24 µm | 0.060 µm |

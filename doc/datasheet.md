@@ -27,7 +27,7 @@ Features:
 - within 0.5 dB of its gain 277 ns or less after `en` rises
 - S21 within 0.14 dB and both steps within 0.02 dB behind a supply line of 1 nH and 0.2 Ω
 - 1.08 to 1.32 V, −40 to 85 °C, three static pins (`en`, `lg`, `lg2`)
-- two drawn blocks, the core (307.9 µm × 438.4 µm) and the RF block with Cin, Cout and the
+- two drawn blocks, the core (307.9 µm × 444.4 µm) and the RF block with Cin, Cout and the
   tank's Ct and Rp (143.5 µm × 60.9 µm), each with a LEF abstract; the inductors are lumped
 - matched with the chip's pad and 2 kV ESD pair in front of `rfin` (85 fF)
 - highest input +1.6 dBm in high gain, +2.9 dBm in low gain and +2.5 dBm in the third range,
