@@ -28,7 +28,7 @@ TAB         = 6.0      # gi and so tab width
 OUT_TAB     = 4.0
 WIRE        = 2.0      # vdd strap
 PORT        = 1.0      # label inset from the outline
-LEG         = 19.8     # each of Rp's two rsil legs
+LEG         = 16.8     # each of Rp's two rsil legs
 LEG_PITCH   = 2.0
 
 DEVICES = {
