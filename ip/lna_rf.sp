@@ -25,12 +25,12 @@ XCout  so    rfout  cap_cmim  w=57.7u  l=57.7u
 XCt    out   vdd    cap_cmim  w=20.5u  l=20.5u
 
 * tank's shunt loss
-* 0.49 kohm at 27 C (0.39 at -40 C, 0.58 at 85 C) beside Ld's own loss. It spends the gain
-* beyond 1 dB over the limit at ss_hot_fastrc, where S21 has the least
-* margin, so the follower's IP3 refers to a higher input level. rsil
-* (+3100 ppm/K) where rppd is nearly flat, so that Rp follows Ld's loss up
-* at 85 C and down at -40 C and the gain holds flatter over temperature.
-* Two legs of 16.8 um, so that it fits below Ct.
+* 0.49 kohm at 27 C (0.39 at -40 C, 0.58 at 85 C) beside Ld's own loss.
+* It spends the gain beyond 1 dB over the limit at ss_hot_fastrc, where
+* S21 has the least margin, so the follower's IP3 refers to a higher
+* input level. rsil (+3100 ppm/K) where rppd is nearly flat, so that Rp
+* follows Ld's loss up at 85 C and down at -40 C and the gain holds
+* flatter over temperature. Two legs of 16.8 um fit below Ct.
 XRpa   out   rpm    vss  rsil  w=0.5u  l=16.8u
 XRpb   rpm   vdd    vss  rsil  w=0.5u  l=16.8u
 
