@@ -307,3 +307,88 @@ of the whole circuit, as each row says.
        The comment in ``lna/blocks.py`` and the README now say that the
        model benches run on the extracted core only, and the README's
        results give no schematic figure for the model rows.
+   * - The crossings test failed once ``pd_gate`` was added
+     - The fixture of ``tests/test_crossings.py`` printed no ``pd_gate``,
+       which the crossings table now reads, so three of its tests failed.
+     - The fixture prints it.
+   * - After the inductors were given their temperature coefficient,
+       S21 kept less than 1 dB over its limit at 85 C
+     - A Q of 6.8 at 85 C took 1.1 dB from ``rf_hg_s21`` and
+       ``hg_s21`` at ss_hot, to 12.91 dB and 14.00 dB, and
+       ``hg_s21`` at ss_hot_fastrc fell to 12.86 dB (``signoff sim`` of
+       ``sp_hg`` on ``signoff/lna.toml``, ``signoff/rf.toml`` and
+       ``crossings/crossings.toml`` on the commit of the coefficient). At
+       -40 C the Q of 10 raised S21 by 1.3 dB, and the high-gain IIP3
+       fell to -13.18 dBm at ss_cold and -10.24 dBm at ff_cold.
+     - Rp is an rsil, whose +3100 ppm/K follows Ld's loss, so the tank's
+       loss holds flatter over temperature (attempt 2 below).
+   * - High-gain IIP3 at ss_cold, before any attempt
+     - With the inductors over temperature and the sink at L = 0.5 um,
+       ``iip3_hg`` reads -9.56, -8.66, -13.18 and -10.24 dBm at tt,
+       ss_hot, ss_cold and ff_cold, at a two-tone gain of 15.64, 14.01,
+       17.34 and 16.90 dB, so the output-referred IP3 is +6.08, +5.35,
+       +4.16 and +6.66 dBm. The buffer and bias draw 3.78, 3.45, 3.37 and
+       4.13 mA (``tran``). ss_cold pays twice, with the highest gain and
+       the lowest output figure.
+     - Three attempts, in the order of the levers below, each run with
+       ``iip3_hg``, ``sp_hg`` and ``tran`` at the four corners, ``sp_hg``
+       of ``signoff/rf.toml`` and ``sp_hg`` at the five crossings, both
+       blocks extracted with the pad at rfin.
+   * - Attempt 1: the sink's current and headroom at ss_cold
+     - At L = 0.5 um the sink's 35:1 ratio moves with so, which sits
+       0.17 V below nb at ss_cold and 0.21 V above it at ff_cold, so M5
+       carried 0.94 and 1.07 times its diode's share. On the schematic
+       an ideal 3.53 mA sink in place of M5 raised the IIP3 by 1.8 dB at
+       tt and 2.7 dB at ss_cold. Of that, about 0.8 dB came back when
+       M5's devices stood beside it switched off, so the sink's drain
+       capacitance costs about 0.8 dB, and at tt its output conductance
+       about 1.0 dB more. Eleven percent more sink current gave +0.56 dB. A
+       wide-swing cascode held the current at ss_cold (+0.2 mA) but
+       read -0.06 dB at ss_cold and -0.33 dB at tt, because its own drain
+       sits at so. Twice M5's width lost 0.6 dB, and half its width and
+       length 0.4 dB.
+     - Kept: M5 and M5r at L = 1 um (drawn in two rows), where 1.5 and
+       2 um lost 0.6 to 1.3 dB at ss_hot on the schematic. Extracted,
+       the IIP3 reads -9.17, -8.60, -12.66 and -9.78 dBm (output IP3
+       +6.71, +5.63, +5.02, +7.35 dBm), the buffer and bias draw 3.70,
+       3.42, 3.40 and 4.00 mA, and the supply power at tt falls from
+       7.53 to 7.44 mW. ``rf_hg_s21`` reads 13.19 dB at ss_hot and
+       ``hg_s21`` 13.05 dB at ss_hot_fastrc.
+   * - Attempt 2: a flatter gain over temperature
+     - Rp as an rppd is nearly flat over temperature while Ld's loss
+       rises 3.0e-3/K, so the gain falls 3.5 dB from ss_cold to ss_hot
+       after attempt 1.
+     - Kept: Rp as two rsil legs of 19.8 um (0.55 kohm at 27 C), on
+       attempt 1. The IIP3 reads -9.35, -9.32, -11.84 and -8.82 dBm at a
+       gain of 16.00, 14.86, 16.93 and 16.17 dB (output IP3 +6.65,
+       +5.54, +5.09, +7.35 dBm). S21 gains 0.6 dB at ss_hot
+       (``rf_hg_s21`` 13.81 dB) and loses 0.8 dB at ss_cold, and
+       ``hg_s21`` at ss_hot_fastrc reads 13.56 dB, where the rsil's
+       fast corner (-14 %) takes more than the rppd's (-10 %).
+   * - Attempt 3: the gain to spare
+     - After attempt 2 the lowest S21 of ``hg_s21`` at the corners,
+       ``rf_hg_s21`` at the corners and ``hg_s21`` at the crossings is
+       13.56 dB (ss_hot_fastrc), which leaves 0.56 dB beyond 1 dB over
+       the limit.
+     - Kept: Rp's legs shortened to 16.8 um (0.49 kohm). The IIP3 reads
+       -8.69, -8.82, -11.01 and -8.05 dBm at a gain of 15.39, 14.40,
+       16.21 and 15.45 dB (output IP3 +6.70, +5.58, +5.20, +7.40 dBm),
+       with ``hg_s21`` 13.10 dB at ss_hot_fastrc, ``rf_hg_s21`` 13.38 dB
+       at ss_hot and 7.44 mW at tt. The stretch row is met at tt,
+       ss_hot and ff_cold and missed by 1.0 dB at ss_cold.
+   * - High-gain IIP3 at ss_cold after the three attempts
+     - The stretch needs +6.21 dBm of output IP3 at ss_cold's 16.21 dB,
+       1.0 dB above the +5.20 dBm that the follower gives there, or
+       1.0 dB less gain. No gain is left: ss_hot_fastrc keeps 0.10 dB
+       beyond its 1 dB. The output IP3 rose about 0.75 dB for each dB of
+       sink current (attempt 1), so 1.0 dB takes about 16 % more current,
+       0.6 mA in the buffer and about 0.7 mW at tt, which would raise the
+       supply power from 7.44 to about 8.1 mW against the 7.53 mW that
+       the IIP3 work may not exceed. The sink's own distortion, which an
+       ideal sink removes, cannot be bought back by a cascode at
+       1.08 V, because the cascode's drain takes M5's place at so.
+     - Left in ``signoff/pending`` at -11.01 dBm, with this analysis in
+       support of marking the row out of reach. A follower with local
+       feedback (a flipped-voltage follower) would hold M4's current
+       against the load's, but it is a new output stage and was not
+       tried.

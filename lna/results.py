@@ -3,11 +3,13 @@
 # ==========================================================================
 """Types the README's table of results from a run's spec/values.csv.
 
-    python3 -m lna.results build/signoff/lna/spec/values.csv "signoff run signoff/lna.toml" [SCHEMATIC_VALUES]
+    python3 -m lna.results build/signoff/lna/spec/values.csv "signoff run signoff/lna.toml" [OTHER_VALUES]
     python3 -m lna.results --own build/signoff/lna/spec/values.csv "signoff run signoff/lna.toml"
 
 With --own the table holds the project's own rows of signoff/lna.toml
-instead of the specification's locked rows.
+instead of the specification's locked rows. A figure in brackets is the
+move from OTHER_VALUES, the schematic run of the same benches unless
+--against "TEXT" names that run otherwise.
 """
 
 import csv
@@ -51,7 +53,7 @@ def read_rows(path):
     return rows
 
 
-def table(path, run, schematic_path=None, own=False):
+def table(path, run, schematic_path=None, own=False, against="the schematic run of the same benches"):
     rows = read_rows(path)
     schematic = read_rows(schematic_path) if schematic_path else {}
     bounds = limits(own)
@@ -79,17 +81,25 @@ def table(path, run, schematic_path=None, own=False):
     lines.append("")
     lines.append(f"Run: `{run}`; values typed by `lna/results.py` from its `spec/values.csv`.")
     if schematic:
-        lines.append("In brackets: the move from the schematic run of the same benches.")
+        lines.append(f"In brackets: the move from {against}.")
     return "\n".join(lines)
 
 
 def main(argv):
     own = "--own" in argv
     argv = [word for word in argv if word != "--own"]
+    against = "the schematic run of the same benches"
+    if "--against" in argv:
+        at = argv.index("--against")
+        if at + 1 >= len(argv):
+            print("--against needs the name of the other run", file=sys.stderr)
+            return 2
+        against = argv[at + 1]
+        argv = argv[:at] + argv[at + 2:]
     if len(argv) not in (3, 4):
         print(__doc__.strip().split("\n")[2].strip(), file=sys.stderr)
         return 2
-    print(table(argv[1], argv[2], argv[3] if len(argv) == 4 else None, own))
+    print(table(argv[1], argv[2], argv[3] if len(argv) == 4 else None, own, against))
     return 0
 
 
