@@ -4,7 +4,7 @@ lna2g4 at the crossings of ranges
 
 The benches ``sp_hg``, ``sp_lg``, ``step``, ``noise_hg``, ``tran``, ``powerdown``, ``step_vlg``, ``supply`` were run
 once on the extracted core and RF block, with the chip's pad at rfin, by ``make crossings``
-on commit 7a6f279 (2026-12-24), at the
+on commit 9412155 (2026-12-25), at the
 5 crossings of the specification's ranges listed below. This file was typed
 from those runs by ``lna/crossings.py``.
 
@@ -39,53 +39,53 @@ each crossing, with its limit.
      - ff_hot_highvdd
    * - hg_s21
      - >= 12 dB
-     - 14.67
-     - 13.58
+     - 14.35
+     - 13.10
      - 16.79
-     - 14.97
-     - 15.71
+     - 14.43
+     - 15.16
    * - step_min
      - >= 8 dB
-     - 10.24
-     - 10.27
-     - 10.08
-     - 10.19
-     - 10.30
+     - 10.18
+     - 10.20
+     - 10.06
+     - 10.12
+     - 10.22
    * - step_max
      - <= 12 dB
+     - 10.21
      - 10.26
-     - 10.32
+     - 10.23
      - 10.26
-     - 10.34
-     - 10.45
+     - 10.37
    * - hg_nf
      - <= 5 dB
-     - 2.03
-     - 3.01
-     - 2.04
-     - 2.94
-     - 2.80
+     - 1.89
+     - 3.26
+     - 1.85
+     - 3.17
+     - 3.03
    * - hg_s11
      - <= -7 dB
-     - -15.38
-     - -15.07
-     - -22.57
-     - -19.62
-     - -18.11
+     - -15.94
+     - -15.00
+     - -24.58
+     - -19.25
+     - -17.64
    * - lg_s11
      - <= -7 dB
-     - -13.86
-     - -13.50
-     - -17.79
-     - -15.89
-     - -14.51
+     - -14.38
+     - -13.34
+     - -18.78
+     - -15.62
+     - -14.25
    * - hg_k
      - >= 1
-     - 21.94
-     - 22.37
-     - 20.05
-     - 20.18
-     - 18.42
+     - 24.93
+     - 24.49
+     - 19.68
+     - 21.80
+     - 19.89
    * - hg_delta
      - <= 1
      - 0.97
@@ -95,11 +95,11 @@ each crossing, with its limit.
      - 0.97
    * - lg_k
      - >= 1
-     - 121.30
-     - 129.79
-     - 118.03
-     - 126.03
-     - 116.44
+     - 131.88
+     - 134.66
+     - 112.13
+     - 129.19
+     - 118.94
    * - lg_delta
      - <= 1
      - 0.97
@@ -109,25 +109,32 @@ each crossing, with its limit.
      - 0.97
    * - function
      - >= 12 dB
-     - 15.12
-     - 14.03
-     - 16.72
-     - 15.13
-     - 15.89
+     - 14.68
+     - 13.48
+     - 16.74
+     - 14.54
+     - 15.28
    * - function_step
      - >= 8 and <= 12 dB
-     - 10.16
+     - 10.12
+     - 10.15
+     - 9.99
+     - 10.10
      - 10.21
-     - 10.00
-     - 10.16
-     - 10.28
    * - pd_current
      - <= 1 uA
      - 0.02
-     - 0.04
+     - 0.05
      - 0.04
      - 0.53
      - 0.56
+   * - pd_gate
+     - <= 0.05 V
+     - 0.00
+     - 0.00
+     - 0.00
+     - 0.00
+     - 0.00
    * - iref_max
      - <= 1.32 V
      - 0.60
@@ -137,25 +144,25 @@ each crossing, with its limit.
      - 0.58
    * - supply_s21_shift
      - <= 0.3 dB
-     - 0.14
+     - 0.16
      - 0.15
-     - 0.06
+     - 0.03
      - 0.08
-     - 0.08
+     - 0.09
    * - supply_step_shift
      - <= 0.3 dB
-     - 0.02
+     - 0.01
      - 0.02
      - 0.02
      - 0.02
      - 0.02
    * - supply_k
      - >= 1
-     - 21.05
-     - 20.63
-     - 20.98
-     - 19.71
-     - 18.50
+     - 18.93
+     - 19.06
+     - 19.11
+     - 18.22
+     - 17.09
    * - supply_delta
      - <= 1
      - 0.97
@@ -167,21 +174,21 @@ each crossing, with its limit.
      - >= 0.35 V
      - 0.56
      - 0.51
-     - 0.46
+     - 0.45
      - 0.40
      - 0.41
    * - vlg_step_min
      - >= 8 dB
-     - 9.74
+     - 9.76
      - 9.63
-     - 9.47
-     - 9.36
-     - 9.29
+     - 9.48
+     - 9.38
+     - 9.31
    * - vlg_step_max
      - <= 12 dB
-     - 9.82
-     - 9.73
-     - 9.49
+     - 9.83
+     - 9.72
+     - 9.50
      - 9.47
      - 9.40
 
@@ -198,23 +205,23 @@ the headroom after the range switch.
      - ff_hot_lowvdd
      - ff_hot_highvdd
    * - tran.core_hg_ma
-     - 2.214
-     - 2.290
-     - 2.725
-     - 2.601
-     - 3.036
+     - 2.257
+     - 2.258
+     - 2.782
+     - 2.562
+     - 2.986
    * - tran.core_shift_pct
-     - -0.014
-     - -0.089
-     - 0.325
-     - -0.064
-     - -0.063
+     - -0.019
+     - -0.080
+     - 0.326
+     - -0.052
+     - -0.053
    * - tran.x_min
-     - 0.282
-     - 0.324
-     - 0.559
-     - 0.406
-     - 0.594
+     - 0.280
+     - 0.325
+     - 0.557
+     - 0.407
+     - 0.596
    * - tran.vcas_min
      - 1.079
      - 1.079

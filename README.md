@@ -59,9 +59,10 @@ and every figure assume them (section 6).
 
 The modes are set by three static pins, as listed below. In power-down every cascode gate is
 held at 0 V, so M1 and M5 are each stacked under an off device, the PMOS copies are off, and the
-resistor that feeds vcas is switched off at its top, so no DC current flows. The system turns
-the reference off together with `en`, because the reference diode would otherwise go on sinking
-its 50 µA.
+resistor that feeds vcas is switched off at its top, so no DC current flows. A pull-down on the
+replica's node holds M1's gate at 0 V through Rb, so the gate is at a defined level however the
+IP entered power-down. The system turns the reference off together with `en`, because the
+reference diode would otherwise go on sinking its 50 µA.
 
 | `en` | `lg` | `lg2` | Mode | Fingers to `out` | Gain from high gain |
 |---|---|---|---|---|---|
@@ -80,19 +81,23 @@ on vdd, where the tank's supply and M4's drains meet, holds the gain behind a su
 vcas, vsh, vst, vah and vat have the same 20 ns filter and the same capacitance a finger, so
 supply ripple moves the cascode gates together. The circuits are SPICE subcircuits, one block a
 file, in `ip/`, with the reason for each size beside the device. The inductors are lumped models
-with a Q of 8 at 2.44 GHz (`ind_q8.sp`), because the kit has no inductor model, and they stay
-outside the drawn blocks. Every other resistor and capacitor is the kit's rppd or cap_cmim.
+with a Q of 8 at 2.44 GHz and 27 °C (`ind_q8.sp`), because the kit has no inductor model, and they
+stay outside the drawn blocks. A spiral's metal loss rises with temperature, so their series loss
+has a coefficient of 3.0·10⁻³/K, below aluminium's 3.9·10⁻³/K because part of the loss at 2.44 GHz
+is skin and substrate loss, and Q is about 10 at −40 °C and 6.8 at 85 °C. The tank's Rp is an
+rsil, whose +3100 ppm/K follows that loss, so the tank's loss and the gain hold flatter over
+temperature. Every other resistor is the kit's rppd, and every capacitor a cap_cmim.
 
 | File | Contents |
 |---|---|
 | `ip/cs_cascode.sp` | M1 as 60 single-finger rfmode=1 instances (no m=), M2 (3 fingers), Cex |
 | `ip/lc_load.sp` | Ld (4 nH), the tank's inductor |
-| `ip/lna_rf.sp` | the drawn RF block: Cin and Cout (5 pF each), Ct and Rp of the tank |
+| `ip/lna_rf.sp` | the drawn RF block: Cin and Cout (5 pF each), Ct and Rp of the tank (two rsil legs, 0.49 kΩ at 27 °C) |
 | `ip/steer.sp` | M2s and M3 (22 fingers each), M2a and M3a (7 each), the range logic on `vsth` gated by `enb`, the delay of the pair of 7, the four gate filters |
-| `ip/sf_buffer.sp` | M4 (50 fingers), M5 (35 fingers of the bias diode's unit), its source switch Ms5 (350 µm) |
+| `ip/sf_buffer.sp` | M4 (50 fingers), M5 (35 fingers of the bias diode's unit, 5 µm by 1 µm), its source switch Ms5 (350 µm) |
 | `ip/bias.sp` | enable inverter, reference diode, M7's switch, PMOS copies, M1 and M5 replicas, Rb, the vcas filter, the power-down pull-ups and pull-downs |
 | `ip/supply.sp` | the two RC sections of vdump and the supply bank with its damped part |
-| `ip/ind_q8.sp` | lumped inductor with its 2.44 GHz series loss |
+| `ip/ind_q8.sp` | lumped inductor with its 2.44 GHz series loss and that loss's temperature coefficient |
 | `ip/lna_core.sp` | the drawn core: input stage, steering, buffer, bias and supply |
 | `ip/lna_top.sp` | the IP: the core, the RF block, Lg, Ls, Ld and the wire loads of the lines between them |
 | `benches/rfin_pad.sp` | the chip's pad in front of `rfin` for the testbenches: the kit's ESD pair and the pad's 30.7 fF, not part of the IP |
@@ -420,7 +425,7 @@ that each deck writes, as its `post` in `signoff/lna.toml`.
 | `sp_vlg` | as `sp_lg` in the third range | `s21_min_db`, `s11_max_db`, `k_min`, `delta_max` |
 | `step_vlg` | .sp across the band in the low-gain and third ranges in one run | `step_min_db`, `step_max_db` |
 | `iip3_vlg` | as `iip3_lg` in the third range, −25 dBm a tone | `iip3_dbm` |
-| `powerdown` | vdd ramped with `en` low and the reference off, then `en` and the reference on from 5.2 to 7.2 µs and off again; free step, no tone; the current of vdd and iref averaged from 4.12 to 5.12 µs after each power-down starts | `pd_ramp_ua`, `pd_fall_ua`, `pd_current` (the larger), `on_current_ma` |
+| `powerdown` | vdd ramped with `en` low and the reference off, then `en` and the reference on from 5.2 to 7.2 µs and off again; free step, no tone; the current of vdd and iref averaged from 4.12 to 5.12 µs after each power-down starts, and M1's gate (`v(xdut.gl)`) at the end of each reading | `pd_ramp_ua`, `pd_fall_ua`, `pd_current` (the larger), `pd_gate` (the larger magnitude), `on_current_ma` |
 | `wake` | `en` and the reference rise together at 300 ns with a −30 dBm tone from one window before; the gain read in 50 windows of 25 cycles, the settled value the mean of the last five; then, with the tone off, `lg2` to the third range and back | `wake_time_ns`, `mode_x_min`, `settle_third_ns`, `settle_back_ns` |
 | `supply` | .sp of the three ranges behind 1 nH and 0.2 Ω and on an ideal supply, in one run (alterparam and reset) | `s21_shift_db`, `step_shift_db`, `k_min`, `delta_max`, `dump_headroom_v` and each range's S21 |
 
@@ -501,7 +506,9 @@ and blocker desensitisation use M1's DC curve and the follower's shorted DC curv
 AC-coupled load, whose mean current is zero, so the sink current bounds the negative swing.
 
 The design values of Cin, Lg, Ls, Ld, Cout, the line loads and the chip's pad are the model's own
-inputs (`Design`). The pad enters as 85 fF across the source (its metal and its ESD pair at 1.2 V
+inputs (`Design`). The series loss of Lg, Ls and Ld has the temperature coefficient of `ind_q8`
+(3.0·10⁻³/K against 27 °C), and the bench sets `Design` to its corner's temperature, so the model's
+inductors are those of the transistor runs it is compared with. The pad enters as 85 fF across the source (its metal and its ESD pair at 1.2 V
 and 27 °C, 82 to 88 fF from −40 to 85 °C in an AC run of `benches/rfin_pad.sp`), with 30 fF more
 for Cin's bottom plate on `rfin` (29.9 fF in the extracted `lna_rf`). The whole-circuit runs of
 the bench place the same pad, so `model_agreement` compares like with like. Everything else comes
@@ -541,7 +548,7 @@ Each is a patch that `signoff run` applies to a copy of the project.
 | `tests/faults/ls_digits_swapped.patch` | Ls typed as 3.17 nH in `lna_top` | `model_agreement` |
 | `tests/faults/lg_digits_swapped.patch` | Lg typed as 2.5 nH in `lna_top` | `hg_s11` (not `model_agreement`, see `doc/failures.rst`) |
 | `tests/faults/rc_switch_tied_on.patch` | the switch at the top of Rc with its gate on vss, so it never opens | `pd_current` (103 µA at tt) |
-| `tests/faults/rd_pulldown_missing.patch` | the pull-down on rd left out | missed: `pd_current` reads 50 nA at tt (listed in `signoff/pending`) |
+| `tests/faults/rd_pulldown_missing.patch` | the pull-down on rd left out | `pd_gate` (M1's gate keeps its on-state charge after `en` falls); `pd_current` reads only 50 nA |
 | `tests/faults/vdd_riser_on_vss.patch` | the riser of the buffer's vdd bus joined to the vss track in the layout | LVS (`signoff/core.toml`) |
 | `tests/faults/cin_turned_over.patch` | Cin drawn turned over in `lna_rf`, its top plate on `rfin` | LVS (`signoff/rf.toml`) |
 
