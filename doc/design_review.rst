@@ -425,3 +425,71 @@ and gave DR-31, which was fixed as below.
        signoff's ``lef`` check in ``signoff/core.toml`` and
        ``signoff/rf.toml``, and ``make route-trial``, in which both
        blocks route with no violation.
+
+7. Findings on linearity over temperature and the power-down state
+==================================================================
+
+The plan's section on linearity at every corner, a defined power-down and
+reachable abstracts was read against the specification, the built
+circuits and the kit's resistor models before it was built, and gave
+DR-32 to DR-35 beside DR-31 above. They were fixed as below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - DR-32
+     - The pull-down on ``rd`` sets M1's gate at 0 V in power-down, but no
+       row held it. With it left out, ``pd_current`` read 50.0 nA
+       against 40.6 nA and passed, so the planted fault was a listed
+       miss and ``signoff/lna.toml`` could never be signed off.
+     - serious
+     - Own row ``pd_gate``: M1's gate (``v(xdut.gl)``) at most 50 mV at
+       the end of each power-down reading of ``powerdown``.
+     - ``pd_gate`` at four corners and at the five crossings
+       (``doc/crossings.rst``), and the fault ``rd_pulldown_missing``
+       judged on it (0.49 V at tt in ``signoff sim`` of the fault's
+       copy, against 3 µV without the fault).
+   * - DR-33
+     - ``ind_q8`` kept its 2.44 GHz loss at every temperature, so Q
+       stayed 8 at 85 °C and −40 °C, every hot figure was optimistic
+       and every cold one pessimistic.
+     - serious
+     - The loss has tc1 = 3.0·10⁻³/K (Q about 6.8 at 85 °C and 10 at
+       −40 °C), and the model's Lg, Ls and Ld follow it at the corner's
+       temperature (``Design.at_temperature``).
+     - Every row rerun (README section 3, each row's move at each
+       corner), ``tests/test_model.py`` (the loss's Q of 8, 10.0 and 6.8
+       at 27, −40 and 85 °C), and ``make crossings``.
+   * - DR-34
+     - Less nominal gain was to spend the margin of ``hg_s21`` at
+       ss_hot, but after DR-33 ``rf_hg_s21`` read 12.91 dB at ss_hot and
+       ``hg_s21`` 12.86 dB at ss_hot_fastrc, so the gain lever had no
+       headroom as planned.
+     - serious
+     - The lever's headroom is the lowest S21 of ``hg_s21`` at the
+       corners, ``rf_hg_s21`` at the corners and ``hg_s21`` at the
+       crossings, less 1 dB. It was taken only after the rsil Rp had
+       raised the hot figures, and it was 0.56 dB then.
+     - Each attempt ran ``signoff/rf.toml`` and ``sp_hg`` at all five
+       crossings (``doc/failures.rst``); ``hg_s21`` at ss_hot_fastrc
+       reads 13.10 dB and ``rf_hg_s21`` at ss_hot 13.38 dB after the
+       last.
+   * - DR-35
+     - After DR-33 the stretch read −13.18 dBm at ss_cold and
+       −10.24 dBm at ff_cold, and the plan's first two levers were
+       expected to leave ss_cold near −11.5 dBm.
+     - minor
+     - The follower's sink first (M5 at L = 1 µm), then the rsil Rp,
+       then the gain to spare, each recorded with the output IP3 and
+       the follower's current per corner, and the analysis for
+       ``out_of_reach`` written with them. The row is met at tt, ss_hot
+       and ff_cold and missed by 1.0 dB at ss_cold (−11.01 dBm), where
+       1.0 dB more would take about 0.7 mW beyond the power allowed.
+     - Three attempts in ``doc/failures.rst``, each with ``iip3_hg`` at
+       four corners, and ``hg_iip3_stretch`` in ``signoff/pending``.
