@@ -392,3 +392,13 @@ of the whole circuit, as each row says.
        feedback (a flipped-voltage follower) would hold M4's current
        against the load's, but it is a new output stage and was not
        tried.
+   * - The third range's model bench stopped at ff_cold
+     - With the inductors' Q of 10 at -40 C, the model's large-signal
+       sweep swung M1's gate by 0.86 V at ff_cold, past the 0.8 V of
+       the core's DC sweep, and ``model_vlg`` exited with "swing 0.861
+       is outside the swept curve" (``signoff run --only spec`` on the
+       commit of the coefficient), so ``vlg_model_agreement`` had no
+       value.
+     - The DC sweep of ``benches/model/core_dc.sp`` covers 1.2 V either
+       way. ``model_vlg`` at ff_cold then reads 0.16 dB
+       (``signoff sim``).
