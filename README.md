@@ -619,10 +619,12 @@ The RF block `lna_rf` is drawn by `layout/rf.py` in the same way and written by 
 bottom plate of its own, and a column on the right holds Ct (20.5 µm) with Rp and a substrate tie
 below it. Pads lie below the block, so `rfin` and `rfout` are the bottom plates at the bottom
 edge, and the core lies above it, where `gi`, `so` and `out` leave on TopMetal1 tabs of 6, 6 and
-4 µm from the top plates, which end in TopMetal2 pins 2.3 µm clear of the plates. Ct's bottom plate is joined to `vdd` through a 2 µm Metal5 strap, and
-Rp reaches Ct's top plate through a Metal2 pad and a via stack to TopMetal1, because its 0.3 µm
-head contact cannot hold a TopVia1. `vdd` and `vss` leave by the right edge on TopMetal2 pads over
-that strap and over the tie's bar. The block is 143.5 µm × 63.2 µm (9,069 µm², `lna_rf.area_um2`
+4 µm from the top plates, which end in TopMetal2 pins 2.3 µm clear of the plates. Rp is two
+upright rsil legs of 0.5 µm by 16.8 µm below Ct, joined at their feet on Metal1. The first leg
+reaches Ct's top plate through a Metal2 pad and a via stack to TopMetal1, because its head cannot
+hold a TopVia1, and the second reaches Ct's bottom plate on Metal5, which a 2 µm Metal5 strap
+joins to `vdd`. `vdd` and `vss` leave by the right edge on TopMetal2 pads over that strap and over
+the tie's bar. The block is 143.5 µm × 63.2 µm (9,069 µm², `lna_rf.area_um2`
 of `signoff/rf.toml`), and its extraction holds 103 fF of wiring capacitance, most of it the bottom plates of Cin and Cout on `rfin` (29.9 fF) and `rfout` (29.3
 fF). The plates of Cin and Cout, 4.2 µm apart, couple `gi` to `so` by 2.0 fF, which moved S21 by
 0.01 dB when it was left out of the extracted netlist (`sp_hg` of `signoff/rf.toml` at tt). The
@@ -641,7 +643,8 @@ catches it, because netgen does not swap the two plates of a cap_cmim.
 holds the block's outline as its size, each port as a PIN on the rectangles of metal under its
 label, and OBS over the whole outline on every routing layer from Metal1 to TopMetal2, but for a
 cut-out around each pin on the pin's own layer, the pin grown by that layer's routing pitch in the
-kit's technology LEF. On TopMetal1 and TopMetal2 a cut-out never opens a capacitor's plates (its
+kit's technology LEF, or by the kit's space beside a line of the pin's width where that is larger
+(0.6 µm beside the 58.9 µm plates of `rfin` and `rfout`). On TopMetal1 and TopMetal2 a cut-out never opens a capacitor's plates (its
 MIM and the Metal5 around it) unless the pin itself is drawn there. A chip's router thus reaches
 every pin and still crosses no plate, which matters most over the RF block, where a TopMetal2
 wire across Cin's top plate would couple into `gi`, ahead of M1's gate. The script fails when a

@@ -324,7 +324,9 @@ Model: bench model of `signoff run signoff/lna.toml, .ci/run on a clean clone of
 With `en` low, an NMOS switch opens the copy into the PMOS diode, every PMOS copy is held off,
 the gates of M1 and M5 and every cascode gate are held at 0 V, and the resistor that feeds vcas
 is switched off at its top, so M1 and M5 are each stacked under an off device and no DC current
-flows. The system turns the reference off with `en`. The off current of vdd and `iref` together
+flows. The pull-down on the replica's node holds M1's gate at 0 V through Rb, which the row
+`pd_gate` holds to 50 mV at the end of each reading below. The system turns the reference off
+with `en`. The off current of vdd and `iref` together
 is read by `powerdown` 4.12 to 5.12 µs after the supply ramp and after `en` falls from the on
 state, because the follower goes on charging Cout in weak inversion for about a microsecond. The
 larger of the two readings is the row `pd_current`.
@@ -437,17 +439,18 @@ The drawn core (`make layout-png`, from the GDS that `make gds` builds):
 Cin, Cout and the tank's Ct and Rp are drawn in the RF block `lna_rf`, which is placed beside the
 core with its bottom edge towards the pads and its top edge towards the core. The inductors are
 lumped and placed beside both blocks. The design is tuned for the values below, with every
-inductor at a Q of 8 at 2.44 GHz (series loss fixed at its 2.44 GHz value) and the line loads of
+inductor at a Q of 8 at 2.44 GHz and 27 °C (series loss fixed at its 2.44 GHz value, rising
+3.0·10⁻³/K with temperature, so Q is about 10 at −40 °C and 6.8 at 85 °C) and the line loads of
 `lna_top` (40 fF on `gi` and 30 fF on each of `g`, `src` and `out`).
 
 | Part | Value | Loss at 2.44 GHz | Device | Where |
 |---|---|---|---|---|
 | Cin | 5 pF | | cap_cmim 57.7 µm × 57.7 µm, bottom plate on `rfin` | `lna_rf` |
-| Lg | 5.2 nH | 9.96 Ω | lumped, outside the kit | beside the blocks |
-| Ls | 1.37 nH | 2.63 Ω | lumped, outside the kit | beside the blocks |
-| Ld | 4 nH | 7.66 Ω | lumped, outside the kit | beside the blocks |
+| Lg | 5.2 nH | 9.96 Ω at 27 °C | lumped, outside the kit | beside the blocks |
+| Ls | 1.37 nH | 2.63 Ω at 27 °C | lumped, outside the kit | beside the blocks |
+| Ld | 4 nH | 7.66 Ω at 27 °C | lumped, outside the kit | beside the blocks |
 | Ct (tank) | about 0.63 pF | | cap_cmim 20.5 µm × 20.5 µm, bottom plate on `vdd` | `lna_rf` |
-| Rp (tank) | about 0.55 kΩ | | rppd 2 µm × 4 µm | `lna_rf` |
+| Rp (tank) | 0.49 kΩ at 27 °C (0.39 kΩ at −40 °C, 0.58 kΩ at 85 °C) | | two rsil legs of 0.5 µm × 16.8 µm in series | `lna_rf` |
 | Cout | 5 pF | | cap_cmim 57.7 µm × 57.7 µm, bottom plate on `rfout` | `lna_rf` |
 
 A cap_cmim's bottom plate carries about 30 fF to the substrate in a 5 pF capacitor, so each one
@@ -592,7 +595,9 @@ given. The GDS and LEF files are built, never committed.
 Each LEF abstract gives the block's outline as its size and each port as a PIN on the metal under
 its label, and every pin touches the outline. Every routing layer from Metal1 to TopMetal2 is
 obstructed over the whole outline, except that each pin is cut out of the obstruction of its own
-layer, grown by one routing pitch of that layer (0.42 µm on Metal3 and Metal5, 4 µm on TopMetal2).
+layer, grown by one routing pitch of that layer (0.42 µm on Metal3 and Metal5, 4 µm on TopMetal2)
+or by the kit's space beside a line of the pin's width where that is larger (0.6 µm beside the
+58.9 µm plates of `rfin` and `rfout`).
 No other metal lies in a cut-out. On TopMetal1 and TopMetal2 the plates of every capacitor stay
 obstructed, so a router never crosses them. Over the RF block in particular, a TopMetal2 wire
 across Cin's top plate would couple into `gi`, ahead of M1's gate. The pins of both blocks are
@@ -608,7 +613,7 @@ listed below, with each pin's extent along its edge.
 | `lna_rf` | `rfin`, `rfout` | bottom | Metal5 | 58.9 |
 | `lna_rf` | `gi`, `so` | top | TopMetal2 | 6.0 |
 | `lna_rf` | `out` | top | TopMetal2 | 4.0 |
-| `lna_rf` | `vdd` | right | TopMetal2 | 4.3 |
+| `lna_rf` | `vdd` | right | TopMetal2 | 17.5 |
 | `lna_rf` | `vss` | right | TopMetal2 | 2.0 |
 
 The supply pins are held to the kit's current density for TopMetal2, 16 mA/µm for 11 years at
