@@ -140,114 +140,163 @@ specification and then the project's own rows of the modes, the third range and 
 figure comes from both drawn blocks extracted with their wiring capacitance, `lna_core` drawn by
 `layout/core.py` and `lna_rf` by `layout/rf.py`, inside the schematic's inductors and line loads,
 with the chip's pad of `benches/rfin_pad.sp` at `rfin`. They come from `signoff run
-signoff/lna.toml` as `.ci/run` ran it on a clean clone of commit 66bc688 on 2026-12-25, and were
-typed from that run's `spec/values.csv` by `lna/results.py`. The figure in brackets is the move
-from the schematic of the same circuits with the same pad (`signoff sim --schematic` of the same
-benches on the same commit, mismatch left out). The mismatch rows have no schematic figure, and
-neither have the model rows, because the model benches run on the extracted core only (their
-`.nodeset` lines name its nets, and ngspice stops at them on the schematic). The corners are tt
-(1.20 V, 27 °C), ss_hot (1.08 V, 85 °C), ss_cold (1.08 V, −40 °C) and ff_cold (1.32 V, −40 °C),
-with the passives at their matching corners. The mismatch rows hold 30 fixed-seed samples at tt.
-Every binding row and every own row is met at every corner, and the stretch row on the high-gain
-IIP3, which gates nothing, is missed at ss_cold. That run ended SIGNOFF OPEN, because the planted
-fault `rd_pulldown_missing` is a listed miss (section 9). The datasheet gives the same figures as
-minimum, typical and maximum, with the model's figures beside the transistors'.
+signoff/lna.toml` as `.ci/run` ran it on a clean clone of commit 53a7b40 on 2026-12-25, and were
+typed from that run's `spec/values.csv` by `lna/results.py`. The corners are tt (1.20 V, 27 °C),
+ss_hot (1.08 V, 85 °C), ss_cold (1.08 V, −40 °C) and ff_cold (1.32 V, −40 °C), with the passives
+at their matching corners, and the mismatch rows hold 30 fixed-seed samples at tt. The figure in
+brackets is the move from the run of commit d8ae73b, in which the inductors already had their
+temperature coefficient, so it is the move of the 1 µm sink, the rsil Rp and the pins at the
+outline together. Every binding row and every own row is met at every corner, and the run ended
+SIGNOFF PASS with all five planted faults caught on their rows. The stretch row on the high-gain
+IIP3, which gates nothing, is met at tt, ss_hot and ff_cold and missed at ss_cold (section 9).
+The datasheet gives the same figures as minimum, typical and maximum, with the model's figures
+beside the transistors'.
 
 | Row | Limit | Unit | tt | ss_hot | ss_cold | ff_cold | Netlist |
 |---|---|---|---|---|---|---|---|
-| hg_s21 | >= 12 | dB | 15.40 (+0.55) | 14.97 (+1.05) | 16.17 (+1.09) | 15.51 (+0.33) | extracted |
-| step_min | >= 8 | dB | 10.21 (+0.21) | 9.99 (+0.31) | 10.05 (+0.29) | 10.36 (+0.05) | extracted |
-| step_max | <= 12 | dB | 10.33 (+0.05) | 10.17 (+0.17) | 10.18 (+0.14) | 10.40 (-0.08) | extracted |
-| step_min_mismatch | >= 8 | dB | 10.09 (worst of 30) |  |  |  | extracted |
-| step_max_mismatch | <= 12 | dB | 10.45 (worst of 30) |  |  |  | extracted |
-| hg_nf | <= 5 | dB | 2.55 (-0.24) | 3.12 (-0.30) | 2.12 (-0.24) | 1.95 (-0.18) | extracted |
-| lg_iip3 | >= -8 | dBm | 1.66 (-0.35) | 1.03 (-0.53) | -1.87 (-0.50) | 1.69 (-0.22) | extracted |
-| hg_s11 | <= -7 | dB | -18.85 (+3.74) | -25.00 (-4.78) | -24.42 (-5.14) | -14.97 (+8.31) | extracted |
-| lg_s11 | <= -7 | dB | -15.70 (+8.69) | -19.53 (+6.80) | -19.61 (+3.60) | -13.07 (+5.73) | extracted |
-| hg_k | >= 1 |  | 21.08 (-1.26) | 24.54 (-2.34) | 24.17 (-4.44) | 18.39 (-1.13) | extracted |
+| hg_s21 | >= 12 | dB | 15.19 (-0.21) | 14.37 (+0.37) | 16.22 (-1.18) | 15.11 (-1.26) | extracted |
+| step_min | >= 8 | dB | 10.16 (-0.05) | 9.94 (-0.03) | 10.03 (-0.05) | 10.28 (-0.15) | extracted |
+| step_max | <= 12 | dB | 10.28 (-0.05) | 10.10 (-0.02) | 10.15 (-0.08) | 10.32 (-0.13) | extracted |
+| step_min_mismatch | >= 8 | dB | 10.00 (worst of 30) |  |  |  | extracted |
+| step_max_mismatch | <= 12 | dB | 10.39 (worst of 30) |  |  |  | extracted |
+| hg_nf | <= 5 | dB | 2.57 (+0.02) | 3.36 (-0.03) | 1.94 (+0.06) | 1.80 (+0.08) | extracted |
+| lg_iip3 | >= -8 | dBm | 2.72 (+1.06) | 1.90 (-0.18) | -0.96 (+2.14) | 3.29 (+2.50) | extracted |
+| hg_s11 | <= -7 | dB | -19.07 (-0.21) | -24.16 (-0.76) | -26.82 (+0.67) | -15.48 (-0.03) | extracted |
+| lg_s11 | <= -7 | dB | -15.83 (-0.14) | -19.08 (-0.22) | -20.87 (-0.17) | -13.52 (-0.10) | extracted |
+| hg_k | >= 1 |  | 21.68 (+0.60) | 26.20 (-2.95) | 23.63 (+4.39) | 20.91 (+5.67) | extracted |
 | hg_delta | <= 1 |  | 0.97 (-0.00) | 0.96 (-0.00) | 0.97 (-0.00) | 0.97 (-0.00) | extracted |
-| lg_k | >= 1 |  | 124.86 (-97.41) | 140.07 (-124.07) | 130.96 (-155.98) | 108.92 (-94.22) | extracted |
+| lg_k | >= 1 |  | 123.33 (-1.53) | 142.50 (-19.02) | 124.63 (+15.91) | 118.06 (+25.77) | extracted |
 | lg_delta | <= 1 |  | 0.97 (-0.00) | 0.96 (-0.00) | 0.97 (-0.00) | 0.97 (-0.00) | extracted |
-| power | <= 12 | mW | 7.53 (+0.00) |  |  |  | extracted |
-| function_tt | >= 12 | dB | 15.60 (+0.74) |  |  |  | extracted |
-| function | >= 12 | dB | 15.60 (+0.74) | 14.89 (+0.99) | 16.05 (+1.00) | 15.93 (+0.48) | extracted |
-| function_step_tt | >= 8 and <= 12 | dB | 10.16 (+0.15) |  |  |  | extracted |
-| function_step | >= 8 and <= 12 | dB | 10.16 (+0.15) | 9.91 (+0.28) | 9.92 (+0.24) | 10.30 (+0.00) | extracted |
-| model_agreement | <= 1 | dB | 0.18 | 0.20 | 0.15 | 0.17 | extracted |
-| hg_nf_stretch (stretch) | <= 3.5 | dB | 2.55 (-0.24) |  |  |  | extracted |
-| hg_iip3_stretch (stretch) | >= -10 | dBm | -9.56 (-0.51) | -9.67 (-0.86) | -11.83 (-0.75) | -9.28 (-0.11) | extracted |
+| power | <= 12 | mW | 7.44 (-0.09) |  |  |  | extracted |
+| function_tt | >= 12 | dB | 15.35 (-0.25) |  |  |  | extracted |
+| function | >= 12 | dB | 15.35 (-0.25) | 14.30 (+0.38) | 16.12 (-1.13) | 15.42 (-1.46) | extracted |
+| function_step_tt | >= 8 and <= 12 | dB | 10.13 (-0.04) |  |  |  | extracted |
+| function_step | >= 8 and <= 12 | dB | 10.13 (-0.04) | 9.86 (-0.04) | 9.91 (+0.00) | 10.24 (-0.12) | extracted |
+| model_agreement | <= 1 | dB | 0.17 (-0.00) | 0.20 (+0.03) | 0.15 (-0.04) | 0.15 (-0.04) | extracted |
+| hg_nf_stretch (stretch) | <= 3.5 | dB | 2.57 (+0.02) |  |  |  | extracted |
+| hg_iip3_stretch (stretch) | >= -10 | dBm | -8.69 (+0.87) | -8.82 (-0.16) | -11.01 (+2.17) | -8.05 (+2.19) | extracted |
 
-Run: `signoff run signoff/lna.toml (.ci/run, clean clone of 66bc688)`; values typed by `lna/results.py` from its `spec/values.csv`.
-In brackets: the move from the schematic run of the same benches.
+Run: `signoff run signoff/lna.toml (.ci/run, clean clone of 53a7b40)`; values typed by `lna/results.py` from its `spec/values.csv`.
+In brackets: the move from the run of commit d8ae73b, with the inductors over temperature and before the sink, Rp and pins (signoff run --only spec).
 
 | Row | Limit | Unit | tt | ss_hot | ss_cold | ff_cold | Netlist |
 |---|---|---|---|---|---|---|---|
 | wake_time | <= 1000 | ns | 225.41 (+0.00) | 266.39 (+0.00) | 276.64 (+0.00) | 184.43 (+0.00) | extracted |
-| mode_x_min | >= 0.2 | V | 0.44 (-0.01) | 0.32 (-0.00) | 0.28 (-0.00) | 0.55 (-0.01) | extracted |
-| vlg_model_agreement | <= 1 | dB | 0.20 | 0.21 | 0.21 | 0.13 | extracted |
-| vlg_iip3 | >= -8 | dBm | 5.07 (-0.70) | 6.17 (-0.68) | 10.94 (-2.45) | 5.99 (-0.65) | extracted |
-| vlg_step_min_mismatch | >= 8 | dB | 9.34 (worst of 30) |  |  |  | extracted |
-| vlg_step_max_mismatch | <= 12 | dB | 9.98 (worst of 30) |  |  |  | extracted |
-| pd_current | <= 1 | uA | 0.04 (-0.00) | 0.05 (-0.00) | 0.03 (-0.00) | 0.03 (-0.00) | extracted |
-| iref_max | <= 1.32 | V | 0.59 (-0.00) | 0.66 (-0.00) | 0.60 (-0.00) | 0.52 (-0.00) | extracted |
-| supply_s21_shift | <= 0.3 | dB | 0.08 (+0.01) | 0.04 (-0.00) | 0.05 (-0.00) | 0.14 (+0.01) | extracted |
-| supply_step_shift | <= 0.3 | dB | 0.02 (-0.00) | 0.02 (-0.01) | 0.01 (-0.01) | 0.02 (-0.01) | extracted |
-| supply_k | >= 1 |  | 20.35 (-4.23) | 23.05 (-6.13) | 23.44 (-8.05) | 18.92 (-3.43) | extracted |
+| mode_x_min | >= 0.2 | V | 0.44 (-0.00) | 0.32 (-0.00) | 0.27 (-0.00) | 0.55 (-0.00) | extracted |
+| vlg_model_agreement | <= 1 | dB | 0.22 | 0.22 | 0.23 | 0.16 | extracted |
+| vlg_iip3 | >= -8 | dBm | 4.91 (-0.16) | 6.47 (+0.10) | 8.62 (-1.93) | 5.19 (-0.41) | extracted |
+| vlg_step_min_mismatch | >= 8 | dB | 9.21 (worst of 30) |  |  |  | extracted |
+| vlg_step_max_mismatch | <= 12 | dB | 9.81 (worst of 30) |  |  |  | extracted |
+| pd_current | <= 1 | uA | 0.04 (+0.00) | 0.05 (+0.00) | 0.03 (+0.00) | 0.03 (+0.00) | extracted |
+| pd_gate | <= 0.05 | V | 0.00 (+0.00) | 0.00 (+0.00) | 0.00 (+0.00) | 0.00 (-0.00) | extracted |
+| iref_max | <= 1.32 | V | 0.59 (+0.00) | 0.66 (+0.00) | 0.60 (+0.00) | 0.52 (+0.00) | extracted |
+| supply_s21_shift | <= 0.3 | dB | 0.09 (+0.01) | 0.03 (+0.00) | 0.03 (-0.04) | 0.15 (+0.01) | extracted |
+| supply_step_shift | <= 0.3 | dB | 0.02 (-0.00) | 0.01 (+0.00) | 0.01 (-0.00) | 0.02 (-0.01) | extracted |
+| supply_k | >= 1 |  | 18.55 (-1.80) | 21.43 (-1.77) | 21.11 (-0.69) | 17.17 (-0.10) | extracted |
 | supply_delta | <= 1 |  | 0.97 (-0.00) | 0.96 (-0.00) | 0.97 (-0.00) | 0.97 (-0.00) | extracted |
 | supply_dump_headroom | >= 0.35 | V | 0.48 (+0.00) | 0.49 (+0.00) | 0.54 (+0.00) | 0.48 (+0.00) | extracted |
-| vlg_step_min | >= 8 | dB | 9.49 (-0.05) | 9.52 (-0.03) | 9.66 (-0.02) | 9.58 (-0.07) | extracted |
-| vlg_step_max | <= 12 | dB | 9.59 (-0.08) | 9.55 (-0.06) | 9.68 (-0.05) | 9.69 (-0.09) | extracted |
-| vlg_s11 | <= -7 | dB | -15.39 (+8.21) | -19.04 (+8.37) | -19.13 (+4.60) | -12.87 (+5.54) | extracted |
-| vlg_k | >= 1 |  | 468.56 (-1674.76) | 536.62 (-2028.48) | 489.04 (-2451.94) | 421.49 (-1589.18) | extracted |
+| vlg_step_min | >= 8 | dB | 9.50 (+0.01) | 9.54 (-0.04) | 9.67 (+0.07) | 9.61 (+0.07) | extracted |
+| vlg_step_max | <= 12 | dB | 9.58 (-0.00) | 9.56 (-0.04) | 9.68 (+0.06) | 9.70 (+0.02) | extracted |
+| vlg_s11 | <= -7 | dB | -15.51 (-0.11) | -18.60 (-0.16) | -20.30 (-0.18) | -13.31 (-0.09) | extracted |
+| vlg_k | >= 1 |  | 455.55 (-13.01) | 533.04 (-84.15) | 459.03 (+53.67) | 444.76 (+88.85) | extracted |
 | vlg_delta | <= 1 |  | 0.97 (-0.00) | 0.96 (-0.00) | 0.97 (-0.00) | 0.97 (-0.00) | extracted |
 
-Run: `signoff run signoff/lna.toml (.ci/run, clean clone of 66bc688)`; values typed by `lna/results.py` from its `spec/values.csv`.
-In brackets: the move from the schematic run of the same benches.
+Run: `signoff run signoff/lna.toml (.ci/run, clean clone of 53a7b40)`; values typed by `lna/results.py` from its `spec/values.csv`.
+In brackets: the move from the run of commit d8ae73b, with the inductors over temperature and before the sink, Rp and pins (signoff run --only spec).
 
-Against the CI run of commit 52102d6, in which the core alone was extracted and no pad stood at
-`rfin`, the pad and the extracted RF block lowered S21 by 0.06 to 0.09 dB and the step by 0.03 to
-0.04 dB, and raised the high-gain noise figure by 0.02 dB or less. S11 moved by −0.3 to +5.1 dB,
-and its worst figure is −12.87 dB (third range, ff_cold) against the limit of −7 dB, so Lg was
-swept on the extracted pair to see what a retune would give (below). Lg, Ct and Rp had been
-retuned on the extracted core before, so the schematic sits off its match, which is most of the
-move in S11. The extraction gives 2134 fF of wiring in the core and 100 fF in the RF block (the
-figures `lna_core.wiring_fF` of `signoff/core.toml` and `lna_rf.wiring_fF` of `signoff/rf.toml`).
-The high-gain noise figure is 2.55 dB extracted and 2.79 dB on the schematic at tt (`noise_hg`).
-|Δ| is highest at 0.1 GHz, where Cin and Cout reflect nearly all of the signal. S21 at ss_hot,
-where it has the least margin, keeps 2.97 dB above its limit. The stretch row on the high-gain
-IIP3 is missed at ss_cold (−11.83 dBm), because the buffer at 3.5 mA sets it. It gates nothing and
-is listed in `signoff/pending`. The third range's IIP3 at ss_cold (10.94 dBm) sits 2.5 dB below
-the schematic's, because its IM3 products are weak there, so a small change of the circuit moves
-it far. The off current is 29 to 52 nA at the four corners, and 0.56 µA at the worst leakage (ff,
-1.32 V, 85 °C) in `doc/crossings.rst`.
+`vlg_model_agreement` has no bracket, because the model bench of the third range stopped at
+ff_cold on commit d8ae73b (`doc/failures.rst`). The gain falls 1.2 to 1.3 dB at the cold corners
+and rises 0.4 dB at ss_hot, which is the rsil Rp's flatter tank less the gain spent on the IIP3.
+The sink at L = 1 µm lifts both IIP3 rows at tt and at the cold corners, the low-gain one by 1.1
+to 2.5 dB, and it lowers the supply power at tt from 7.53 to 7.44 mW. S21 keeps at least 1 dB
+over its limit everywhere it is judged: its lowest figures are 14.37 dB for `hg_s21` (ss_hot),
+13.38 dB for `rf_hg_s21` (ss_hot) and 13.10 dB for `hg_s21` at the crossing ss_hot_fastrc
+(`doc/crossings.rst`). The off current is 29 to 53 nA at the four corners, and M1's gate sits
+within 4 µV of vss at the end of every power-down reading (`pd_gate`).
 
-Lg was raised on a copy of the same commit, and `sp_hg`, `sp_lg`, `sp_vlg` and `noise_hg` were
-run at the four corners by `signoff sim` on 2026-12-25 with both blocks extracted and the pad at
-`rfin`. The worst figures over the corners are given below, the first line from the CI run.
-
-| Lg (nH) | S11, high gain (dB) | S11, low gain (dB) | S11, third range (dB) | NF at tt (dB) | NF at ss_hot (dB) | S21 at ss_hot (dB) |
-|---|---|---|---|---|---|---|
-| 5.2 (kept) | −14.97 | −13.07 | −12.87 | 2.55 | 3.12 | 14.97 |
-| 5.6 | −17.65 | −14.93 | −14.65 | 2.61 | 3.20 | 14.89 |
-| 6.0 | −17.30 | −16.81 | −16.43 | 2.69 | 3.30 | 14.78 |
-
-A larger Lg brings the match back below −14 dB, but its series loss at a Q of 8 sits ahead of M1,
-so every 0.4 nH adds 0.06 to 0.1 dB of noise figure and takes about 0.1 dB of S21. Lg is kept at
-5.2 nH, because the noise figure sets the sensitivity and S11 keeps 5.9 dB of margin. Cin moves
-S11 by 0.7 dB or less when it is 10 % off (datasheet, section 7.1), and S21 moved by 0.09 dB or
-less, so neither Cin nor Ct was retuned.
-
-`signoff run signoff/core.toml` of the same CI run holds the core alone: DRC finds no violation,
-LVS matches, signoff's `lef` check passes on its abstract, and `core_hg_s21` is met at all four
-corners (15.06 dB at ss_hot). `signoff run signoff/rf.toml` holds the RF block alone in the same
-way, with the core on its schematic, and its locked row `rf_hg_s21` reads the figures below. Both
-verdicts are SIGNOFF PASS, and the planted slip of each (section 7) is caught by its LVS.
+The inductors' series loss follows temperature at 3.0·10⁻³/K, so Q is 8 at 27 °C, about 10 at
+−40 °C and 6.8 at 85 °C. Every row was first rerun with that change alone, and its move from the
+same run with Q fixed at 8 is given below. The hot corner loses about 1 dB of S21 and gains as
+much of IIP3, and the cold corners the reverse, while tt does not move.
 
 | Row | Limit | Unit | tt | ss_hot | ss_cold | ff_cold | Netlist |
 |---|---|---|---|---|---|---|---|
-| rf_hg_s21 | >= 12 | dB | 14.82 | 13.84 | 15.00 | 15.16 | `lna_rf` extracted, the core on its schematic |
+| hg_s21 | >= 12 | dB | 15.40 (+0.00) | 14.00 (-0.97) | 17.40 (+1.23) | 16.38 (+0.87) | extracted |
+| step_min | >= 8 | dB | 10.21 (+0.00) | 9.97 (-0.02) | 10.08 (+0.03) | 10.43 (+0.07) | extracted |
+| step_max | <= 12 | dB | 10.33 (+0.00) | 10.12 (-0.04) | 10.23 (+0.05) | 10.46 (+0.06) | extracted |
+| step_min_mismatch | >= 8 | dB | 10.09 (worst of 30) |  |  |  | extracted |
+| step_max_mismatch | <= 12 | dB | 10.45 (worst of 30) |  |  |  | extracted |
+| hg_nf | <= 5 | dB | 2.55 (+0.00) | 3.39 (+0.27) | 1.88 (-0.24) | 1.72 (-0.22) | extracted |
+| lg_iip3 | >= -8 | dBm | 1.66 (+0.00) | 2.08 (+1.05) | -3.10 (-1.23) | 0.79 (-0.90) | extracted |
+| hg_s11 | <= -7 | dB | -18.85 (+0.00) | -23.39 (+1.60) | -27.49 (-3.07) | -15.45 (-0.48) | extracted |
+| lg_s11 | <= -7 | dB | -15.70 (+0.00) | -18.86 (+0.66) | -20.70 (-1.09) | -13.42 (-0.35) | extracted |
+| hg_k | >= 1 |  | 21.08 (+0.00) | 29.15 (+4.61) | 19.25 (-4.92) | 15.24 (-3.15) | extracted |
+| hg_delta | <= 1 |  | 0.97 (+0.00) | 0.96 (-0.00) | 0.97 (+0.00) | 0.97 (+0.00) | extracted |
+| lg_k | >= 1 |  | 124.86 (+0.00) | 161.52 (+21.45) | 108.72 (-22.24) | 92.29 (-16.63) | extracted |
+| lg_delta | <= 1 |  | 0.97 (+0.00) | 0.96 (-0.00) | 0.97 (+0.00) | 0.97 (+0.00) | extracted |
+| power | <= 12 | mW | 7.53 (+0.00) |  |  |  | extracted |
+| function_tt | >= 12 | dB | 15.60 (+0.00) |  |  |  | extracted |
+| function | >= 12 | dB | 15.60 (+0.00) | 13.92 (-0.97) | 17.26 (+1.21) | 16.88 (+0.95) | extracted |
+| function_step_tt | >= 8 and <= 12 | dB | 10.16 (+0.00) |  |  |  | extracted |
+| function_step | >= 8 and <= 12 | dB | 10.16 (+0.00) | 9.89 (-0.01) | 9.91 (-0.01) | 10.36 (+0.06) | extracted |
+| model_agreement | <= 1 | dB | 0.18 (+0.00) | 0.17 (-0.03) | 0.19 (+0.04) | 0.18 (+0.01) | extracted |
+| hg_nf_stretch (stretch) | <= 3.5 | dB | 2.55 (+0.00) |  |  |  | extracted |
+| hg_iip3_stretch (stretch) | >= -10 | dBm | -9.56 (+0.00) | -8.66 (+1.01) | -13.18 (-1.35) | -10.24 (-0.97) | extracted |
 
-Run: `signoff run signoff/rf.toml` (.ci/run, clean clone of 66bc688), from its `spec/values.csv`.
+Run: `signoff run signoff/lna.toml --only spec on commit d8ae73b`; values typed by `lna/results.py` from its `spec/values.csv`.
+In brackets: the move from the same run on commit 66bc688, with Q fixed at 8.
+
+| Row | Limit | Unit | tt | ss_hot | ss_cold | ff_cold | Netlist |
+|---|---|---|---|---|---|---|---|
+| wake_time | <= 1000 | ns | 225.41 (+0.00) | 266.39 (+0.00) | 276.64 (+0.00) | 184.43 (+0.00) | extracted |
+| mode_x_min | >= 0.2 | V | 0.44 (+0.00) | 0.32 (+0.00) | 0.27 (-0.00) | 0.55 (-0.00) | extracted |
+| vlg_model_agreement | <= 1 | dB | not run | not run | not run | not run | |
+| vlg_iip3 | >= -8 | dBm | 5.07 (+0.00) | 6.37 (+0.20) | 10.56 (-0.38) | 5.59 (-0.40) | extracted |
+| vlg_step_min_mismatch | >= 8 | dB | 9.34 (worst of 30) |  |  |  | extracted |
+| vlg_step_max_mismatch | <= 12 | dB | 9.98 (worst of 30) |  |  |  | extracted |
+| pd_current | <= 1 | uA | 0.04 (+0.00) | 0.05 (-0.00) | 0.03 (-0.00) | 0.03 (-0.00) | extracted |
+| pd_gate | <= 0.05 | V | 0.00 | 0.00 | 0.00 | 0.00 | extracted |
+| iref_max | <= 1.32 | V | 0.59 (+0.00) | 0.66 (-0.00) | 0.60 (-0.00) | 0.52 (-0.00) | extracted |
+| supply_s21_shift | <= 0.3 | dB | 0.08 (+0.00) | 0.03 (-0.01) | 0.07 (+0.02) | 0.14 (+0.01) | extracted |
+| supply_step_shift | <= 0.3 | dB | 0.02 (+0.00) | 0.01 (-0.00) | 0.02 (+0.00) | 0.02 (+0.00) | extracted |
+| supply_k | >= 1 |  | 20.35 (+0.00) | 23.21 (+0.16) | 21.79 (-1.65) | 17.27 (-1.66) | extracted |
+| supply_delta | <= 1 |  | 0.97 (+0.00) | 0.96 (-0.00) | 0.97 (+0.00) | 0.97 (+0.00) | extracted |
+| supply_dump_headroom | >= 0.35 | V | 0.48 (+0.00) | 0.49 (+0.00) | 0.54 (-0.00) | 0.48 (-0.00) | extracted |
+| vlg_step_min | >= 8 | dB | 9.49 (+0.00) | 9.58 (+0.05) | 9.60 (-0.06) | 9.54 (-0.04) | extracted |
+| vlg_step_max | <= 12 | dB | 9.59 (+0.00) | 9.60 (+0.05) | 9.62 (-0.06) | 9.68 (-0.01) | extracted |
+| vlg_s11 | <= -7 | dB | -15.39 (+0.00) | -18.44 (+0.60) | -20.12 (-1.00) | -13.22 (-0.35) | extracted |
+| vlg_k | >= 1 |  | 468.56 (+0.00) | 617.19 (+80.57) | 405.36 (-83.68) | 355.91 (-65.58) | extracted |
+| vlg_delta | <= 1 |  | 0.97 (+0.00) | 0.96 (-0.00) | 0.97 (+0.00) | 0.97 (+0.00) | extracted |
+
+Run: `signoff run signoff/lna.toml --only spec on commit d8ae73b`; values typed by `lna/results.py` from its `spec/values.csv`.
+In brackets: the move from the same run on commit 66bc688, with Q fixed at 8.
+
+The third range's model bench gave no figure at ff_cold in that run, because the Q of 10 swung M1's
+gate beyond the core's DC sweep. The sweep now covers 1.2 V either way.
+
+The figure of merit of the specification, FoM = |S21|·IIP3/((F − 1)·PDC) with S21 as a voltage
+ratio at 2.44 GHz, IIP3 in mW and PDC in mW, is given below at tt for the high-gain range, before
+and after this work. The inputs are `s21_2g44_db` of `sp_hg`, `iip3_hg`, `noise_hg` and
+`power_mw` of `tran`, before from `signoff run --only spec` on commit 66bc688 and after from the
+CI run above.
+
+| Run | S21 at 2.44 GHz | IIP3 | F − 1 | PDC | FoM |
+|---|---|---|---|---|---|
+| 66bc688 | 15.67 dB (6.07) | −9.56 dBm (0.111 mW) | 0.798 (2.55 dB) | 7.53 mW | 0.112 |
+| 53a7b40 | 15.42 dB (5.90) | −8.69 dBm (0.135 mW) | 0.807 (2.57 dB) | 7.44 mW | 0.133 |
+
+`signoff run signoff/core.toml` of the same CI run holds the core alone: DRC finds no violation,
+LVS matches, signoff's `lef` check passes on its abstract, and `core_hg_s21` reads 15.23, 14.46,
+16.31 and 15.14 dB at tt, ss_hot, ss_cold and ff_cold. `signoff run signoff/rf.toml` holds the RF
+block alone in the same way, with the core on its schematic, and its locked row `rf_hg_s21` reads
+the figures below. Both verdicts are SIGNOFF PASS, and the planted slip of each (section 7) is
+caught by its LVS.
+
+| Row | Limit | Unit | tt | ss_hot | ss_cold | ff_cold | Netlist |
+|---|---|---|---|---|---|---|---|
+| rf_hg_s21 | >= 12 | dB | 14.62 | 13.38 | 15.24 | 14.71 | `lna_rf` extracted, the core on its schematic |
+
+Run: `signoff run signoff/rf.toml` (.ci/run, clean clone of 53a7b40), from its `spec/values.csv`.
 
 The transient testbench `tran` of the same run also prints the currents and the headroom after
 the range switch. M1's current is read in Ls. The buffer has no supply node of its own inside the
@@ -255,15 +304,15 @@ IP, so its current is printed together with the bias.
 
 | Figure (tran, both blocks extracted) | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| M1 current, high gain (mA) | 2.49 | 2.28 | 2.20 | 2.73 |
-| M1 current, low gain (mA) | 2.49 | 2.29 | 2.21 | 2.73 |
-| shift of M1's current, `core_shift_pct` (%) | +0.03 | +0.46 | +0.71 | −0.05 |
-| x, high gain (V) | 0.590 | 0.464 | 0.412 | 0.710 |
-| x, low gain (V) | 0.586 | 0.460 | 0.409 | 0.708 |
-| buffer and bias, high gain (mA) | 3.78 | 3.45 | 3.37 | 4.13 |
-| supply power, higher range (mW) | 7.53 | 6.21 | 6.04 | 9.07 |
+| M1 current, high gain (mA) | 2.49 | 2.24 | 2.24 | 2.79 |
+| M1 current, low gain (mA) | 2.49 | 2.25 | 2.26 | 2.79 |
+| shift of M1's current, `core_shift_pct` (%) | +0.01 | +0.47 | +0.70 | −0.09 |
+| x, high gain (V) | 0.590 | 0.465 | 0.411 | 0.709 |
+| x, low gain (V) | 0.586 | 0.461 | 0.408 | 0.706 |
+| buffer and bias, high gain (mA) | 3.70 | 3.42 | 3.40 | 4.00 |
+| supply power, higher range (mW) | 7.44 | 6.14 | 6.11 | 8.97 |
 | lowest vcas after the switch (V) | 1.199 | 1.079 | 1.079 | 1.319 |
-| lowest x after the switch (V) | 0.444 | 0.324 | 0.282 | 0.559 |
+| lowest x after the switch (V) | 0.444 | 0.326 | 0.281 | 0.556 |
 
 The modes' benches of the same run print the figures below. The off current is the larger of the
 readings after the ramp and after `en` falls, each averaged over 4.12 to 5.12 µs after the
@@ -272,25 +321,31 @@ high-gain current. S21 is the lowest across the band.
 
 | Figure (both blocks extracted) | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| off current after the ramp (nA, `powerdown`) | 40.3 | 51.9 | 28.3 | 31.1 |
-| off current after `en` falls (nA, `powerdown`) | 40.6 | 49.4 | 28.8 | 32.4 |
-| on current of vdd and iref (mA, `powerdown`) | 6.31 | 5.78 | 5.62 | 6.90 |
+| off current after the ramp (nA, `powerdown`) | 40.6 | 52.6 | 28.4 | 31.1 |
+| off current after `en` falls (nA, `powerdown`) | 40.6 | 49.5 | 28.8 | 32.5 |
+| M1's gate at the end of the readings, larger magnitude (µV, `powerdown`) | 3.4 | 3.9 | 0.9 | 2.9 |
+| on current of vdd and iref (mA, `powerdown`) | 6.23 | 5.71 | 5.69 | 6.83 |
 | wake time to within 0.5 dB (ns, `wake`) | 225 | 266 | 277 | 184 |
-| settling, high gain to the third range (ns, `wake`) | 182 | 217 | 223 | 153 |
+| settling, high gain to the third range (ns, `wake`) | 182 | 216 | 223 | 152 |
 | settling, third range to high gain (ns, `wake`) | 155 | 196 | 194 | 120 |
-| S21, high gain, on an ideal supply and behind the line (dB, `supply`) | 15.40, 15.35 | 14.97, 15.00 | 16.17, 16.22 | 15.51, 15.40 |
-| S21, low gain, on an ideal supply and behind the line (dB, `supply`) | 5.07, 5.00 | 4.91, 4.89 | 6.08, 6.08 | 5.11, 4.99 |
-| S21, third range, on an ideal supply and behind the line (dB, `supply`) | −4.52, −4.60 | −4.64, −4.66 | −3.60, −3.61 | −4.58, −4.71 |
+| S21, high gain, on an ideal supply and behind the line (dB, `supply`) | 15.19, 15.14 | 14.37, 14.39 | 16.22, 16.25 | 15.11, 14.99 |
+| S21, low gain, on an ideal supply and behind the line (dB, `supply`) | 4.91, 4.84 | 4.42, 4.39 | 6.19, 6.18 | 4.79, 4.65 |
+| S21, third range, on an ideal supply and behind the line (dB, `supply`) | −4.67, −4.76 | −5.14, −5.17 | −3.49, −3.51 | −4.91, −5.06 |
 
 The S-parameters of the three ranges at the four corners, from the same run, are drawn below.
 
 ![S21 and S11](doc/s_parameters.png)
 
-The supply before the reference (`make powerup`, `tran_vdd_first` at tt) is recorded in
-section 4, and the crossings of the ranges are in `doc/crossings.rst`. The highest input, at which
-M1's peak gate voltage reaches 1.32 V, is +1.6 dBm in high gain, +2.9 dBm in low gain and
-+2.5 dBm in the third range, each set at ff_cold (`make highest` on commit 66bc688, both blocks
-extracted with the pad, `doc/highest.rst`).
+Two records outside CI were made on earlier circuits and not rerun. On commit 66bc688, with Q fixed
+at 8, a sweep of Lg (5.2, 5.6 and 6.0 nH) showed that a larger Lg brings S11 below −14 dB in every
+range but adds 0.06 to 0.1 dB of noise figure for every 0.4 nH, so Lg stays at 5.2 nH; S11 now
+keeps 6.3 dB of margin (−13.31 dB, third range, ff_cold). The highest input, at which M1's peak
+gate voltage reaches 1.32 V, was +1.6 dBm in high gain, +2.9 dBm in low gain and +2.5 dBm in the
+third range, each set at ff_cold (`make highest` on commit 66bc688, `doc/highest.rst`). The
+input network has not changed since, but the higher Q of Lg at −40 °C swings the gate a little
+more, so these levels are optimistic by an amount that was not measured. The supply before the
+reference (`make powerup`) is recorded in section 4, and the crossings of the ranges are in
+`doc/crossings.rst`.
 
 ## 4. Set-up and commands
 
@@ -323,37 +378,36 @@ high-gain transducer gain, a 10.16 dB step and 7.53 mW, against 15.60 dB, 10.16 
 with the reference first (`tran` of section 3). M1 reads 2.484 mA at 480 ns against 2.490 mA,
 because its gate starts to charge only when the reference turns on.
 
-`.ci/run` prints its own wall time as its last line. On 2026-12-25 it took 845 s on a clean
-clone of commit 66bc688, with both blocks drawn and extracted and the pad in every testbench, an
-empty HOME and `../shared` beside it, on an 8-core machine on which no other job was started
-during the run. The parts are tabled below against the CI budget of 1200 s. The first row is
-read from the file times of the clone (the venv, the GDS and the sign-off logs), and the others
-from the times that `signoff run` prints. The three configurations start side by side, so
-`signoff/core.toml` and `signoff/rf.toml` add no time of their own.
+`.ci/run` prints its own wall time as its last line. On 2026-12-25 it took 842 s on a clean
+clone of commit 53a7b40, with both blocks drawn and extracted, the pad in every testbench, an
+empty HOME and `../shared` beside it, on an 8-core machine on which no other job ran during the
+run but two renderings of the layout pictures of a few seconds each. The parts are tabled below
+against the CI budget of 1200 s. The first row is read from the file times of the clone (the
+venv, the GDS and the sign-off logs), and the others from the times that `signoff run` prints.
+The three configurations start side by side, so `signoff/core.toml` and `signoff/rf.toml` add
+no time of their own.
 
 | Part | Measured (s) | Budget (s) |
 |---|---|---|
-| set-up, unit tests, `make gds`, `make rules` | 34 | 90 |
-| spec of `signoff/lna.toml` | 603 | 700 |
-| faults of `signoff/lna.toml` | 206 | 300 |
-| `signoff/core.toml` and `signoff/rf.toml`, beside `lna.toml` | 31 and 29 | 100 |
-| the whole of `.ci/run` | 845 | 1200 |
+| set-up, unit tests, `make gds`, `make rules` | 37 | 90 |
+| spec of `signoff/lna.toml` | 510 | 700 |
+| faults of `signoff/lna.toml` | 295 | 300 |
+| `signoff/core.toml` and `signoff/rf.toml`, beside `lna.toml` | 28 and 24 | 100 |
+| the whole of `.ci/run` | 842 | 1200 |
 
-A second clean-clone run, of commit 378c8d1 (a comment in `ip/lna_top.sp`, the same lines in the
-two fault patches that hold it as context, and documents changed since 66bc688), took 936 s (spec
-650 s, faults 242 s) with one or two ngspice runs of `make highest` beside it, and gave the same
-values to the last digit in all three configurations. A third, of commit d4e244a (the shared
-reader of printed figures in `lna/measure.py` and documents), took 850 s on idle cores with the
-same values. The clean-clone run of commit 52102d6 on 2026-12-24, with the core alone drawn and no
-pad, took 724 s (spec 501 s, faults 191 s) on idle cores, and a second run of commit b80bb8a took
-817 s with the same values, so the times of one run can differ by about 10 % on these shared
-machines.
+An earlier clean-clone run of commit 885ab4d, the same circuits with the model's DC sweep at
+0.8 V, took about the same time (spec 587 s, faults 294 s) and failed on `vlg_model_agreement`
+at ff_cold (`doc/failures.rst`). The clean-clone runs of commit 66bc688 took 845 to 936 s (spec
+603 to 650 s, faults 206 to 242 s), so the times of one run can differ by about 10 % on these
+shared machines.
 
-The spec is bound by `wake`, whose runs took 384 to 415 s each. Sign-off starts the runs in the
-order of the rows, the locked rows first, so the own rows are ordered longest bench first, and
-the runs of `wake` started 175 to 184 s into the spec and ended 560 to 597 s into it. The faults
-are bound by the Ls fault (203 s), which reruns the model bench at four corners; each corner
-takes about a minute with its block runs three at a time.
+The faults are bound by the Ls fault, whose copy reruns the model bench at four corners with
+its block runs three at a time beside the other faults' runs. It took 292 s in the run above,
+against 203 s on commit 66bc688, and its corners took 75 to 151 s each against 92 to 109 s for
+the same bench in the spec, where fewer runs compete for the cores. None of its runs needed gmin
+stepping. The faults therefore keep only 5 s of their budget, while the whole of CI keeps 358 s.
+The spec is bound by `wake`, whose runs started first among the own rows and took 384 to 415 s
+on commit 66bc688.
 
 ## 5. Sizing by gm/ID
 
@@ -629,7 +683,7 @@ of `signoff/rf.toml`), and its extraction holds 103 fF of wiring capacitance, mo
 fF). The plates of Cin and Cout, 4.2 µm apart, couple `gi` to `so` by 2.0 fF, which moved S21 by
 0.01 dB when it was left out of the extracted netlist (`sp_hg` of `signoff/rf.toml` at tt). The
 two blocks together take 144,052 µm². `make rules` runs on both GDS files: `lna_rf` has no N+ area
-and keeps 1.06 µm of margin beside its wide Metal5 lines.
+and keeps 0.36 µm of margin beside its wide Metal5 lines.
 
 ![lna_rf layout](doc/layout_rf.png)
 
@@ -664,16 +718,19 @@ inner pins and, where congestion is allowed, with no access point for `en`.
 
 ## 9. Open items
 
-`signoff/pending` lists what is not met or not built, and CI prints it. It holds three rows. The
-stretch row `hg_iip3_stretch` is missed at ss_cold (−11.83 dBm against −10 dBm), where the
-buffer's 3.5 mA sets it, and gates nothing. The planted fault `rd_pulldown_missing` is missed:
-with every cascode gate held low in power-down, a charged gate of M1 finds no drain path, and the
-off current rises only from 40.6 to 50.0 nA at tt. It is kept as a listed miss, so `signoff run
-signoff/lna.toml` ends SIGNOFF OPEN, and the fault `rc_switch_tied_on` is caught in its place.
-`rx_extracted` is a tool row: signoff does not rename a probe two levels into the extracted core,
-so the replica node is read from operating points of the schematic. Every row of the
-specification and every row of the project's own is met at every corner, and every own row that
-the crossings' benches judge is met at the five crossings (`doc/crossings.rst`).
+`signoff/pending` lists what is not met or not built, and CI prints it. It holds two rows. The
+stretch row `hg_iip3_stretch` gates nothing and is met at tt, ss_hot and ff_cold (−8.69, −8.82 and
+−8.05 dBm) but missed at ss_cold (−11.01 dBm against −10 dBm). Three attempts, each recorded in
+`doc/failures.rst`, took it from −13.18 dBm, in the order of the sink's current and headroom, a
+flatter gain over temperature and the gain to spare. The output IP3 at ss_cold is then +5.20 dBm,
+1.0 dB short of what the stretch needs at that corner's gain. No gain is left (S21 keeps 0.10 dB
+beyond its 1 dB margin at ss_hot_fastrc), and 1.0 dB more from the class-A follower would take
+about 0.7 mW more than the 7.53 mW that this work may spend at tt, so the analysis there supports
+marking the row out of reach. `rx_extracted` is a tool row: signoff does not rename a probe two
+levels into the extracted core, so the replica node is read from operating points of the
+schematic. Every row of the specification and every row of the project's own is met at every
+corner, all five planted faults of `signoff/lna.toml` are caught on their rows, and every own row
+that the crossings' benches judge is met at the five crossings (`doc/crossings.rst`).
 
 ## 10. References
 
