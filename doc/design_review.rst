@@ -453,8 +453,9 @@ DR-32 to DR-35 beside DR-31 above. They were fixed as below.
        the end of each power-down reading of ``powerdown``.
      - ``pd_gate`` at four corners and at the five crossings
        (``doc/crossings.rst``), and the fault ``rd_pulldown_missing``
-       judged on it (0.49 V at tt in ``signoff sim`` of the fault's
-       copy, against 3 µV without the fault).
+       caught on it in the clean-clone CI run of 53a7b40 (0.47 to
+       0.58 V over the corners, against 4 µV or less without the
+       fault), so ``signoff/lna.toml`` ends SIGNOFF PASS.
    * - DR-33
      - ``ind_q8`` kept its 2.44 GHz loss at every temperature, so Q
        stayed 8 at 85 °C and −40 °C, every hot figure was optimistic
@@ -463,8 +464,10 @@ DR-32 to DR-35 beside DR-31 above. They were fixed as below.
      - The loss has tc1 = 3.0·10⁻³/K (Q about 6.8 at 85 °C and 10 at
        −40 °C), and the model's Lg, Ls and Ld follow it at the corner's
        temperature (``Design.at_temperature``).
-     - Every row rerun (README section 3, each row's move at each
-       corner), ``tests/test_model.py`` (the loss's Q of 8, 10.0 and 6.8
+     - Every row rerun with the coefficient alone on commit d8ae73b
+       (README section 3, each row's move at each corner, and the
+       third range's model bench mended, ``doc/failures.rst``),
+       ``tests/test_model.py`` (the loss's Q of 8, 10.0 and 6.8
        at 27, −40 and 85 °C), and ``make crossings``.
    * - DR-34
      - Less nominal gain was to spend the margin of ``hg_s21`` at

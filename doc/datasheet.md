@@ -18,12 +18,14 @@ holds its gain behind a bond wire.
 
 Features:
 
-- 14.97 to 16.17 dB of S21 in high gain, a 10.0 to 10.4 dB step to low gain and a 9.5 to 9.7 dB
-  step on to the third range over the corners
-- noise figure 1.95 to 3.12 dB in high gain
-- S11 below −12.8 dB in every range, unconditionally stable from 0.1 to 10 GHz
-- IIP3 of −1.9 dBm or better in low gain and +5.0 dBm or better in the third range
-- 7.53 mW at 1.2 V (tt); 29 to 52 nA with `en` low, 0.56 µA at 1.32 V and 85 °C on fast devices
+- 14.37 to 16.22 dB of S21 in high gain, a 9.9 to 10.3 dB step to low gain and a 9.5 to 9.7 dB
+  step on to the third range over the corners, with the inductors' Q from 6.8 to 10 over
+  temperature
+- noise figure 1.80 to 3.36 dB in high gain
+- S11 below −13.3 dB in every range, unconditionally stable from 0.1 to 10 GHz
+- IIP3 of −8.8 dBm or better in high gain at tt, ss_hot and ff_cold (−11.0 dBm at ss_cold), −1.0 dBm
+  or better in low gain and +4.9 dBm or better in the third range
+- 7.44 mW at 1.2 V (tt); 29 to 53 nA with `en` low, M1's gate held at vss
 - within 0.5 dB of its gain 277 ns or less after `en` rises
 - S21 within 0.14 dB and both steps within 0.02 dB behind a supply line of 1 nH and 0.2 Ω
 - 1.08 to 1.32 V, −40 to 85 °C, three static pins (`en`, `lg`, `lg2`)
@@ -98,60 +100,61 @@ over the four corners of section 3 (and over the 30 fixed-seed mismatch samples 
 mismatch rows). Every figure comes from `lna_top` with both drawn blocks, the core and the RF
 block, extracted by Magic (wiring capacitance) inside the schematic's inductors and line loads,
 and with the chip's pad of section 7.2 in front of `rfin`. The run is `signoff run
-signoff/lna.toml` as `.ci/run` ran it on a clean clone of commit 66bc688 on 2026-12-25. Every row
-is met, and the stretch row on the high-gain IIP3 is missed at ss_cold; a stretch row gates
-nothing.
+signoff/lna.toml` as `.ci/run` ran it on a clean clone of commit 53a7b40 on 2026-12-25, with the
+inductors' loss at each corner's temperature. Every row is met, and the stretch row on the
+high-gain IIP3 is missed at ss_cold; a stretch row gates nothing.
 
 | Row | Min | Typ (tt) | Max | Limit | Unit | Netlist |
 |---|---|---|---|---|---|---|
-| hg_s21 | 14.97 | 15.40 | 16.17 | >= 12 | dB | extracted |
-| step_min | 9.99 | 10.21 | 10.36 | >= 8 | dB | extracted |
-| step_max | 10.17 | 10.33 | 10.40 | <= 12 | dB | extracted |
-| step_min_mismatch | 10.09 |  | 10.33 | >= 8 | dB | extracted |
-| step_max_mismatch | 10.21 |  | 10.45 | <= 12 | dB | extracted |
-| hg_nf | 1.95 | 2.55 | 3.12 | <= 5 | dB | extracted |
-| lg_iip3 | -1.87 | 1.66 | 1.69 | >= -8 | dBm | extracted |
-| hg_s11 | -25.00 | -18.85 | -14.97 | <= -7 | dB | extracted |
-| lg_s11 | -19.61 | -15.70 | -13.07 | <= -7 | dB | extracted |
-| hg_k | 18.39 | 21.08 | 24.54 | >= 1 |  | extracted |
+| hg_s21 | 14.37 | 15.19 | 16.22 | >= 12 | dB | extracted |
+| step_min | 9.94 | 10.16 | 10.28 | >= 8 | dB | extracted |
+| step_max | 10.10 | 10.28 | 10.32 | <= 12 | dB | extracted |
+| step_min_mismatch | 10.00 |  | 10.27 | >= 8 | dB | extracted |
+| step_max_mismatch | 10.12 |  | 10.39 | <= 12 | dB | extracted |
+| hg_nf | 1.80 | 2.57 | 3.36 | <= 5 | dB | extracted |
+| lg_iip3 | -0.96 | 2.72 | 3.29 | >= -8 | dBm | extracted |
+| hg_s11 | -26.82 | -19.07 | -15.48 | <= -7 | dB | extracted |
+| lg_s11 | -20.87 | -15.83 | -13.52 | <= -7 | dB | extracted |
+| hg_k | 20.91 | 21.68 | 26.20 | >= 1 |  | extracted |
 | hg_delta | 0.96 | 0.97 | 0.97 | <= 1 |  | extracted |
-| lg_k | 108.92 | 124.86 | 140.07 | >= 1 |  | extracted |
+| lg_k | 118.06 | 123.33 | 142.50 | >= 1 |  | extracted |
 | lg_delta | 0.96 | 0.97 | 0.97 | <= 1 |  | extracted |
-| power | 7.53 | 7.53 | 7.53 | <= 12 | mW | extracted |
-| function_tt | 15.60 | 15.60 | 15.60 | >= 12 | dB | extracted |
-| function | 14.89 | 15.60 | 16.05 | >= 12 | dB | extracted |
-| function_step_tt | 10.16 | 10.16 | 10.16 | >= 8 and <= 12 | dB | extracted |
-| function_step | 9.91 | 10.16 | 10.30 | >= 8 and <= 12 | dB | extracted |
-| model_agreement | 0.15 | 0.18 | 0.20 | <= 1 | dB | extracted |
-| hg_nf_stretch (stretch) | 2.55 | 2.55 | 2.55 | <= 3.5 | dB | extracted |
-| hg_iip3_stretch (stretch) | -11.83 | -9.56 | -9.28 | >= -10 | dBm | extracted |
+| power | 7.44 | 7.44 | 7.44 | <= 12 | mW | extracted |
+| function_tt | 15.35 | 15.35 | 15.35 | >= 12 | dB | extracted |
+| function | 14.30 | 15.35 | 16.12 | >= 12 | dB | extracted |
+| function_step_tt | 10.13 | 10.13 | 10.13 | >= 8 and <= 12 | dB | extracted |
+| function_step | 9.86 | 10.13 | 10.24 | >= 8 and <= 12 | dB | extracted |
+| model_agreement | 0.15 | 0.17 | 0.20 | <= 1 | dB | extracted |
+| hg_nf_stretch (stretch) | 2.57 | 2.57 | 2.57 | <= 3.5 | dB | extracted |
+| hg_iip3_stretch (stretch) | -11.01 | -8.69 | -8.05 | >= -10 | dBm | extracted |
 
-Run: `signoff run signoff/lna.toml, .ci/run on a clean clone of 66bc688`; typed by `lna/datasheet.py` from its `spec/values.csv`.
+Run: `signoff run signoff/lna.toml, .ci/run on a clean clone of 53a7b40`; typed by `lna/datasheet.py` from its `spec/values.csv`.
 
 The project's own rows of the modes, the third range and the supply follow, from the same run.
 
 | Row | Min | Typ (tt) | Max | Limit | Unit | Netlist |
 |---|---|---|---|---|---|---|
 | wake_time | 184.43 | 225.41 | 276.64 | <= 1000 | ns | extracted |
-| mode_x_min | 0.28 | 0.44 | 0.55 | >= 0.2 | V | extracted |
-| vlg_model_agreement | 0.13 | 0.20 | 0.21 | <= 1 | dB | extracted |
-| vlg_iip3 | 5.07 | 5.07 | 10.94 | >= -8 | dBm | extracted |
-| vlg_step_min_mismatch | 9.34 |  | 9.88 | >= 8 | dB | extracted |
-| vlg_step_max_mismatch | 9.44 |  | 9.98 | <= 12 | dB | extracted |
+| mode_x_min | 0.27 | 0.44 | 0.55 | >= 0.2 | V | extracted |
+| vlg_model_agreement | 0.16 | 0.22 | 0.23 | <= 1 | dB | extracted |
+| vlg_iip3 | 4.91 | 4.91 | 8.62 | >= -8 | dBm | extracted |
+| vlg_step_min_mismatch | 9.21 |  | 9.73 | >= 8 | dB | extracted |
+| vlg_step_max_mismatch | 9.29 |  | 9.81 | <= 12 | dB | extracted |
 | pd_current | 0.03 | 0.04 | 0.05 | <= 1 | uA | extracted |
+| pd_gate | 0.00 | 0.00 | 0.00 | <= 0.05 | V | extracted |
 | iref_max | 0.52 | 0.59 | 0.66 | <= 1.32 | V | extracted |
-| supply_s21_shift | 0.04 | 0.08 | 0.14 | <= 0.3 | dB | extracted |
+| supply_s21_shift | 0.03 | 0.09 | 0.15 | <= 0.3 | dB | extracted |
 | supply_step_shift | 0.01 | 0.02 | 0.02 | <= 0.3 | dB | extracted |
-| supply_k | 18.92 | 20.35 | 23.44 | >= 1 |  | extracted |
+| supply_k | 17.17 | 18.55 | 21.43 | >= 1 |  | extracted |
 | supply_delta | 0.96 | 0.97 | 0.97 | <= 1 |  | extracted |
 | supply_dump_headroom | 0.48 | 0.48 | 0.54 | >= 0.35 | V | extracted |
-| vlg_step_min | 9.49 | 9.49 | 9.66 | >= 8 | dB | extracted |
-| vlg_step_max | 9.55 | 9.59 | 9.69 | <= 12 | dB | extracted |
-| vlg_s11 | -19.13 | -15.39 | -12.87 | <= -7 | dB | extracted |
-| vlg_k | 421.49 | 468.56 | 536.62 | >= 1 |  | extracted |
+| vlg_step_min | 9.50 | 9.50 | 9.67 | >= 8 | dB | extracted |
+| vlg_step_max | 9.56 | 9.58 | 9.70 | <= 12 | dB | extracted |
+| vlg_s11 | -20.30 | -15.51 | -13.31 | <= -7 | dB | extracted |
+| vlg_k | 444.76 | 455.55 | 533.04 | >= 1 |  | extracted |
 | vlg_delta | 0.96 | 0.97 | 0.97 | <= 1 |  | extracted |
 
-Run: `signoff run signoff/lna.toml, .ci/run on a clean clone of 66bc688`; typed by `lna/datasheet.py` from its `spec/values.csv`.
+Run: `signoff run signoff/lna.toml, .ci/run on a clean clone of 53a7b40`; typed by `lna/datasheet.py` from its `spec/values.csv`.
 
 ### 4.1 Model
 
@@ -160,35 +163,36 @@ core and of the tank (with Ct and Rp of the extracted RF block) at each corner, 
 values of Cin, Lg, Ls, Ld, Cout, the line loads and the chip's pad as its own inputs. Its figures
 are given below beside those of the transistors. The rows `model_agreement` and
 `vlg_model_agreement` hold the high-gain and third-range S21 at 2.44 GHz within 1 dB, and the
-model meets them within 0.20 and 0.21 dB. S11 near the match, where a few ohms move it by many
-dB, and the noise figure (0.16 to 0.20 dB high in high gain) agree less closely, and the model's
-IIP3 in high gain is 2.5 to 3.1 dB above the two-tone benches.
+model meets them within 0.20 and 0.23 dB. S11 near the match, where a few ohms move it by many
+dB, and the noise figure (0.16 to 0.20 dB high in high gain) agree less closely. The model's IIP3
+is 2.1 to 2.5 dB above the two-tone benches in high gain. In low gain it is 0.4 to 1.5 dB below
+them, but 1.5 dB above at ss_cold.
 
 | Figure | Unit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| S21, high gain, 2.44 GHz | dB | 15.84 (15.67) | 15.30 (15.10) | 16.45 (16.30) | 16.08 (15.91) |
-| S21, low gain, 2.44 GHz | dB | 5.22 (5.39) | 4.86 (5.02) | 6.00 (6.18) | 5.42 (5.52) |
-| S11, high gain, 2.44 GHz | dB | -15.97 (-21.53) | -19.13 (-31.72) | -19.05 (-27.35) | -13.68 (-16.44) |
-| S11, low gain, 2.44 GHz | dB | -16.00 (-17.07) | -19.17 (-22.06) | -19.10 (-21.56) | -13.69 (-13.93) |
-| NF, high gain, worst in band | dB | 2.74 (2.55) | 3.32 (3.12) | 2.28 (2.12) | 2.11 (1.95) |
-| NF, low gain, worst in band | dB | 8.70 (7.50) | 9.71 (8.54) | 7.82 (6.68) | 7.47 (6.27) |
-| IIP3, high gain | dBm | -7.05 (-9.56) | -7.18 (-9.67) | -8.78 (-11.83) | -6.75 (-9.28) |
-| IIP3, low gain | dBm | 0.96 (1.66) | 1.02 (1.03) | 0.50 (-1.87) | 1.63 (1.69) |
-| input P1dB, high gain | dBm | -18.96 | -19.26 | -20.66 | -18.43 |
-| input P1dB, low gain | dBm | -8.02 | -8.59 | -10.10 | -7.50 |
-| blocker for 1 dB desensitisation, high gain | dBm | -20.93 | -20.63 | -22.06 | -20.84 |
-| blocker for 3 dB desensitisation, high gain | dBm | -17.16 | -16.73 | -18.39 | -17.22 |
-| blocker for 1 dB desensitisation, low gain | dBm | -9.91 | -10.00 | -11.51 | -9.76 |
-| blocker for 3 dB desensitisation, low gain | dBm | -6.08 | -6.62 | -8.09 | -6.04 |
-| S21, third range, 2.44 GHz | dB | -4.35 (-4.15) | -4.71 (-4.51) | -3.70 (-3.48) | -4.24 (-4.11) |
-| S11, third range, 2.44 GHz | dB | -16.01 (-16.66) | -19.19 (-21.35) | -19.14 (-20.90) | -13.70 (-13.68) |
-| NF, third range, worst in band | dB | 15.49 (14.75) | 16.70 (16.03) | 14.49 (13.81) | 14.02 (13.22) |
-| IIP3, third range | dBm | 3.62 (5.07) | 4.10 (6.17) | 5.38 (10.94) | 4.82 (5.99) |
-| input P1dB, third range | dBm | -3.42 | -4.50 | -5.28 | -2.86 |
-| blocker for 1 dB desensitisation, third range | dBm | -4.93 | -6.19 | -6.86 | -4.22 |
-| blocker for 3 dB desensitisation, third range | dBm | -3.83 | -4.81 | -5.49 | -3.18 |
+| S21, high gain, 2.44 GHz | dB | 15.59 (15.42) | 14.72 (14.52) | 16.51 (16.36) | 15.57 (15.42) |
+| S21, low gain, 2.44 GHz | dB | 5.02 (5.19) | 4.33 (4.50) | 6.10 (6.27) | 4.99 (5.11) |
+| S11, high gain, 2.44 GHz | dB | -16.10 (-21.70) | -18.73 (-28.42) | -20.13 (-32.16) | -14.16 (-17.02) |
+| S11, low gain, 2.44 GHz | dB | -16.12 (-17.23) | -18.78 (-21.32) | -20.18 (-23.37) | -14.17 (-14.46) |
+| NF, high gain, worst in band | dB | 2.76 (2.57) | 3.56 (3.36) | 2.10 (1.94) | 1.96 (1.80) |
+| NF, low gain, worst in band | dB | 8.74 (7.55) | 9.99 (8.82) | 7.62 (6.48) | 7.35 (6.20) |
+| IIP3, high gain | dBm | -6.58 (-8.69) | -6.51 (-8.82) | -8.56 (-11.01) | -6.20 (-8.05) |
+| IIP3, low gain | dBm | 1.19 (2.72) | 1.48 (1.90) | 0.56 (-0.96) | 1.80 (3.29) |
+| input P1dB, high gain | dBm | -18.71 | -18.60 | -20.43 | -17.99 |
+| input P1dB, low gain | dBm | -7.81 | -8.00 | -9.87 | -7.09 |
+| blocker for 1 dB desensitisation, high gain | dBm | -20.59 | -19.94 | -21.82 | -20.21 |
+| blocker for 3 dB desensitisation, high gain | dBm | -16.79 | -16.04 | -18.14 | -16.56 |
+| blocker for 1 dB desensitisation, low gain | dBm | -9.61 | -9.41 | -11.25 | -9.14 |
+| blocker for 3 dB desensitisation, low gain | dBm | -5.80 | -6.20 | -7.83 | -5.37 |
+| S21, third range, 2.44 GHz | dB | -4.57 (-4.35) | -5.27 (-5.04) | -3.63 (-3.40) | -4.70 (-4.54) |
+| S11, third range, 2.44 GHz | dB | -16.14 (-16.79) | -18.81 (-20.64) | -20.22 (-22.54) | -14.18 (-14.18) |
+| NF, third range, worst in band | dB | 15.58 (14.84) | 17.04 (16.36) | 14.30 (13.61) | 14.02 (13.27) |
+| IIP3, third range | dBm | 3.68 (4.91) | 4.39 (6.47) | 5.17 (8.62) | 4.41 (5.19) |
+| input P1dB, third range | dBm | -3.41 | -4.45 | -5.25 | -2.76 |
+| blocker for 1 dB desensitisation, third range | dBm | -4.91 | -6.11 | -6.84 | -4.06 |
+| blocker for 3 dB desensitisation, third range | dBm | -3.82 | -4.77 | -5.47 | -3.06 |
 
-Run: `signoff run signoff/lna.toml, .ci/run on a clean clone of 66bc688`, bench model; typed by `lna/datasheet.py` from each corner's `model_figures.json` of the benches model and model_vlg. In brackets: lna_top on transistors (both blocks extracted), from the same bench, or for IIP3 from the two-tone benches `iip3_hg` and `iip3_lg` of the same run.
+Run: `signoff run signoff/lna.toml, .ci/run on a clean clone of 53a7b40`, bench model; typed by `lna/datasheet.py` from each corner's `model_figures.json` of the benches model and model_vlg. In brackets: lna_top on transistors (both blocks extracted), from the same bench, or for IIP3 from the two-tone benches `iip3_hg` and `iip3_lg` of the same run.
 
 The noise factor of the high-gain range splits into the model's terms below. The cascode term
 is the drain-side noise at 2.44 GHz less M1's own noise carried up from 200 MHz; it comes out
@@ -196,16 +200,16 @@ slightly below zero, which says that the cascode adds no noise that these runs r
 
 | Term of F - 1 | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| Lg | 0.213 | 0.254 | 0.165 | 0.165 |
-| gate resistance | 0.047 | 0.056 | 0.034 | 0.036 |
-| M1 | 0.365 | 0.492 | 0.299 | 0.250 |
-| Ls and Rb | 0.062 | 0.072 | 0.046 | 0.050 |
-| cascode | -0.015 | -0.008 | -0.015 | -0.018 |
-| load (Ld and Rp) | 0.167 | 0.225 | 0.129 | 0.115 |
-| follower and sink | 0.028 | 0.036 | 0.019 | 0.022 |
-| sum, F - 1 | 0.867 | 1.125 | 0.678 | 0.621 |
+| Lg | 0.213 | 0.298 | 0.132 | 0.132 |
+| gate resistance | 0.046 | 0.056 | 0.034 | 0.035 |
+| M1 | 0.367 | 0.531 | 0.276 | 0.230 |
+| Ls and Rb | 0.062 | 0.081 | 0.039 | 0.042 |
+| cascode | -0.015 | -0.008 | -0.016 | -0.018 |
+| load (Ld and Rp) | 0.177 | 0.253 | 0.128 | 0.123 |
+| follower and sink | 0.025 | 0.036 | 0.015 | 0.019 |
+| sum, F - 1 | 0.875 | 1.247 | 0.608 | 0.564 |
 
-High gain at 2.44 GHz, model of the bench model of `signoff run signoff/lna.toml, .ci/run on a clean clone of 66bc688`; typed by `lna/datasheet.py`.
+High gain at 2.44 GHz, model of the bench model of `signoff run signoff/lna.toml, .ci/run on a clean clone of 53a7b40`; typed by `lna/datasheet.py`.
 
 ### 4.2 Compression and blocker desensitisation
 
@@ -221,78 +225,78 @@ design with.
 
 | Curve | Range | Level (dBm) | Transistors (dB) | Model (dB) | Model less transistors (dB) |
 |---|---|---|---|---|---|
-| compression | high | -30 | 15.61 | 15.80 | +0.19 |
-| compression | high | -24 | 15.37 | 15.64 | +0.27 |
-| compression | high | -23 | 15.27 | 15.58 | +0.31 |
-| compression | high | -22 | 15.14 | 15.49 | +0.35 |
-| compression | high | -21 | 14.94 | 15.37 | +0.43 |
-| compression | high | -20 | 14.65 | 15.17 | +0.52 |
-| compression | high | -19 | 14.24 | 14.86 | +0.61 |
-| compression | high | -18 | 13.74 | 14.41 | +0.67 |
-| compression | high | -17 | 13.18 | 13.86 | +0.68 |
-| compression | low | -20 | 5.35 | 5.21 | -0.14 |
-| compression | low | -13 | 5.07 | 5.10 | +0.03 |
-| compression | low | -12 | 4.96 | 5.05 | +0.09 |
-| compression | low | -11 | 4.79 | 4.97 | +0.18 |
-| compression | low | -10 | 4.53 | 4.83 | +0.30 |
-| compression | low | -9 | 4.17 | 4.59 | +0.42 |
-| compression | low | -8 | 3.70 | 4.21 | +0.51 |
-| compression | low | -7 | 3.16 | 3.71 | +0.55 |
-| compression | third | -20 | -4.10 | -4.36 | -0.26 |
-| compression | third | -12 | -4.00 | -4.27 | -0.27 |
-| compression | third | -11 | -3.97 | -4.25 | -0.28 |
-| compression | third | -10 | -3.94 | -4.23 | -0.29 |
-| compression | third | -9 | -3.91 | -4.22 | -0.31 |
-| compression | third | -8 | -3.86 | -4.21 | -0.35 |
-| compression | third | -7 | -3.82 | -4.23 | -0.41 |
-| compression | third | -6 | -3.77 | -4.30 | -0.53 |
-| compression | third | -5 | -3.73 | -4.47 | -0.74 |
-| compression | third | -4 | -3.73 | -4.89 | -1.16 |
-| compression | third | -3 | -3.78 | -5.94 | -2.16 |
-| compression | third | -2 | -3.94 | beyond the sweep | |
-| compression | third | -1 | -4.24 | beyond the sweep | |
-| compression | third | 0 | -4.71 | beyond the sweep | |
+| compression | high | -30 | 15.61 | 15.55 | -0.06 |
+| compression | high | -24 | 15.37 | 15.40 | +0.04 |
+| compression | high | -23 | 15.27 | 15.34 | +0.07 |
+| compression | high | -22 | 15.14 | 15.27 | +0.13 |
+| compression | high | -21 | 14.94 | 15.15 | +0.21 |
+| compression | high | -20 | 14.65 | 14.98 | +0.33 |
+| compression | high | -19 | 14.24 | 14.70 | +0.46 |
+| compression | high | -18 | 13.74 | 14.29 | +0.54 |
+| compression | high | -17 | 13.18 | 13.77 | +0.59 |
+| compression | low | -20 | 5.35 | 5.01 | -0.34 |
+| compression | low | -13 | 5.07 | 4.92 | -0.16 |
+| compression | low | -12 | 4.96 | 4.87 | -0.09 |
+| compression | low | -11 | 4.79 | 4.79 | +0.00 |
+| compression | low | -10 | 4.53 | 4.67 | +0.14 |
+| compression | low | -9 | 4.17 | 4.46 | +0.29 |
+| compression | low | -8 | 3.70 | 4.11 | +0.41 |
+| compression | low | -7 | 3.16 | 3.63 | +0.47 |
+| compression | third | -20 | -4.10 | -4.57 | -0.48 |
+| compression | third | -12 | -4.00 | -4.48 | -0.48 |
+| compression | third | -11 | -3.97 | -4.46 | -0.49 |
+| compression | third | -10 | -3.94 | -4.44 | -0.50 |
+| compression | third | -9 | -3.91 | -4.42 | -0.52 |
+| compression | third | -8 | -3.86 | -4.42 | -0.56 |
+| compression | third | -7 | -3.82 | -4.44 | -0.62 |
+| compression | third | -6 | -3.77 | -4.50 | -0.73 |
+| compression | third | -5 | -3.73 | -4.67 | -0.94 |
+| compression | third | -4 | -3.73 | -5.09 | -1.36 |
+| compression | third | -3 | -3.78 | -6.14 | -2.36 |
+| compression | third | -2 | -3.94 | 0.18 | +4.11 |
+| compression | third | -1 | -4.24 | -0.26 | +3.97 |
+| compression | third | 0 | -4.71 | -1.38 | +3.33 |
 | compression | third | 1 | -5.32 | beyond the sweep | |
 | compression | third | 2 | -6.04 | beyond the sweep | |
 | compression | third | 3 | -6.81 | beyond the sweep | |
-| desense | high | -27 | 15.37 | 15.67 | +0.30 |
-| desense | high | -26 | 15.28 | 15.62 | +0.34 |
-| desense | high | -25 | 15.16 | 15.55 | +0.39 |
-| desense | high | -24 | 15.00 | 15.47 | +0.47 |
-| desense | high | -23 | 14.76 | 15.34 | +0.58 |
-| desense | high | -22 | 14.39 | 15.16 | +0.77 |
-| desense | high | -21 | 13.81 | 14.87 | +1.05 |
-| desense | high | -20 | 12.99 | 14.40 | +1.41 |
-| desense | high | -19 | 12.10 | 13.81 | +1.70 |
-| desense | high | -18 | 11.27 | 13.24 | +1.97 |
-| desense | high | -17 | 10.48 | 12.76 | +2.28 |
-| desense | high | -16 | 9.71 | 12.34 | +2.62 |
-| desense | low | -16 | 5.06 | 5.14 | +0.08 |
-| desense | low | -15 | 4.95 | 5.10 | +0.15 |
-| desense | low | -14 | 4.80 | 5.05 | +0.26 |
-| desense | low | -13 | 4.57 | 4.98 | +0.41 |
-| desense | low | -12 | 4.21 | 4.85 | +0.64 |
-| desense | low | -11 | 3.62 | 4.64 | +1.01 |
-| desense | low | -10 | 2.85 | 4.26 | +1.41 |
-| desense | low | -9 | 1.96 | 3.71 | +1.75 |
-| desense | low | -8 | 1.11 | 3.15 | +2.04 |
-| desense | low | -7 | 0.28 | 2.65 | +2.37 |
-| desense | low | -6 | -0.56 | 2.18 | +2.74 |
-| desense | third | -14 | -3.98 | -4.23 | -0.26 |
-| desense | third | -13 | -3.95 | -4.21 | -0.26 |
-| desense | third | -12 | -3.92 | -4.18 | -0.26 |
-| desense | third | -11 | -3.88 | -4.16 | -0.28 |
-| desense | third | -10 | -3.83 | -4.15 | -0.31 |
-| desense | third | -9 | -3.78 | -4.15 | -0.37 |
-| desense | third | -8 | -3.72 | -4.20 | -0.48 |
-| desense | third | -7 | -3.67 | -4.33 | -0.66 |
-| desense | third | -6 | -3.65 | -4.62 | -0.97 |
-| desense | third | -5 | -3.70 | -5.30 | -1.60 |
-| desense | third | -4 | -3.92 | -6.88 | -2.96 |
-| desense | third | -3 | -4.35 | -10.82 | -6.47 |
-| desense | third | -2 | -5.09 | -8.34 | -3.25 |
-| desense | third | -1 | -6.10 | beyond the sweep | |
-| desense | third | 0 | -7.13 | beyond the sweep | |
+| desense | high | -27 | 15.37 | 15.44 | +0.07 |
+| desense | high | -26 | 15.28 | 15.39 | +0.11 |
+| desense | high | -25 | 15.16 | 15.33 | +0.16 |
+| desense | high | -24 | 15.00 | 15.25 | +0.25 |
+| desense | high | -23 | 14.76 | 15.14 | +0.38 |
+| desense | high | -22 | 14.39 | 14.98 | +0.59 |
+| desense | high | -21 | 13.81 | 14.73 | +0.92 |
+| desense | high | -20 | 12.99 | 14.33 | +1.34 |
+| desense | high | -19 | 12.10 | 13.77 | +1.66 |
+| desense | high | -18 | 11.27 | 13.19 | +1.91 |
+| desense | high | -17 | 10.48 | 12.69 | +2.20 |
+| desense | high | -16 | 9.71 | 12.24 | +2.53 |
+| desense | low | -16 | 5.06 | 4.95 | -0.11 |
+| desense | low | -15 | 4.95 | 4.92 | -0.03 |
+| desense | low | -14 | 4.80 | 4.88 | +0.08 |
+| desense | low | -13 | 4.57 | 4.81 | +0.25 |
+| desense | low | -12 | 4.21 | 4.71 | +0.50 |
+| desense | low | -11 | 3.62 | 4.52 | +0.90 |
+| desense | low | -10 | 2.85 | 4.20 | +1.35 |
+| desense | low | -9 | 1.96 | 3.69 | +1.73 |
+| desense | low | -8 | 1.11 | 3.12 | +2.01 |
+| desense | low | -7 | 0.28 | 2.60 | +2.32 |
+| desense | low | -6 | -0.56 | 2.12 | +2.67 |
+| desense | third | -14 | -3.98 | -4.44 | -0.47 |
+| desense | third | -13 | -3.95 | -4.42 | -0.47 |
+| desense | third | -12 | -3.92 | -4.39 | -0.47 |
+| desense | third | -11 | -3.88 | -4.37 | -0.49 |
+| desense | third | -10 | -3.83 | -4.35 | -0.52 |
+| desense | third | -9 | -3.78 | -4.36 | -0.58 |
+| desense | third | -8 | -3.72 | -4.40 | -0.68 |
+| desense | third | -7 | -3.67 | -4.53 | -0.86 |
+| desense | third | -6 | -3.65 | -4.81 | -1.16 |
+| desense | third | -5 | -3.70 | -5.49 | -1.78 |
+| desense | third | -4 | -3.92 | -7.06 | -3.14 |
+| desense | third | -3 | -4.35 | -11.03 | -6.68 |
+| desense | third | -2 | -5.09 | -8.77 | -3.68 |
+| desense | third | -1 | -6.10 | 1.04 | +7.14 |
+| desense | third | 0 | -7.13 | 4.57 | +11.71 |
 | desense | third | 1 | -8.04 | beyond the sweep | |
 | desense | third | 2 | -8.88 | beyond the sweep | |
 | desense | third | 3 | -9.98 | beyond the sweep | |
@@ -301,21 +305,21 @@ design with.
 The levels at which the gain has fallen by 1 dB (and 3 dB under a blocker) follow. The transistor
 figure is interpolated between the two points about it, with the lowest point of the range's
 compression curve as its small-signal gain; a dash marks a drop beyond the last point. The model
-has no figure where M1's gate swings past the DC sweep of its block runs (0.8 V).
+has no figure where M1's gate swings past the DC sweep of its block runs (1.2 V).
 
 | Figure | Range | Transistors (dBm) | Model (dBm) | Model less transistors (dB) |
 |---|---|---|---|---|
-| input P1dB | high | -19.9 | -19.0 | +0.9 |
-| blocker, 1 dB | high | -22.6 | -20.9 | +1.7 |
-| blocker, 3 dB | high | -19.6 | -17.2 | +2.4 |
-| input P1dB | low | -9.5 | -8.0 | +1.5 |
-| blocker, 1 dB | low | -12.4 | -9.9 | +2.5 |
-| blocker, 3 dB | low | -9.4 | -6.1 | +3.4 |
-| input P1dB | third | 0.6 | -3.4 | -4.1 |
+| input P1dB | high | -19.9 | -18.7 | +1.2 |
+| blocker, 1 dB | high | -22.6 | -20.6 | +2.0 |
+| blocker, 3 dB | high | -19.6 | -16.8 | +2.8 |
+| input P1dB | low | -9.5 | -7.8 | +1.7 |
+| blocker, 1 dB | low | -12.4 | -9.6 | +2.8 |
+| blocker, 3 dB | low | -9.4 | -5.8 | +3.6 |
+| input P1dB | third | 0.6 | -3.4 | -4.0 |
 | blocker, 1 dB | third | -2.0 | -4.9 | -2.9 |
 | blocker, 3 dB | third | -0.0 | -3.8 | -3.8 |
 
-Model: bench model of `signoff run signoff/lna.toml, .ci/run on a clean clone of 66bc688` at tt. Transistors: `make linearity` (doc/linearity_points.csv). Typed by `lna/datasheet.py`.
+Model: bench model of `signoff run signoff/lna.toml, .ci/run on a clean clone of 53a7b40` at tt. Transistors: `make linearity` (doc/linearity_points.csv). Typed by `lna/datasheet.py`.
 
 ## 5. Modes
 
@@ -333,15 +337,18 @@ larger of the two readings is the row `pd_current`.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| off current after the ramp (nA) | 40.3 | 51.9 | 28.3 | 31.1 |
-| off current after `en` falls (nA) | 40.6 | 49.4 | 28.8 | 32.4 |
-| on current of vdd and `iref` (mA) | 6.31 | 5.78 | 5.62 | 6.90 |
+| off current after the ramp (nA) | 40.6 | 52.6 | 28.4 | 31.1 |
+| off current after `en` falls (nA) | 40.6 | 49.5 | 28.8 | 32.5 |
+| M1's gate at the end of the readings, larger magnitude (µV, row `pd_gate`) | 3.4 | 3.9 | 0.9 | 2.9 |
+| on current of vdd and `iref` (mA) | 6.23 | 5.71 | 5.69 | 6.83 |
 
-Bench `powerdown` of `signoff run signoff/lna.toml` (.ci/run, clean clone of 66bc688), both blocks extracted.
+Bench `powerdown` of `signoff run signoff/lna.toml` (.ci/run, clean clone of 53a7b40), both blocks extracted.
 
 The off current is worst on fast devices when hot. At the crossings of `make crossings` (on commit
-7a6f279 with the same circuits, both blocks extracted and the pad, `doc/crossings.rst`) it is
+9412155 with the same circuits, both blocks extracted and the pad, `doc/crossings.rst`) it is
 0.53 µA at 1.08 V and 0.56 µA at 1.32 V, both at 85 °C on fast devices with typical passives.
+With the rd pull-down left out (the planted fault of section 9.3), M1's gate keeps 0.47 to 0.58 V
+after `en` falls, while the off current rises only to about 50 nA.
 
 ### 5.2 Wake-up and range switching
 
@@ -355,11 +362,11 @@ current settles within 1 % of the high-gain current in the times below.
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
 | wake time to within 0.5 dB (ns) | 225 | 266 | 277 | 184 |
-| high gain to the third range, settling (ns) | 182 | 217 | 223 | 153 |
+| high gain to the third range, settling (ns) | 182 | 216 | 223 | 152 |
 | third range to high gain, settling (ns) | 155 | 196 | 194 | 120 |
 | lowest x through both switches (V) | 0.44 | 0.32 | 0.28 | 0.55 |
 
-Bench `wake` of `signoff run signoff/lna.toml` (.ci/run, clean clone of 66bc688), both blocks extracted.
+Bench `wake` of `signoff run signoff/lna.toml` (.ci/run, clean clone of 53a7b40), both blocks extracted.
 
 The gain of each window and x through the switches at tt are drawn below.
 
@@ -373,15 +380,15 @@ the pair of 22, so that ten fingers conduct through every crossing of the ranges
 
 | Figure | Min | Typ (tt) | Max | Unit |
 |---|---|---|---|---|
-| step from low gain, across the band (`vlg_step_min`, `vlg_step_max`) | 9.49 | 9.49 to 9.59 | 9.69 | dB |
-| step from low gain, 30 mismatch samples at tt | 9.34 | | 9.98 | dB |
-| S11, highest across the band (`vlg_s11`) | −19.13 | −15.39 | −12.87 | dB |
-| IIP3, two tones at −25 dBm (`vlg_iip3`) | 5.07 | 5.07 | 10.94 | dBm |
-| Rollett K, lowest from 0.1 to 10 GHz (`vlg_k`) | 421 | 469 | 537 | |
-| S21 at 2.44 GHz, `lna_top` on transistors (bench `model_vlg`) | −4.51 | −4.15 | −3.48 | dB |
-| NF, worst in band (bench `model_vlg`) | 13.22 | 14.75 | 16.03 | dB |
+| step from low gain, across the band (`vlg_step_min`, `vlg_step_max`) | 9.50 | 9.50 to 9.58 | 9.70 | dB |
+| step from low gain, 30 mismatch samples at tt | 9.21 | | 9.81 | dB |
+| S11, highest across the band (`vlg_s11`) | −20.30 | −15.51 | −13.31 | dB |
+| IIP3, two tones at −25 dBm (`vlg_iip3`) | 4.91 | 4.91 | 8.62 | dBm |
+| Rollett K, lowest from 0.1 to 10 GHz (`vlg_k`) | 445 | 456 | 533 | |
+| S21 at 2.44 GHz, `lna_top` on transistors (bench `model_vlg`) | −5.04 | −4.35 | −3.40 | dB |
+| NF, worst in band (bench `model_vlg`) | 13.27 | 14.84 | 16.36 | dB |
 
-Benches `step_vlg`, `sp_vlg`, `iip3_vlg` and `model_vlg` of `signoff run signoff/lna.toml` (.ci/run, clean clone of 66bc688), both blocks extracted.
+Benches `step_vlg`, `sp_vlg`, `iip3_vlg` and `model_vlg` of `signoff run signoff/lna.toml` (.ci/run, clean clone of 53a7b40), both blocks extracted.
 
 ### 5.4 Supply line
 
@@ -393,21 +400,21 @@ The lowest S21 across the band is given below in both cases.
 
 | Range | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| high gain, ideal and behind the line (dB) | 15.40, 15.35 | 14.97, 15.00 | 16.17, 16.22 | 15.51, 15.40 |
-| low gain, ideal and behind the line (dB) | 5.07, 5.00 | 4.91, 4.89 | 6.08, 6.08 | 5.11, 4.99 |
-| third range, ideal and behind the line (dB) | −4.52, −4.60 | −4.64, −4.66 | −3.60, −3.61 | −4.58, −4.71 |
+| high gain, ideal and behind the line (dB) | 15.19, 15.14 | 14.37, 14.39 | 16.22, 16.25 | 15.11, 14.99 |
+| low gain, ideal and behind the line (dB) | 4.91, 4.84 | 4.42, 4.39 | 6.19, 6.18 | 4.79, 4.65 |
+| third range, ideal and behind the line (dB) | −4.67, −4.76 | −5.14, −5.17 | −3.49, −3.51 | −4.91, −5.06 |
 | M3's drain above x, the lower of low gain and third range (V) | 0.48 | 0.49 | 0.54 | 0.48 |
 
-Bench `supply` of `signoff run signoff/lna.toml` (.ci/run, clean clone of 66bc688), both blocks extracted.
+Bench `supply` of `signoff run signoff/lna.toml` (.ci/run, clean clone of 53a7b40), both blocks extracted.
 
-S21 moves by 0.14 dB or less, and both steps by 0.02 dB or less, and K stays above 18 with |Δ|
+S21 moves by 0.16 dB or less, and both steps by 0.02 dB or less, and K stays above 17 with |Δ|
 below 0.98 from 0.1 to 10 GHz with the line in every range. M3's drain keeps 0.40 V above x at
 every crossing (`doc/crossings.rst`).
 
 ## 6. Typical curves
 
 S21 and S11 of the three ranges at the four corners (both blocks extracted, the pad at `rfin`,
-`signoff run signoff/lna.toml` of .ci/run on a clean clone of 66bc688, benches `sp_hg`, `sp_lg`
+`signoff run signoff/lna.toml` of .ci/run on a clean clone of 53a7b40, benches `sp_hg`, `sp_lg`
 and `sp_vlg`):
 
 ![S21 and S11](s_parameters.png)
@@ -464,23 +471,23 @@ more gain than a larger one gains.
 
 | Part | Change | S21 (dB) | S11 (dB) | NF (dB) |
 |---|---|---|---|---|
-| all at design values | | 15.84 | -15.97 | 2.71 |
-| Lg | -10% | -0.04 | +3.23 | -0.07 |
-| Lg | +10% | -0.01 | -4.51 | +0.10 |
+| all at design values | | 15.59 | -16.10 | 2.73 |
+| Lg | -10% | -0.04 | +3.28 | -0.07 |
+| Lg | +10% | -0.01 | -4.64 | +0.10 |
 | Ls | -10% | +0.37 | -0.88 | -0.04 |
-| Ls | +10% | -0.36 | +1.12 | +0.04 |
-| Ld | -10% | -1.74 | +0.00 | +0.03 |
-| Ld | +10% | +0.40 | +0.00 | -0.01 |
-| Cin | -10% | -0.02 | +0.69 | +0.00 |
-| Cin | +10% | +0.01 | -0.60 | -0.00 |
+| Ls | +10% | -0.36 | +1.13 | +0.04 |
+| Ld | -10% | -1.57 | +0.00 | +0.03 |
+| Ld | +10% | +0.32 | +0.00 | -0.00 |
+| Cin | -10% | -0.02 | +0.70 | +0.00 |
+| Cin | +10% | +0.01 | -0.62 | -0.00 |
 | Cout | -10% | -0.04 | +0.00 | +0.00 |
 | Cout | +10% | +0.03 | +0.00 | -0.00 |
-| every inductor | Q = 6 | -1.59 | +1.02 | +0.36 |
-| every inductor | Q = 10 | +1.07 | -0.64 | -0.22 |
-| pad at rfin | 0 fF | +0.04 | -1.85 | -0.00 |
-| pad at rfin | 170 fF | -0.05 | +1.55 | +0.01 |
+| every inductor | Q = 6 | -1.55 | +1.03 | +0.35 |
+| every inductor | Q = 10 | +1.03 | -0.64 | -0.22 |
+| pad at rfin | 0 fF | +0.04 | -1.89 | -0.00 |
+| pad at rfin | 170 fF | -0.05 | +1.57 | +0.01 |
 
-Model at tt with the block runs of `signoff run signoff/lna.toml, .ci/run on a clean clone of 66bc688`; typed by `lna/datasheet.py`. The changes are given against the first line.
+Model at tt with the block runs of `signoff run signoff/lna.toml, .ci/run on a clean clone of 53a7b40`; typed by `lna/datasheet.py`. The changes are given against the first line.
 
 ### 7.2 Pad and ESD protection at `rfin`
 
@@ -567,16 +574,16 @@ Bench `highest` of `make highest` on commit 66bc688 (2026-12-25), both blocks ex
 
 The stage after the IP adds its noise divided by the IP's gain. The table below gives the noise
 figure of the IP followed by a stage of 6, 10 or 14 dB of noise figure at tt, with S21 taken as
-the available gain. In the high-gain range a following stage of 10 dB adds about 0.5 dB. In the
+the available gain. In the high-gain range a following stage of 10 dB adds about 0.6 dB. In the
 low-gain range the IP's own 7.5 dB sets most of the receiver's noise figure, and the following
-stage adds 0.6 to 3.5 dB, which is the price of the range's 10 dB of input headroom.
+stage adds 0.6 to 3.6 dB, which is the price of the range's 10 dB of input headroom.
 
 | Range | S21 (dB) | NF (dB) | after a 6 dB stage | after a 10 dB stage | after a 14 dB stage |
 |---|---|---|---|---|---|
-| high gain | 15.67 | 2.55 | 2.74 | 3.10 | 3.90 |
-| low gain | 5.39 | 7.50 | 8.12 | 9.15 | 11.00 |
+| high gain | 15.42 | 2.57 | 2.77 | 3.15 | 3.98 |
+| low gain | 5.19 | 7.55 | 8.19 | 9.25 | 11.14 |
 
-S21 at 2.44 GHz and NF (worst in band) of `lna_top` on transistors at tt, bench model of `signoff run signoff/lna.toml, .ci/run on a clean clone of 66bc688`; receiver NF by Friis, typed by `lna/datasheet.py`.
+S21 at 2.44 GHz and NF (worst in band) of `lna_top` on transistors at tt, bench model of `signoff run signoff/lna.toml, .ci/run on a clean clone of 53a7b40`; receiver NF by Friis, typed by `lna/datasheet.py`.
 
 ## 8. Views
 
@@ -632,38 +639,38 @@ access point.
 ### 9.1 Sign-off
 
 Three configurations are signed off by `signoff run`, and CI (`.ci/run`) runs all three on every
-landing. Their verdicts in the CI run of this datasheet (a clean clone of 66bc688, 845 s on
-8 cores with no other job started during the run) are given below.
+landing. Their verdicts in the CI run of this datasheet (a clean clone of 53a7b40, 842 s on
+8 cores with no other job during the run) are given below.
 
 | Configuration | Kind | What it judges | Verdict |
 |---|---|---|---|
-| `signoff/lna.toml` | models | every row of sections 4 and 5 on `lna_top` with both blocks extracted and the pad, at the four corners; the steps over 30 fixed-seed mismatch samples at tt; the model; five planted circuit faults | SIGNOFF OPEN, because the planted fault `rd_pulldown_missing` is a listed miss (section 9.3) |
-| `signoff/core.toml` | analog | DRC, LVS, extraction and the LEF abstract of `lna_core`, its row `core_hg_s21` at the four corners (15.06 dB or more), and the planted layout fault | SIGNOFF PASS |
-| `signoff/rf.toml` | analog | DRC, LVS, extraction and the LEF abstract of `lna_rf`, its locked row `rf_hg_s21` at the four corners (14.82, 13.84, 15.00 and 15.16 dB at tt, ss_hot, ss_cold and ff_cold, the core on its schematic), and the planted layout fault | SIGNOFF PASS |
+| `signoff/lna.toml` | models | every row of sections 4 and 5 on `lna_top` with both blocks extracted and the pad, at the four corners; the steps over 30 fixed-seed mismatch samples at tt; the model; five planted circuit faults | SIGNOFF PASS |
+| `signoff/core.toml` | analog | DRC, LVS, extraction and the LEF abstract of `lna_core`, its row `core_hg_s21` at the four corners (14.46 dB or more), and the planted layout fault | SIGNOFF PASS |
+| `signoff/rf.toml` | analog | DRC, LVS, extraction and the LEF abstract of `lna_rf`, its locked row `rf_hg_s21` at the four corners (14.62, 13.38, 15.24 and 14.71 dB at tt, ss_hot, ss_cold and ff_cold, the core on its schematic), and the planted layout fault | SIGNOFF PASS |
 
 ### 9.2 Crossings
 
 `make crossings` ran `sp_hg`, `sp_lg`, `step`, `noise_hg`, `tran`, `powerdown`, `step_vlg` and
-`supply` once on commit 7a6f279 (2026-12-24), with both blocks extracted and the pad at `rfin`, at
+`supply` once on commit 9412155 (2026-12-25, the circuits of this datasheet), with both blocks
+extracted and the pad at `rfin`, at
 five crossings of the ranges (slow devices with fast
 passives at both temperatures, fast devices with slow passives when cold, fast devices at both
 supplies when hot). Every row that these benches judge is met at every crossing. The lowest
-high-gain S21 is 13.6 dB (ss_hot with fast passives), the highest off current 0.56 µA and the
-lowest headroom of M3 0.40 V (both fast and hot). The table is `doc/crossings.rst`.
+high-gain S21 is 13.10 dB (ss_hot with fast passives, where the rsil Rp is 14 % low), the highest
+off current 0.56 µA and the lowest headroom of M3 0.40 V (both fast and hot). The table is `doc/crossings.rst`.
 
 ### 9.3 Planted faults
 
 Each fault below is a patch that `signoff run` applies to a copy of the project. It must fail its
-check, and in the run of this datasheet each one does but `rd_pulldown_missing`, which is a
-listed miss in `signoff/pending`.
+check, and in the run of this datasheet each one does.
 
 | Patch | Slip | Caught by |
 |---|---|---|
 | `tests/faults/tank_to_ground.patch` | Ld returned to vss inside `lc_load` | `hg_s21` |
-| `tests/faults/ls_digits_swapped.patch` | Ls typed as 3.17 nH in `lna_top` | `model_agreement` (3.5 to 4.1 dB over the corners) |
-| `tests/faults/lg_digits_swapped.patch` | Lg typed as 2.5 nH in `lna_top` | `hg_s11` (−5.94 dB at ff_cold); `model_agreement` misses it (`doc/failures.rst`) |
+| `tests/faults/ls_digits_swapped.patch` | Ls typed as 3.17 nH in `lna_top` | `model_agreement` (3.48 to 4.07 dB over the corners) |
+| `tests/faults/lg_digits_swapped.patch` | Lg typed as 2.5 nH in `lna_top` | `hg_s11` (−6.04 dB at ff_cold); `model_agreement` misses it (`doc/failures.rst`) |
 | `tests/faults/rc_switch_tied_on.patch` | the switch at the top of Rc with its gate on vss | `pd_current` (79 to 131 µA) |
-| `tests/faults/rd_pulldown_missing.patch` | the pull-down on rd left out | missed: `pd_current` reads 50.0 nA at tt, under its 1 µA limit |
+| `tests/faults/rd_pulldown_missing.patch` | the pull-down on rd left out | `pd_gate` (0.47 to 0.58 V over the corners); `pd_current` reads only 50 nA |
 | `tests/faults/vdd_riser_on_vss.patch` | the riser of the buffer's vdd bus joined to the vss track in the layout | LVS of `signoff/core.toml` |
 | `tests/faults/cin_turned_over.patch` | Cin drawn turned over in `lna_rf`, its top plate on `rfin` and its bottom plate on `gi` | LVS of `signoff/rf.toml` |
 
@@ -671,9 +678,9 @@ listed miss in `signoff/pending`.
 
 `layout/rules.py` measures two rules of the specification on both built GDS files (`make rules`,
 run in CI). In the core, the largest distance from N+ outside an NWell to a substrate tie is
-12.85 µm (LU.b, at most 20 µm). The smallest margin beside a wide line is 0.06 µm on Metal2 to
+17.70 µm (LU.b, at most 20 µm), between the follower and the tie line of the folded sink. The smallest margin beside a wide line is 0.06 µm on Metal2 to
 Metal4 (0.300 µm against 0.24 µm), and Metal1 and Metal5 keep 0.11 and 0.10 µm. The RF block has
-no N+ area, and its wide Metal5 lines keep 1.06 µm of margin.
+no N+ area, and its wide Metal5 lines keep 0.36 µm of margin.
 
 ### 9.5 What was not run
 
