@@ -393,12 +393,18 @@ of the whole circuit, as each row says.
        against the load's, but it is a new output stage and was not
        tried.
    * - The third range's model bench stopped at ff_cold
-     - With the inductors' Q of 10 at -40 C, the model's large-signal
-       sweep swung M1's gate by 0.86 V at ff_cold, past the 0.8 V of
-       the core's DC sweep, and ``model_vlg`` exited with "swing 0.861
-       is outside the swept curve" (``signoff run --only spec`` on the
-       commit of the coefficient), so ``vlg_model_agreement`` had no
-       value.
-     - The DC sweep of ``benches/model/core_dc.sp`` covers 1.2 V either
-       way. ``model_vlg`` at ff_cold then reads 0.16 dB
-       (``signoff sim``).
+     - With the inductors' Q of 10 at -40 C, the model's compression
+       sweep swung M1's gate by 0.86 to 0.93 V at ff_cold before the
+       third range's gain had fallen 1.5 dB, past the 0.8 V of the
+       core's DC sweep, and ``model_vlg`` exited with "swing 0.926 is
+       outside the swept curve", so ``vlg_model_agreement`` had no value
+       (``signoff run --only spec`` of d8ae73b, and the clean-clone CI
+       run of 885ab4d). A DC sweep of 1.2 V either way let the bench
+       finish, but past about 0.8 V the model's a2 term, a power series
+       in the swing, made the third range's gain rise by 4 dB, so it
+       was dropped.
+     - The DC sweep stays at 0.8 V. The bench reports a large-signal
+       level that the model does not reach within the sweep ("not
+       computed", in its log) and leaves it out, and the datasheet
+       gives it as beyond the sweep. ``model_vlg`` at ff_cold then reads
+       0.16 dB (``signoff sim``), without the third range's P1dB.

@@ -76,6 +76,9 @@ def model_table(run, label):
     for name, transistors, text, unit in MODEL_FIGURES:
         cells = []
         for corner in CORNERS:
+            if name not in figures[corner]:
+                cells.append("beyond the sweep")
+                continue
             cell = f"{figures[corner][name]:.2f}"
             if transistors and transistors.startswith("row:"):
                 cell += f" ({rows[transistors[4:]][corner][0][0]:.2f})"
@@ -135,7 +138,7 @@ def large_signal(run, label, points_path):
     lines += ["", "The levels at which the gain has fallen by 1 dB (and 3 dB under a blocker) follow. The "
               "transistor figure is interpolated between the two points about it, with the lowest point of "
               "the range's compression curve as its small-signal gain; a dash marks a drop beyond the last point. "
-              "The model has no figure where M1's gate swings past the DC sweep of its block runs (1.2 V).", "",
+              "The model has no figure where M1's gate swings past the DC sweep of its block runs (0.8 V).", "",
               "| Figure | Range | Transistors (dBm) | Model (dBm) | Model less transistors (dB) |", "|---|---|---|---|---|"]
     grid = numpy.arange(-40.0, 5.01, 0.5)
     for name in [name for name in model.RANGES if ("compression", name) in points]:

@@ -54,6 +54,27 @@ def transistor_figures(whole):
     return figures
 
 
+def large_signal_figures(design, parameters, core, label, small):
+    """P1dB and the blocker levels. Past the swing of the DC sweep the model
+    has no figure, so a level not reached there is reported and left out
+    rather than stopping the bench, whose rows judge the small-signal S21."""
+    figures = {}
+    try:
+        levels, gains = model.sweep(lambda level: model.compressed_gain_db(design, parameters, core, level),
+                                    LEVELS, small, 1.5)
+        figures[f"model_{label}_p1db_dbm"] = model.level_for_drop(levels, gains, small, 1.0)
+    except model.ModelError as error:
+        print(f"model bench: model_{label}_p1db_dbm not computed: {error}", file=sys.stderr)
+    try:
+        levels, blocked = model.sweep(lambda level: model.desensitised_gain_db(design, parameters, core, level),
+                                      LEVELS, small, 3.5)
+        figures[f"model_{label}_blocker_1db_dbm"] = model.level_for_drop(levels, blocked, small, 1.0)
+        figures[f"model_{label}_blocker_3db_dbm"] = model.level_for_drop(levels, blocked, small, 3.0)
+    except model.ModelError as error:
+        print(f"model bench: model_{label}_blocker_1db_dbm and _3db_dbm not computed: {error}", file=sys.stderr)
+    return figures
+
+
 def model_figures(design, parameters, ranges):
     figures = {}
     for name in ranges:
@@ -64,13 +85,7 @@ def model_figures(design, parameters, ranges):
         figures[f"model_{label}_nf_db"] = model.worst(model.noise_figure_db(design, parameters, core, BAND))
         figures[f"model_{label}_iip3_dbm"] = model.iip3_dbm(design, parameters, core)
         small = model.compressed_gain_db(design, parameters, core, LEVELS[0])
-        levels, gains = model.sweep(lambda level: model.compressed_gain_db(design, parameters, core, level),
-                                    LEVELS, small, 1.5)
-        figures[f"model_{label}_p1db_dbm"] = model.level_for_drop(levels, gains, small, 1.0)
-        levels, blocked = model.sweep(lambda level: model.desensitised_gain_db(design, parameters, core, level),
-                                      LEVELS, small, 3.5)
-        figures[f"model_{label}_blocker_1db_dbm"] = model.level_for_drop(levels, blocked, small, 1.0)
-        figures[f"model_{label}_blocker_3db_dbm"] = model.level_for_drop(levels, blocked, small, 3.0)
+        figures.update(large_signal_figures(design, parameters, core, label, small))
     if "high" in ranges and "low" in ranges:
         figures["model_step_db"] = figures["model_hg_s21_db"] - figures["model_lg_s21_db"]
     if "high" in ranges:

@@ -371,3 +371,18 @@ def test_inductor_loss_follows_temperature():
         loss = design.at_temperature(temp_c).series_ohms(design.ld)
         assert reactance / loss == pytest.approx(q, rel=1e-3)
     assert design.at_temperature(85.0).series_ohms(design.ls) > design.series_ohms(design.ls)
+
+
+def test_large_signal_figures_left_out_past_the_sweep(capsys):
+    from lna import model_bench
+    design = replace(LOSSLESS, q=8.0)
+    compressing = ideal_core.ideal_parameters(gm=GM, ct=CT, a3=-0.2)
+    small = model.compressed_gain_db(design, compressing, compressing.high, model_bench.LEVELS[0])
+    found = model_bench.large_signal_figures(design, compressing, compressing.high, "hg", small)
+    assert set(found) == {"model_hg_p1db_dbm", "model_hg_blocker_1db_dbm", "model_hg_blocker_3db_dbm"}
+
+    # a nearly linear M1 swings past the DC sweep before it compresses
+    linear = ideal_core.ideal_parameters(gm=GM, ct=CT, a3=-1e-9)
+    small = model.compressed_gain_db(design, linear, linear.high, model_bench.LEVELS[0])
+    assert model_bench.large_signal_figures(design, linear, linear.high, "hg", small) == {}
+    assert "model_hg_p1db_dbm not computed" in capsys.readouterr().err

@@ -27,10 +27,7 @@ Xcore  g  src  out  so  lg  lg2  en  iref  vdd  0  lna_core
 .control
 set wr_singlescale
 set wr_vecnames
-* The gate is swept 1.2 V either way, past its rating, because the third
-* range's large-signal sweep at ff_cold, where the inductors' Q is 10,
-* swings it by 0.86 V.
-dc Vgate -1.2 1.2 2m
+dc Vgate -0.8 0.8 2m
 let m1_a = i(Vsource)
 let out_a = -i(Vdrain)
 let gate_a = -i(Vgate)
