@@ -225,99 +225,102 @@ design with.
 
 | Curve | Range | Level (dBm) | Transistors (dB) | Model (dB) | Model less transistors (dB) |
 |---|---|---|---|---|---|
-| compression | high | -30 | 15.61 | 15.55 | -0.06 |
-| compression | high | -24 | 15.37 | 15.40 | +0.04 |
-| compression | high | -23 | 15.27 | 15.34 | +0.07 |
-| compression | high | -22 | 15.14 | 15.27 | +0.13 |
-| compression | high | -21 | 14.94 | 15.15 | +0.21 |
-| compression | high | -20 | 14.65 | 14.98 | +0.33 |
-| compression | high | -19 | 14.24 | 14.70 | +0.46 |
-| compression | high | -18 | 13.74 | 14.29 | +0.54 |
-| compression | high | -17 | 13.18 | 13.77 | +0.59 |
-| compression | low | -20 | 5.35 | 5.01 | -0.34 |
-| compression | low | -13 | 5.07 | 4.92 | -0.16 |
-| compression | low | -12 | 4.96 | 4.87 | -0.09 |
-| compression | low | -11 | 4.79 | 4.79 | +0.00 |
+| compression | high | -30 | 15.37 | 15.55 | +0.18 |
+| compression | high | -24 | 15.17 | 15.40 | +0.23 |
+| compression | high | -23 | 15.10 | 15.34 | +0.25 |
+| compression | high | -22 | 15.00 | 15.27 | +0.27 |
+| compression | high | -21 | 14.85 | 15.15 | +0.30 |
+| compression | high | -20 | 14.63 | 14.98 | +0.35 |
+| compression | high | -19 | 14.30 | 14.70 | +0.40 |
+| compression | high | -18 | 13.87 | 14.29 | +0.42 |
+| compression | high | -17 | 13.34 | 13.77 | +0.43 |
+| compression | low | -20 | 5.16 | 5.01 | -0.15 |
+| compression | low | -13 | 4.94 | 4.92 | -0.03 |
+| compression | low | -12 | 4.85 | 4.87 | +0.02 |
+| compression | low | -11 | 4.73 | 4.79 | +0.07 |
 | compression | low | -10 | 4.53 | 4.67 | +0.14 |
-| compression | low | -9 | 4.17 | 4.46 | +0.29 |
-| compression | low | -8 | 3.70 | 4.11 | +0.41 |
-| compression | low | -7 | 3.16 | 3.63 | +0.47 |
-| compression | third | -20 | -4.10 | -4.57 | -0.48 |
-| compression | third | -12 | -4.00 | -4.48 | -0.48 |
-| compression | third | -11 | -3.97 | -4.46 | -0.49 |
-| compression | third | -10 | -3.94 | -4.44 | -0.50 |
-| compression | third | -9 | -3.91 | -4.42 | -0.52 |
-| compression | third | -8 | -3.86 | -4.42 | -0.56 |
-| compression | third | -7 | -3.82 | -4.44 | -0.62 |
-| compression | third | -6 | -3.77 | -4.50 | -0.73 |
-| compression | third | -5 | -3.73 | -4.67 | -0.94 |
-| compression | third | -4 | -3.73 | -5.09 | -1.36 |
-| compression | third | -3 | -3.78 | -6.14 | -2.36 |
-| compression | third | -2 | -3.94 | 0.18 | +4.11 |
-| compression | third | -1 | -4.24 | -0.26 | +3.97 |
-| compression | third | 0 | -4.71 | -1.38 | +3.33 |
-| compression | third | 1 | -5.32 | beyond the sweep | |
-| compression | third | 2 | -6.04 | beyond the sweep | |
-| compression | third | 3 | -6.81 | beyond the sweep | |
-| desense | high | -27 | 15.37 | 15.44 | +0.07 |
-| desense | high | -26 | 15.28 | 15.39 | +0.11 |
-| desense | high | -25 | 15.16 | 15.33 | +0.16 |
-| desense | high | -24 | 15.00 | 15.25 | +0.25 |
-| desense | high | -23 | 14.76 | 15.14 | +0.38 |
-| desense | high | -22 | 14.39 | 14.98 | +0.59 |
-| desense | high | -21 | 13.81 | 14.73 | +0.92 |
-| desense | high | -20 | 12.99 | 14.33 | +1.34 |
-| desense | high | -19 | 12.10 | 13.77 | +1.66 |
-| desense | high | -18 | 11.27 | 13.19 | +1.91 |
-| desense | high | -17 | 10.48 | 12.69 | +2.20 |
-| desense | high | -16 | 9.71 | 12.24 | +2.53 |
-| desense | low | -16 | 5.06 | 4.95 | -0.11 |
-| desense | low | -15 | 4.95 | 4.92 | -0.03 |
-| desense | low | -14 | 4.80 | 4.88 | +0.08 |
-| desense | low | -13 | 4.57 | 4.81 | +0.25 |
-| desense | low | -12 | 4.21 | 4.71 | +0.50 |
-| desense | low | -11 | 3.62 | 4.52 | +0.90 |
-| desense | low | -10 | 2.85 | 4.20 | +1.35 |
-| desense | low | -9 | 1.96 | 3.69 | +1.73 |
-| desense | low | -8 | 1.11 | 3.12 | +2.01 |
-| desense | low | -7 | 0.28 | 2.60 | +2.32 |
-| desense | low | -6 | -0.56 | 2.12 | +2.67 |
-| desense | third | -14 | -3.98 | -4.44 | -0.47 |
-| desense | third | -13 | -3.95 | -4.42 | -0.47 |
-| desense | third | -12 | -3.92 | -4.39 | -0.47 |
-| desense | third | -11 | -3.88 | -4.37 | -0.49 |
-| desense | third | -10 | -3.83 | -4.35 | -0.52 |
-| desense | third | -9 | -3.78 | -4.36 | -0.58 |
-| desense | third | -8 | -3.72 | -4.40 | -0.68 |
-| desense | third | -7 | -3.67 | -4.53 | -0.86 |
-| desense | third | -6 | -3.65 | -4.81 | -1.16 |
-| desense | third | -5 | -3.70 | -5.49 | -1.78 |
-| desense | third | -4 | -3.92 | -7.06 | -3.14 |
-| desense | third | -3 | -4.35 | -11.03 | -6.68 |
-| desense | third | -2 | -5.09 | -8.77 | -3.68 |
-| desense | third | -1 | -6.10 | 1.04 | +7.14 |
-| desense | third | 0 | -7.13 | 4.57 | +11.71 |
-| desense | third | 1 | -8.04 | beyond the sweep | |
-| desense | third | 2 | -8.88 | beyond the sweep | |
-| desense | third | 3 | -9.98 | beyond the sweep | |
-| desense | third | 4 | -11.06 | beyond the sweep | |
+| compression | low | -9 | 4.24 | 4.46 | +0.22 |
+| compression | low | -8 | 3.83 | 4.11 | +0.27 |
+| compression | low | -7 | 3.33 | 3.63 | +0.29 |
+| compression | third | -20 | -4.30 | -4.57 | -0.27 |
+| compression | third | -12 | -4.20 | -4.48 | -0.28 |
+| compression | third | -11 | -4.17 | -4.46 | -0.29 |
+| compression | third | -10 | -4.13 | -4.44 | -0.30 |
+| compression | third | -9 | -4.10 | -4.42 | -0.33 |
+| compression | third | -8 | -4.05 | -4.42 | -0.37 |
+| compression | third | -7 | -3.99 | -4.44 | -0.45 |
+| compression | third | -6 | -3.94 | -4.50 | -0.57 |
+| compression | third | -5 | -3.89 | -4.67 | -0.79 |
+| compression | third | -4 | -3.86 | -5.09 | -1.23 |
+| compression | third | -3 | -3.88 | -6.14 | -2.25 |
+| compression | third | -2 | -3.99 | 0.18 | +4.17 |
+| compression | third | -1 | -4.23 | -0.26 | +3.96 |
+| compression | third | 0 | -4.63 | -1.38 | +3.26 |
+| compression | third | 1 | -5.20 | beyond the sweep | |
+| compression | third | 2 | -5.88 | beyond the sweep | |
+| compression | third | 3 | -6.62 | beyond the sweep | |
+| desense | high | -27 | 15.18 | 15.44 | +0.26 |
+| desense | high | -26 | 15.11 | 15.39 | +0.28 |
+| desense | high | -25 | 15.02 | 15.33 | +0.31 |
+| desense | high | -24 | 14.89 | 15.25 | +0.36 |
+| desense | high | -23 | 14.72 | 15.14 | +0.42 |
+| desense | high | -22 | 14.45 | 14.98 | +0.53 |
+| desense | high | -21 | 14.04 | 14.73 | +0.69 |
+| desense | high | -20 | 13.40 | 14.33 | +0.93 |
+| desense | high | -19 | 12.55 | 13.77 | +1.22 |
+| desense | high | -18 | 11.64 | 13.19 | +1.54 |
+| desense | high | -17 | 10.83 | 12.69 | +1.86 |
+| desense | high | -16 | 10.01 | 12.24 | +2.23 |
+| desense | low | -16 | 4.93 | 4.95 | +0.02 |
+| desense | low | -15 | 4.85 | 4.92 | +0.07 |
+| desense | low | -14 | 4.74 | 4.88 | +0.14 |
+| desense | low | -13 | 4.58 | 4.81 | +0.24 |
+| desense | low | -12 | 4.31 | 4.71 | +0.39 |
+| desense | low | -11 | 3.89 | 4.52 | +0.63 |
+| desense | low | -10 | 3.27 | 4.20 | +0.93 |
+| desense | low | -9 | 2.41 | 3.69 | +1.29 |
+| desense | low | -8 | 1.52 | 3.12 | +1.60 |
+| desense | low | -7 | 0.67 | 2.60 | +1.93 |
+| desense | low | -6 | -0.17 | 2.12 | +2.29 |
+| desense | third | -14 | -4.17 | -4.44 | -0.27 |
+| desense | third | -13 | -4.14 | -4.42 | -0.28 |
+| desense | third | -12 | -4.10 | -4.39 | -0.29 |
+| desense | third | -11 | -4.06 | -4.37 | -0.31 |
+| desense | third | -10 | -4.01 | -4.35 | -0.35 |
+| desense | third | -9 | -3.94 | -4.36 | -0.42 |
+| desense | third | -8 | -3.87 | -4.40 | -0.53 |
+| desense | third | -7 | -3.79 | -4.53 | -0.73 |
+| desense | third | -6 | -3.75 | -4.81 | -1.06 |
+| desense | third | -5 | -3.77 | -5.49 | -1.72 |
+| desense | third | -4 | -3.89 | -7.06 | -3.16 |
+| desense | third | -3 | -4.21 | -11.03 | -6.82 |
+| desense | third | -2 | -4.79 | -8.77 | -3.97 |
+| desense | third | -1 | -5.69 | 1.04 | +6.73 |
+| desense | third | 0 | -6.75 | 4.57 | +11.33 |
+| desense | third | 1 | -7.70 | beyond the sweep | |
+| desense | third | 2 | -8.58 | beyond the sweep | |
+| desense | third | 3 | -9.69 | beyond the sweep | |
+| desense | third | 4 | -10.79 | beyond the sweep | |
 
 The levels at which the gain has fallen by 1 dB (and 3 dB under a blocker) follow. The transistor
+figure is interpolated between the two points about it, with the lowest point of the range's
+compression curve as its small-signal gain; a dash marks a drop beyond the last point. The model
+has no figure where M1's gate swings past the DC sweep of its block runs (0.8 V).
 figure is interpolated between the two points about it, with the lowest point of the range's
 compression curve as its small-signal gain; a dash marks a drop beyond the last point. The model
 has no figure where M1's gate swings past the DC sweep of its block runs (1.2 V).
 
 | Figure | Range | Transistors (dBm) | Model (dBm) | Model less transistors (dB) |
 |---|---|---|---|---|
-| input P1dB | high | -19.9 | -18.7 | +1.2 |
-| blocker, 1 dB | high | -22.6 | -20.6 | +2.0 |
-| blocker, 3 dB | high | -19.6 | -16.8 | +2.8 |
-| input P1dB | low | -9.5 | -7.8 | +1.7 |
-| blocker, 1 dB | low | -12.4 | -9.6 | +2.8 |
-| blocker, 3 dB | low | -9.4 | -5.8 | +3.6 |
-| input P1dB | third | 0.6 | -3.4 | -4.0 |
-| blocker, 1 dB | third | -2.0 | -4.9 | -2.9 |
-| blocker, 3 dB | third | -0.0 | -3.8 | -3.8 |
+| input P1dB | high | -19.2 | -18.7 | +0.5 |
+| blocker, 1 dB | high | -21.8 | -20.6 | +1.2 |
+| blocker, 3 dB | high | -18.8 | -16.8 | +2.0 |
+| input P1dB | low | -8.8 | -7.8 | +1.0 |
+| blocker, 1 dB | low | -11.6 | -9.6 | +2.0 |
+| blocker, 3 dB | low | -8.7 | -5.8 | +2.9 |
+| input P1dB | third | 1.2 | -3.4 | -4.6 |
+| blocker, 1 dB | third | -1.4 | -4.9 | -3.5 |
+| blocker, 3 dB | third | 0.6 | -3.8 | -4.4 |
 
 Model: bench model of `signoff run signoff/lna.toml, .ci/run on a clean clone of 53a7b40` at tt. Transistors: `make linearity` (doc/linearity_points.csv). Typed by `lna/datasheet.py`.
 
