@@ -306,9 +306,6 @@ The levels at which the gain has fallen by 1 dB (and 3 dB under a blocker) follo
 figure is interpolated between the two points about it, with the lowest point of the range's
 compression curve as its small-signal gain; a dash marks a drop beyond the last point. The model
 has no figure where M1's gate swings past the DC sweep of its block runs (0.8 V).
-figure is interpolated between the two points about it, with the lowest point of the range's
-compression curve as its small-signal gain; a dash marks a drop beyond the last point. The model
-has no figure where M1's gate swings past the DC sweep of its block runs (1.2 V).
 
 | Figure | Range | Transistors (dBm) | Model (dBm) | Model less transistors (dB) |
 |---|---|---|---|---|
