@@ -377,7 +377,10 @@ were then built as below.
      - ``make highest`` (``doc/highest.rst``), run once on commit 66bc688
        on 2026-12-25 with both blocks extracted and the pad at rfin, at
        ss_hot and ff_cold: +1.6, +2.9 and +2.5 dBm in high gain, low gain
-       and the third range, ff_cold setting each.
+       and the third range, ff_cold setting each. Rerun on commit 1b92c1b
+       with the inductors over temperature: +1.2 and +2.8 dBm, and
+       between +2 and +3 dBm in the third range, whose run at ff_cold
+       stopped (``doc/failures.rst``).
    * - DR-30
      - An abstract with obstructions only on drawn metal leaves
        TopMetal2 open over the top plates of Cin, Cout and Ct, where a

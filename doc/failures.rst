@@ -408,3 +408,16 @@ of the whole circuit, as each row says.
        computed", in its log) and leaves it out, and the datasheet
        gives it as beyond the sweep. ``model_vlg`` at ff_cold then reads
        0.16 dB (``signoff sim``), without the third range's P1dB.
+   * - The highest-input bench stopped in the third range at ff_cold
+     - ``make highest`` on commit 1b92c1b (the circuits of 53a7b40, with
+       the inductors over temperature) stopped in the step at +3 dBm
+       with "timestep too small" at 107 ns, and again so with SPARSE in
+       place of KLU. M1's gate peaked at 1.28 V at +2 dBm, so the level
+       at which it reaches 1.32 V lies between +2 and +3 dBm. The table
+       step of ``make highest`` then failed, because that run printed
+       no level, and ``doc/highest.rst`` was not rewritten.
+     - Not mended. The other five runs of the same make read +3.02 and
+       +1.17 dBm in high gain, +3.68 and +2.78 dBm in low gain and
+       +3.39 dBm in the third range at ss_hot and ff_cold, and the
+       README and datasheet give them beside ``doc/highest.rst``, whose
+       figures are those of commit 66bc688 with the Q fixed at 8.

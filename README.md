@@ -341,9 +341,11 @@ at 8, a sweep of Lg (5.2, 5.6 and 6.0 nH) showed that a larger Lg brings S11 bel
 range but adds 0.06 to 0.1 dB of noise figure for every 0.4 nH, so Lg stays at 5.2 nH; S11 now
 keeps 6.3 dB of margin (−13.31 dB, third range, ff_cold). The highest input, at which M1's peak
 gate voltage reaches 1.32 V, was +1.6 dBm in high gain, +2.9 dBm in low gain and +2.5 dBm in the
-third range, each set at ff_cold (`make highest` on commit 66bc688, `doc/highest.rst`). The
-input network has not changed since, but the higher Q of Lg at −40 °C swings the gate a little
-more, so these levels are optimistic by an amount that was not measured. The supply before the
+third range, each set at ff_cold (`make highest` on commit 66bc688, `doc/highest.rst`). Rerun on
+the circuits of this section (commit 1b92c1b), where the Q of 10 at −40 °C swings the gate more,
+it is +1.2 dBm in high gain and +2.8 dBm in low gain, again set at ff_cold, and in the third range
++3.4 dBm at ss_hot, while the run at ff_cold stopped at +3 dBm with M1's gate at 1.28 V at
++2 dBm, so that range's figure lies between +2 and +3 dBm (`doc/failures.rst`). The supply before the
 reference (`make powerup`) is recorded in section 4, and the crossings of the ranges are in
 `doc/crossings.rst`.
 

@@ -32,7 +32,7 @@ Features:
 - two drawn blocks, the core (307.9 µm × 444.4 µm) and the RF block with Cin, Cout and the
   tank's Ct and Rp (143.5 µm × 63.2 µm), each with a LEF abstract whose pins touch the outline; the inductors are lumped
 - matched with the chip's pad and 2 kV ESD pair in front of `rfin` (85 fF)
-- highest input +1.6 dBm in high gain, +2.9 dBm in low gain and +2.5 dBm in the third range,
+- highest input +1.2 dBm in high gain, +2.8 dBm in low gain and +2 dBm in the third range,
   where M1's gate peaks at 1.32 V
 
 The block diagram of the IP (`lna_top`) is shown below. Cin, Cout and the tank's Ct and Rp are
@@ -551,7 +551,7 @@ the third range and back settles in 223 ns or less (section 5.2), so a receiver 
 `rfout` is DC-blocked by Cout and drives 50 Ω. The follower's sink of 3.5 mA bounds the negative
 swing into 50 Ω at about 175 mV, which is −5.1 dBm of output, and this sets the compression of the
 high-gain and low-gain ranges. A blocker 80 MHz above the wanted signal desensitises the IP by
-1 dB at a level 2.7 to 2.9 dB below the input P1dB of the same range (transistor points of
+1 dB at a level 2.6 to 2.8 dB below the input P1dB of the same range (transistor points of
 section 4.2).
 
 The highest input is set by M1's gate, not by the pad's ESD pair (section 7.2). `make highest`
@@ -569,6 +569,20 @@ the sweep, so the short hold reads close to a steady tone.
 | third range | +3.2 | +2.5 | +2.5 |
 
 Bench `highest` of `make highest` on commit 66bc688 (2026-12-25), both blocks extracted, the pad at `rfin`; from `doc/highest.rst`.
+
+On the circuits of this datasheet, with the inductors' Q of 10 at −40 °C, the same bench (`make
+highest` on commit 1b92c1b) reads the levels below. The run of the third range at ff_cold stopped
+at +3 dBm (timestep too small) after M1's gate had peaked at 1.28 V at +2 dBm, so its figure lies
+between +2 and +3 dBm. The highest inputs to design with are therefore +1.2 dBm in high gain,
++2.8 dBm in low gain and +2 dBm in the third range.
+
+| Range | ss_hot (dBm) | ff_cold (dBm) | Highest input (dBm) |
+|---|---|---|---|
+| high gain | +3.0 | +1.2 | +1.2 |
+| low gain | +3.7 | +2.8 | +2.8 |
+| third range | +3.4 | +2 to +3, not resolved | +2 |
+
+Bench `highest` of `make highest` on commit 1b92c1b (2026-12-25), both blocks extracted, the pad at `rfin`; read from the runs' printed levels, since the failed run stopped the table of `doc/highest.rst`.
 
 ### 7.7 Receiver noise figure
 
