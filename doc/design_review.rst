@@ -456,7 +456,7 @@ DR-32 to DR-35 beside DR-31 above. They were fixed as below.
        the end of each power-down reading of ``powerdown``.
      - ``pd_gate`` at four corners and at the five crossings
        (``doc/crossings.rst``), and the fault ``rd_pulldown_missing``
-       caught on it in the clean-clone CI run of 53a7b40 (0.47 to
+       caught on it in the clean-clone CI run of 6d36369 (0.47 to
        0.58 V over the corners, against 4 µV or less without the
        fault), so ``signoff/lna.toml`` ends SIGNOFF PASS.
    * - DR-33

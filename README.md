@@ -140,7 +140,7 @@ specification and then the project's own rows of the modes, the third range and 
 figure comes from both drawn blocks extracted with their wiring capacitance, `lna_core` drawn by
 `layout/core.py` and `lna_rf` by `layout/rf.py`, inside the schematic's inductors and line loads,
 with the chip's pad of `benches/rfin_pad.sp` at `rfin`. They come from `signoff run
-signoff/lna.toml` as `.ci/run` ran it on a clean clone of commit 53a7b40 on 2026-12-25, and were
+signoff/lna.toml` as `.ci/run` ran it on a clean clone of commit 6d36369 on 2026-12-25, and were
 typed from that run's `spec/values.csv` by `lna/results.py`. The corners are tt (1.20 V, 27 °C),
 ss_hot (1.08 V, 85 °C), ss_cold (1.08 V, −40 °C) and ff_cold (1.32 V, −40 °C), with the passives
 at their matching corners, and the mismatch rows hold 30 fixed-seed samples at tt. The figure in
@@ -176,7 +176,7 @@ beside the transistors'.
 | hg_nf_stretch (stretch) | <= 3.5 | dB | 2.57 (+0.02) |  |  |  | extracted |
 | hg_iip3_stretch (stretch) | >= -10 | dBm | -8.69 (+0.87) | -8.82 (-0.16) | -11.01 (+2.17) | -8.05 (+2.19) | extracted |
 
-Run: `signoff run signoff/lna.toml (.ci/run, clean clone of 53a7b40)`; values typed by `lna/results.py` from its `spec/values.csv`.
+Run: `signoff run signoff/lna.toml (.ci/run, clean clone of 6d36369)`; values typed by `lna/results.py` from its `spec/values.csv`.
 In brackets: the move from the run of commit d8ae73b, with the inductors over temperature and before the sink, Rp and pins (signoff run --only spec).
 
 | Row | Limit | Unit | tt | ss_hot | ss_cold | ff_cold | Netlist |
@@ -201,7 +201,7 @@ In brackets: the move from the run of commit d8ae73b, with the inductors over te
 | vlg_k | >= 1 |  | 455.55 (-13.01) | 533.04 (-84.15) | 459.03 (+53.67) | 444.76 (+88.85) | extracted |
 | vlg_delta | <= 1 |  | 0.97 (-0.00) | 0.96 (-0.00) | 0.97 (-0.00) | 0.97 (-0.00) | extracted |
 
-Run: `signoff run signoff/lna.toml (.ci/run, clean clone of 53a7b40)`; values typed by `lna/results.py` from its `spec/values.csv`.
+Run: `signoff run signoff/lna.toml (.ci/run, clean clone of 6d36369)`; values typed by `lna/results.py` from its `spec/values.csv`.
 In brackets: the move from the run of commit d8ae73b, with the inductors over temperature and before the sink, Rp and pins (signoff run --only spec).
 
 `vlg_model_agreement` has no bracket, because the model bench of the third range stopped at
@@ -283,7 +283,7 @@ CI run above.
 | Run | S21 at 2.44 GHz | IIP3 | F − 1 | PDC | FoM |
 |---|---|---|---|---|---|
 | 66bc688 | 15.67 dB (6.07) | −9.56 dBm (0.111 mW) | 0.798 (2.55 dB) | 7.53 mW | 0.112 |
-| 53a7b40 | 15.42 dB (5.90) | −8.69 dBm (0.135 mW) | 0.807 (2.57 dB) | 7.44 mW | 0.133 |
+| 6d36369 | 15.42 dB (5.90) | −8.69 dBm (0.135 mW) | 0.807 (2.57 dB) | 7.44 mW | 0.133 |
 
 `signoff run signoff/core.toml` of the same CI run holds the core alone: DRC finds no violation,
 LVS matches, signoff's `lef` check passes on its abstract, and `core_hg_s21` reads 15.23, 14.46,
@@ -296,7 +296,7 @@ caught by its LVS.
 |---|---|---|---|---|---|---|---|
 | rf_hg_s21 | >= 12 | dB | 14.62 | 13.38 | 15.24 | 14.71 | `lna_rf` extracted, the core on its schematic |
 
-Run: `signoff run signoff/rf.toml` (.ci/run, clean clone of 53a7b40), from its `spec/values.csv`.
+Run: `signoff run signoff/rf.toml` (.ci/run, clean clone of 6d36369), from its `spec/values.csv`.
 
 The transient testbench `tran` of the same run also prints the currents and the headroom after
 the range switch. M1's current is read in Ls. The buffer has no supply node of its own inside the
@@ -380,22 +380,25 @@ high-gain transducer gain, a 10.16 dB step and 7.53 mW, against 15.60 dB, 10.16 
 with the reference first (`tran` of section 3). M1 reads 2.484 mA at 480 ns against 2.490 mA,
 because its gate starts to charge only when the reference turns on.
 
-`.ci/run` prints its own wall time as its last line. On 2026-12-25 it took 842 s on a clean
-clone of commit 53a7b40, with both blocks drawn and extracted, the pad in every testbench, an
-empty HOME and `../shared` beside it, on an 8-core machine on which no other job ran during the
-run but two renderings of the layout pictures of a few seconds each. The parts are tabled below
-against the CI budget of 1200 s. The first row is read from the file times of the clone (the
-venv, the GDS and the sign-off logs), and the others from the times that `signoff run` prints.
-The three configurations start side by side, so `signoff/core.toml` and `signoff/rf.toml` add
-no time of their own.
+`.ci/run` prints its own wall time as its last line. The results of section 3 come from its run on
+a clean clone of commit 6d36369 on 2026-12-25, which took 1001 s with one ngspice run of `make
+highest` beside it for its first 7 minutes. The run before it, on commit 53a7b40 (the same
+circuits, with the model's DC sweep at 1.2 V), took 842 s on an 8-core machine on which no other
+job ran but two renderings of the layout pictures of a few seconds each, and gave the same
+transistor figures to the last digit. Both had both blocks drawn and extracted, the pad in every
+testbench, an empty HOME and `../shared` beside the clone. The parts are tabled below against the
+CI budget of 1200 s. The first row is read from the file times of the clone (the venv, the GDS and
+the sign-off logs), and the others from the times that `signoff run` prints. The three
+configurations start side by side, so `signoff/core.toml` and `signoff/rf.toml` add no time of
+their own.
 
-| Part | Measured (s) | Budget (s) |
-|---|---|---|
-| set-up, unit tests, `make gds`, `make rules` | 37 | 90 |
-| spec of `signoff/lna.toml` | 510 | 700 |
-| faults of `signoff/lna.toml` | 295 | 300 |
-| `signoff/core.toml` and `signoff/rf.toml`, beside `lna.toml` | 28 and 24 | 100 |
-| the whole of `.ci/run` | 842 | 1200 |
+| Part | 53a7b40, idle (s) | 6d36369, loaded (s) | Budget (s) |
+|---|---|---|---|
+| set-up, unit tests, `make gds`, `make rules` | 37 | 75 | 90 |
+| spec of `signoff/lna.toml` | 510 | 640 | 700 |
+| faults of `signoff/lna.toml` | 295 | 280 | 300 |
+| `signoff/core.toml` and `signoff/rf.toml`, beside `lna.toml` | 28 and 24 | 30 and 28 | 100 |
+| the whole of `.ci/run` | 842 | 1001 | 1200 |
 
 An earlier clean-clone run of commit 885ab4d, the same circuits with the model's DC sweep at
 0.8 V, took about the same time (spec 587 s, faults 294 s) and failed on `vlg_model_agreement`
@@ -404,7 +407,7 @@ at ff_cold (`doc/failures.rst`). The clean-clone runs of commit 66bc688 took 845
 shared machines.
 
 The faults are bound by the Ls fault, whose copy reruns the model bench at four corners with
-its block runs three at a time beside the other faults' runs. It took 292 s in the run above,
+its block runs three at a time beside the other faults' runs. It took 292 s in the idle run above,
 against 203 s on commit 66bc688, and its corners took 75 to 151 s each against 92 to 109 s for
 the same bench in the spec, where fewer runs compete for the cores. None of its runs needed gmin
 stepping. The faults therefore keep only 5 s of their budget, while the whole of CI keeps 358 s.
@@ -609,13 +612,17 @@ Each is a patch that `signoff run` applies to a copy of the project.
 | `tests/faults/cin_turned_over.patch` | Cin drawn turned over in `lna_rf`, its top plate on `rfin` | LVS (`signoff/rf.toml`) |
 
 In the run of section 3 the model holds the high-gain S21 within 0.15 to 0.20 dB of the
-transistors at the four corners and the third range's within 0.13 to 0.21 dB, and the Ls fault
+transistors at the four corners and the third range's within 0.16 to 0.23 dB, and the Ls fault
 moves the high-gain difference to 3.5 to 4.1 dB. Its noise figure reads 0.16 to 0.20 dB above the
-transistors, and its high-gain IIP3 2.5 to 3.1 dB above the two-tone benches. Its compression and
-blocker levels at tt are 0.9 to 3.4 dB above the transistor points of `make linearity` in high
-and low gain and 2.9 to 4.1 dB below them in the third range, so the transistor figures are the
-ones to design with. The datasheet (sections 4 and 6) gives the model's figures, its noise terms
-and the large-signal points, and `doc/failures.rst` records how the model was brought to this.
+transistors, and its high-gain IIP3 2.1 to 2.5 dB above the two-tone benches. Its compression and
+blocker levels at tt are 0.5 to 2.9 dB above the transistor points of `make linearity` (on the
+same circuits) in high and low gain and 3.5 to 4.6 dB below them in the third range, so the
+transistor figures are the ones to design with. Where a large-signal sweep swings M1's gate past
+the 0.8 V of the core's DC sweep before the gain has fallen, the bench logs that level as not
+computed and leaves it out (the third range's P1dB at ff_cold), because past that swing the
+model's a2 term, a power series, no longer holds. The datasheet (sections 4 and 6) gives the
+model's figures, its noise terms and the large-signal points, and `doc/failures.rst` records how
+the model was brought to this.
 
 ## 8. Layout
 

@@ -100,7 +100,7 @@ over the four corners of section 3 (and over the 30 fixed-seed mismatch samples 
 mismatch rows). Every figure comes from `lna_top` with both drawn blocks, the core and the RF
 block, extracted by Magic (wiring capacitance) inside the schematic's inductors and line loads,
 and with the chip's pad of section 7.2 in front of `rfin`. The run is `signoff run
-signoff/lna.toml` as `.ci/run` ran it on a clean clone of commit 53a7b40 on 2026-12-25, with the
+signoff/lna.toml` as `.ci/run` ran it on a clean clone of commit 6d36369 on 2026-12-25, with the
 inductors' loss at each corner's temperature. Every row is met, and the stretch row on the
 high-gain IIP3 is missed at ss_cold; a stretch row gates nothing.
 
@@ -128,7 +128,7 @@ high-gain IIP3 is missed at ss_cold; a stretch row gates nothing.
 | hg_nf_stretch (stretch) | 2.57 | 2.57 | 2.57 | <= 3.5 | dB | extracted |
 | hg_iip3_stretch (stretch) | -11.01 | -8.69 | -8.05 | >= -10 | dBm | extracted |
 
-Run: `signoff run signoff/lna.toml, .ci/run on a clean clone of 53a7b40`; typed by `lna/datasheet.py` from its `spec/values.csv`.
+Run: `signoff run signoff/lna.toml, .ci/run on a clean clone of 6d36369`; typed by `lna/datasheet.py` from its `spec/values.csv`.
 
 The project's own rows of the modes, the third range and the supply follow, from the same run.
 
@@ -154,7 +154,7 @@ The project's own rows of the modes, the third range and the supply follow, from
 | vlg_k | 444.76 | 455.55 | 533.04 | >= 1 |  | extracted |
 | vlg_delta | 0.96 | 0.97 | 0.97 | <= 1 |  | extracted |
 
-Run: `signoff run signoff/lna.toml, .ci/run on a clean clone of 53a7b40`; typed by `lna/datasheet.py` from its `spec/values.csv`.
+Run: `signoff run signoff/lna.toml, .ci/run on a clean clone of 6d36369`; typed by `lna/datasheet.py` from its `spec/values.csv`.
 
 ### 4.1 Model
 
@@ -176,23 +176,23 @@ them, but 1.5 dB above at ss_cold.
 | S11, low gain, 2.44 GHz | dB | -16.12 (-17.23) | -18.78 (-21.32) | -20.18 (-23.37) | -14.17 (-14.46) |
 | NF, high gain, worst in band | dB | 2.76 (2.57) | 3.56 (3.36) | 2.10 (1.94) | 1.96 (1.80) |
 | NF, low gain, worst in band | dB | 8.74 (7.55) | 9.99 (8.82) | 7.62 (6.48) | 7.35 (6.20) |
-| IIP3, high gain | dBm | -6.58 (-8.69) | -6.51 (-8.82) | -8.56 (-11.01) | -6.20 (-8.05) |
+| IIP3, high gain | dBm | -6.59 (-8.69) | -6.51 (-8.82) | -8.56 (-11.01) | -6.18 (-8.05) |
 | IIP3, low gain | dBm | 1.19 (2.72) | 1.48 (1.90) | 0.56 (-0.96) | 1.80 (3.29) |
-| input P1dB, high gain | dBm | -18.71 | -18.60 | -20.43 | -17.99 |
+| input P1dB, high gain | dBm | -18.74 | -18.60 | -20.43 | -17.97 |
 | input P1dB, low gain | dBm | -7.81 | -8.00 | -9.87 | -7.09 |
-| blocker for 1 dB desensitisation, high gain | dBm | -20.59 | -19.94 | -21.82 | -20.21 |
-| blocker for 3 dB desensitisation, high gain | dBm | -16.79 | -16.04 | -18.14 | -16.56 |
+| blocker for 1 dB desensitisation, high gain | dBm | -20.64 | -19.94 | -21.82 | -20.19 |
+| blocker for 3 dB desensitisation, high gain | dBm | -16.82 | -16.04 | -18.14 | -16.54 |
 | blocker for 1 dB desensitisation, low gain | dBm | -9.61 | -9.41 | -11.25 | -9.14 |
 | blocker for 3 dB desensitisation, low gain | dBm | -5.80 | -6.20 | -7.83 | -5.37 |
 | S21, third range, 2.44 GHz | dB | -4.57 (-4.35) | -5.27 (-5.04) | -3.63 (-3.40) | -4.70 (-4.54) |
 | S11, third range, 2.44 GHz | dB | -16.14 (-16.79) | -18.81 (-20.64) | -20.22 (-22.54) | -14.18 (-14.18) |
-| NF, third range, worst in band | dB | 15.58 (14.84) | 17.04 (16.36) | 14.30 (13.61) | 14.02 (13.27) |
-| IIP3, third range | dBm | 3.68 (4.91) | 4.39 (6.47) | 5.17 (8.62) | 4.41 (5.19) |
-| input P1dB, third range | dBm | -3.41 | -4.45 | -5.25 | -2.76 |
-| blocker for 1 dB desensitisation, third range | dBm | -4.91 | -6.11 | -6.84 | -4.06 |
-| blocker for 3 dB desensitisation, third range | dBm | -3.82 | -4.77 | -5.47 | -3.06 |
+| NF, third range, worst in band | dB | 15.58 (14.84) | 17.04 (16.36) | 14.30 (13.61) | 14.01 (13.27) |
+| IIP3, third range | dBm | 3.68 (4.91) | 4.39 (6.47) | 5.17 (8.62) | 5.06 (5.19) |
+| input P1dB, third range | dBm | -3.41 | -4.45 | -5.25 | beyond the sweep |
+| blocker for 1 dB desensitisation, third range | dBm | -4.91 | -6.11 | -6.84 | -4.12 |
+| blocker for 3 dB desensitisation, third range | dBm | -3.82 | -4.77 | -5.47 | -3.12 |
 
-Run: `signoff run signoff/lna.toml, .ci/run on a clean clone of 53a7b40`, bench model; typed by `lna/datasheet.py` from each corner's `model_figures.json` of the benches model and model_vlg. In brackets: lna_top on transistors (both blocks extracted), from the same bench, or for IIP3 from the two-tone benches `iip3_hg` and `iip3_lg` of the same run.
+Run: `signoff run signoff/lna.toml, .ci/run on a clean clone of 6d36369`, bench model; typed by `lna/datasheet.py` from each corner's `model_figures.json` of the benches model and model_vlg. In brackets: lna_top on transistors (both blocks extracted), from the same bench, or for IIP3 from the two-tone benches `iip3_hg` and `iip3_lg` of the same run.
 
 The noise factor of the high-gain range splits into the model's terms below. The cascode term
 is the drain-side noise at 2.44 GHz less M1's own noise carried up from 200 MHz; it comes out
@@ -209,30 +209,30 @@ slightly below zero, which says that the cascode adds no noise that these runs r
 | follower and sink | 0.025 | 0.036 | 0.015 | 0.019 |
 | sum, F - 1 | 0.875 | 1.247 | 0.608 | 0.564 |
 
-High gain at 2.44 GHz, model of the bench model of `signoff run signoff/lna.toml, .ci/run on a clean clone of 53a7b40`; typed by `lna/datasheet.py`.
+High gain at 2.44 GHz, model of the bench model of `signoff run signoff/lna.toml, .ci/run on a clean clone of 6d36369`; typed by `lna/datasheet.py`.
 
 ### 4.2 Compression and blocker desensitisation
 
 The input 1 dB compression of each range, and the small-signal gain of each range at 2.44 GHz
 against the level of a blocker at 2.52 GHz, are swept with the model at tt. Transistor-level
 transients (`make linearity`, both blocks extracted with the pad at `rfin`, tt, 70 ns by gear at
-5 ps, on the circuits of commit 2247af7, which are those of section 4) are set beside the model at
-the same levels below. In high gain and low gain the model is 0.9 to 3.4 dB optimistic on these
-levels. In the third range it is 2.9 to 4.1 dB pessimistic, and past
+5 ps, on the circuits of commit 53a7b40, which are those of section 4) are set beside the model at
+the same levels below. In high gain and low gain the model is 0.5 to 2.9 dB optimistic on these
+levels. In the third range it is 3.5 to 4.6 dB pessimistic, and past
 0.8 V of swing on M1's gate, the end of the DC sweep of its block runs, it has no figure. The
 cause of the third range's difference was not found. The transistor figures are the ones to
 design with.
 
 | Curve | Range | Level (dBm) | Transistors (dB) | Model (dB) | Model less transistors (dB) |
 |---|---|---|---|---|---|
-| compression | high | -30 | 15.37 | 15.55 | +0.18 |
-| compression | high | -24 | 15.17 | 15.40 | +0.23 |
-| compression | high | -23 | 15.10 | 15.34 | +0.25 |
-| compression | high | -22 | 15.00 | 15.27 | +0.27 |
-| compression | high | -21 | 14.85 | 15.15 | +0.30 |
-| compression | high | -20 | 14.63 | 14.98 | +0.35 |
-| compression | high | -19 | 14.30 | 14.70 | +0.40 |
-| compression | high | -18 | 13.87 | 14.29 | +0.42 |
+| compression | high | -30 | 15.37 | 15.56 | +0.19 |
+| compression | high | -24 | 15.17 | 15.41 | +0.24 |
+| compression | high | -23 | 15.10 | 15.35 | +0.26 |
+| compression | high | -22 | 15.00 | 15.28 | +0.28 |
+| compression | high | -21 | 14.85 | 15.16 | +0.31 |
+| compression | high | -20 | 14.63 | 14.99 | +0.36 |
+| compression | high | -19 | 14.30 | 14.71 | +0.41 |
+| compression | high | -18 | 13.87 | 14.30 | +0.43 |
 | compression | high | -17 | 13.34 | 13.77 | +0.43 |
 | compression | low | -20 | 5.16 | 5.01 | -0.15 |
 | compression | low | -13 | 4.94 | 4.92 | -0.03 |
@@ -253,24 +253,24 @@ design with.
 | compression | third | -5 | -3.89 | -4.67 | -0.79 |
 | compression | third | -4 | -3.86 | -5.09 | -1.23 |
 | compression | third | -3 | -3.88 | -6.14 | -2.25 |
-| compression | third | -2 | -3.99 | 0.18 | +4.17 |
-| compression | third | -1 | -4.23 | -0.26 | +3.96 |
-| compression | third | 0 | -4.63 | -1.38 | +3.26 |
+| compression | third | -2 | -3.99 | beyond the sweep | |
+| compression | third | -1 | -4.23 | beyond the sweep | |
+| compression | third | 0 | -4.63 | beyond the sweep | |
 | compression | third | 1 | -5.20 | beyond the sweep | |
 | compression | third | 2 | -5.88 | beyond the sweep | |
 | compression | third | 3 | -6.62 | beyond the sweep | |
-| desense | high | -27 | 15.18 | 15.44 | +0.26 |
-| desense | high | -26 | 15.11 | 15.39 | +0.28 |
-| desense | high | -25 | 15.02 | 15.33 | +0.31 |
-| desense | high | -24 | 14.89 | 15.25 | +0.36 |
-| desense | high | -23 | 14.72 | 15.14 | +0.42 |
-| desense | high | -22 | 14.45 | 14.98 | +0.53 |
-| desense | high | -21 | 14.04 | 14.73 | +0.69 |
-| desense | high | -20 | 13.40 | 14.33 | +0.93 |
+| desense | high | -27 | 15.18 | 15.44 | +0.27 |
+| desense | high | -26 | 15.11 | 15.40 | +0.29 |
+| desense | high | -25 | 15.02 | 15.34 | +0.32 |
+| desense | high | -24 | 14.89 | 15.26 | +0.37 |
+| desense | high | -23 | 14.72 | 15.14 | +0.43 |
+| desense | high | -22 | 14.45 | 14.99 | +0.53 |
+| desense | high | -21 | 14.04 | 14.74 | +0.70 |
+| desense | high | -20 | 13.40 | 14.34 | +0.93 |
 | desense | high | -19 | 12.55 | 13.77 | +1.22 |
-| desense | high | -18 | 11.64 | 13.19 | +1.54 |
+| desense | high | -18 | 11.64 | 13.19 | +1.55 |
 | desense | high | -17 | 10.83 | 12.69 | +1.86 |
-| desense | high | -16 | 10.01 | 12.24 | +2.23 |
+| desense | high | -16 | 10.01 | 12.25 | +2.24 |
 | desense | low | -16 | 4.93 | 4.95 | +0.02 |
 | desense | low | -15 | 4.85 | 4.92 | +0.07 |
 | desense | low | -14 | 4.74 | 4.88 | +0.14 |
@@ -295,8 +295,8 @@ design with.
 | desense | third | -4 | -3.89 | -7.06 | -3.16 |
 | desense | third | -3 | -4.21 | -11.03 | -6.82 |
 | desense | third | -2 | -4.79 | -8.77 | -3.97 |
-| desense | third | -1 | -5.69 | 1.04 | +6.73 |
-| desense | third | 0 | -6.75 | 4.57 | +11.33 |
+| desense | third | -1 | -5.69 | beyond the sweep | |
+| desense | third | 0 | -6.75 | beyond the sweep | |
 | desense | third | 1 | -7.70 | beyond the sweep | |
 | desense | third | 2 | -8.58 | beyond the sweep | |
 | desense | third | 3 | -9.69 | beyond the sweep | |
@@ -319,7 +319,7 @@ has no figure where M1's gate swings past the DC sweep of its block runs (0.8 V)
 | blocker, 1 dB | third | -1.4 | -4.9 | -3.5 |
 | blocker, 3 dB | third | 0.6 | -3.8 | -4.4 |
 
-Model: bench model of `signoff run signoff/lna.toml, .ci/run on a clean clone of 53a7b40` at tt. Transistors: `make linearity` (doc/linearity_points.csv). Typed by `lna/datasheet.py`.
+Model: bench model of `signoff run signoff/lna.toml, .ci/run on a clean clone of 6d36369` at tt. Transistors: `make linearity` (doc/linearity_points.csv). Typed by `lna/datasheet.py`.
 
 ## 5. Modes
 
@@ -342,7 +342,7 @@ larger of the two readings is the row `pd_current`.
 | M1's gate at the end of the readings, larger magnitude (µV, row `pd_gate`) | 3.4 | 3.9 | 0.9 | 2.9 |
 | on current of vdd and `iref` (mA) | 6.23 | 5.71 | 5.69 | 6.83 |
 
-Bench `powerdown` of `signoff run signoff/lna.toml` (.ci/run, clean clone of 53a7b40), both blocks extracted.
+Bench `powerdown` of `signoff run signoff/lna.toml` (.ci/run, clean clone of 6d36369), both blocks extracted.
 
 The off current is worst on fast devices when hot. At the crossings of `make crossings` (on commit
 9412155 with the same circuits, both blocks extracted and the pad, `doc/crossings.rst`) it is
@@ -366,7 +366,7 @@ current settles within 1 % of the high-gain current in the times below.
 | third range to high gain, settling (ns) | 155 | 196 | 194 | 120 |
 | lowest x through both switches (V) | 0.44 | 0.32 | 0.28 | 0.55 |
 
-Bench `wake` of `signoff run signoff/lna.toml` (.ci/run, clean clone of 53a7b40), both blocks extracted.
+Bench `wake` of `signoff run signoff/lna.toml` (.ci/run, clean clone of 6d36369), both blocks extracted.
 
 The gain of each window and x through the switches at tt are drawn below.
 
@@ -388,7 +388,7 @@ the pair of 22, so that ten fingers conduct through every crossing of the ranges
 | S21 at 2.44 GHz, `lna_top` on transistors (bench `model_vlg`) | −5.04 | −4.35 | −3.40 | dB |
 | NF, worst in band (bench `model_vlg`) | 13.27 | 14.84 | 16.36 | dB |
 
-Benches `step_vlg`, `sp_vlg`, `iip3_vlg` and `model_vlg` of `signoff run signoff/lna.toml` (.ci/run, clean clone of 53a7b40), both blocks extracted.
+Benches `step_vlg`, `sp_vlg`, `iip3_vlg` and `model_vlg` of `signoff run signoff/lna.toml` (.ci/run, clean clone of 6d36369), both blocks extracted.
 
 ### 5.4 Supply line
 
@@ -405,7 +405,7 @@ The lowest S21 across the band is given below in both cases.
 | third range, ideal and behind the line (dB) | −4.67, −4.76 | −5.14, −5.17 | −3.49, −3.51 | −4.91, −5.06 |
 | M3's drain above x, the lower of low gain and third range (V) | 0.48 | 0.49 | 0.54 | 0.48 |
 
-Bench `supply` of `signoff run signoff/lna.toml` (.ci/run, clean clone of 53a7b40), both blocks extracted.
+Bench `supply` of `signoff run signoff/lna.toml` (.ci/run, clean clone of 6d36369), both blocks extracted.
 
 S21 moves by 0.16 dB or less, and both steps by 0.02 dB or less, and K stays above 17 with |Δ|
 below 0.98 from 0.1 to 10 GHz with the line in every range. M3's drain keeps 0.40 V above x at
@@ -414,7 +414,7 @@ every crossing (`doc/crossings.rst`).
 ## 6. Typical curves
 
 S21 and S11 of the three ranges at the four corners (both blocks extracted, the pad at `rfin`,
-`signoff run signoff/lna.toml` of .ci/run on a clean clone of 53a7b40, benches `sp_hg`, `sp_lg`
+`signoff run signoff/lna.toml` of .ci/run on a clean clone of 6d36369, benches `sp_hg`, `sp_lg`
 and `sp_vlg`):
 
 ![S21 and S11](s_parameters.png)
@@ -473,7 +473,7 @@ more gain than a larger one gains.
 |---|---|---|---|---|
 | all at design values | | 15.59 | -16.10 | 2.73 |
 | Lg | -10% | -0.04 | +3.28 | -0.07 |
-| Lg | +10% | -0.01 | -4.64 | +0.10 |
+| Lg | +10% | -0.01 | -4.65 | +0.10 |
 | Ls | -10% | +0.37 | -0.88 | -0.04 |
 | Ls | +10% | -0.36 | +1.13 | +0.04 |
 | Ld | -10% | -1.57 | +0.00 | +0.03 |
@@ -487,7 +487,7 @@ more gain than a larger one gains.
 | pad at rfin | 0 fF | +0.04 | -1.89 | -0.00 |
 | pad at rfin | 170 fF | -0.05 | +1.57 | +0.01 |
 
-Model at tt with the block runs of `signoff run signoff/lna.toml, .ci/run on a clean clone of 53a7b40`; typed by `lna/datasheet.py`. The changes are given against the first line.
+Model at tt with the block runs of `signoff run signoff/lna.toml, .ci/run on a clean clone of 6d36369`; typed by `lna/datasheet.py`. The changes are given against the first line.
 
 ### 7.2 Pad and ESD protection at `rfin`
 
@@ -597,7 +597,7 @@ stage adds 0.6 to 3.6 dB, which is the price of the range's 10 dB of input headr
 | high gain | 15.42 | 2.57 | 2.77 | 3.15 | 3.98 |
 | low gain | 5.19 | 7.55 | 8.19 | 9.25 | 11.14 |
 
-S21 at 2.44 GHz and NF (worst in band) of `lna_top` on transistors at tt, bench model of `signoff run signoff/lna.toml, .ci/run on a clean clone of 53a7b40`; receiver NF by Friis, typed by `lna/datasheet.py`.
+S21 at 2.44 GHz and NF (worst in band) of `lna_top` on transistors at tt, bench model of `signoff run signoff/lna.toml, .ci/run on a clean clone of 6d36369`; receiver NF by Friis, typed by `lna/datasheet.py`.
 
 ## 8. Views
 
@@ -653,8 +653,8 @@ access point.
 ### 9.1 Sign-off
 
 Three configurations are signed off by `signoff run`, and CI (`.ci/run`) runs all three on every
-landing. Their verdicts in the CI run of this datasheet (a clean clone of 53a7b40, 842 s on
-8 cores with no other job during the run) are given below.
+landing. Their verdicts in the CI run of this datasheet (a clean clone of 6d36369, 1001 s on
+8 cores with one ngspice run of `make highest` beside it for its first 7 minutes) are given below.
 
 | Configuration | Kind | What it judges | Verdict |
 |---|---|---|---|
