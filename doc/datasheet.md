@@ -706,6 +706,12 @@ no N+ area, and its wide Metal5 lines keep 0.36 µm of margin.
   path of section 7.6.
 - The large-signal points only at tt.
 - The highest input only at ss_hot and ff_cold, at 2.44 GHz, and with a hold of 20 cycles a step.
+- The highest input of the third range at ff_cold on the circuits of this datasheet: that run
+  stopped at +3 dBm (section 7.6).
+- The router trial of the abstracts with their supply pins: `make route-trial` routes the signal
+  pins only, because the supply pins need a power grid.
+- A follower with local feedback for the high-gain IIP3 at ss_cold, which the analysis of
+  `doc/failures.rst` names as the next step beyond the three attempts.
 - The supply ripple and the supply-first power-up only at tt, and the ripple only before the
   dump node, the bank, the RF block and the pad were added.
 - Noise in the time domain: ngspice has no periodic noise analysis, so every noise figure comes
