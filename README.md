@@ -721,7 +721,7 @@ them.
 pins to die pins with OpenROAD's `place_pins`, and runs `global_route` and `detailed_route`
 (`layout/route_trial.tcl`). It fails on global-routing congestion, on a pin with no access point
 and on any violation of the detailed router. The supply pins need a power grid, so they are left
-out. It runs outside CI, and both blocks route with no violation. The abstracts of the commit
+out. It runs outside CI, and on commit 912538d both blocks route with no violation. The abstracts of the commit
 before the pins were brought to the outline fail it, the core's with congestion around its
 inner pins and, where congestion is allowed, with no access point for `en`.
 
