@@ -214,6 +214,27 @@ over its limit everywhere it is judged: its lowest figures are 14.37 dB for `hg_
 (`doc/crossings.rst`). The off current is 29 to 53 nA at the four corners, and M1's gate sits
 within 4 µV of vss at the end of every power-down reading (`pd_gate`).
 
+The same circuits were run on their schematics as well (`signoff sim --schematic` of every bench
+but the model benches, which run on the extracted core only, on commit ff69504, mismatch left out).
+The main rows are given below, extracted, with the move from the schematic in brackets. The wiring
+capacitance of the extracted blocks tunes the tank, on which Ct and Rp were set, so extraction
+raises S21 by 0.4 to 0.9 dB and lowers the noise figure, and it costs 0.4 to 0.9 dB of high-gain
+IIP3 as the gain rises. S11 moves by several dB either way, because the match sits where a few
+ohms move it far.
+
+| Row | Unit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| hg_s21 | dB | 15.19 (+0.55) | 14.37 (+0.90) | 16.22 (+0.90) | 15.11 (+0.39) |
+| step_min | dB | 10.16 (+0.14) | 9.94 (+0.25) | 10.03 (+0.22) | 10.28 (+0.01) |
+| hg_nf | dB | 2.57 (−0.23) | 3.36 (−0.29) | 1.94 (−0.23) | 1.80 (−0.17) |
+| hg_s11 | dB | −19.07 (+3.92) | −24.16 (−3.36) | −26.82 (−7.72) | −15.48 (+9.27) |
+| lg_s11 | dB | −15.83 (+8.52) | −19.08 (+7.76) | −20.87 (+2.11) | −13.52 (+6.25) |
+| lg_iip3 | dBm | 2.72 (−0.63) | 1.90 (−0.64) | −0.96 (−0.61) | 3.29 (−0.67) |
+| hg_iip3_stretch | dBm | −8.69 (−0.66) | −8.82 (−0.88) | −11.01 (−0.76) | −8.05 (−0.38) |
+| vlg_iip3 | dBm | 4.91 (−0.55) | 6.47 (−0.69) | 8.62 (−1.46) | 5.19 (−0.35) |
+| power | mW | 7.44 (+0.00) | | | |
+| pd_current | µA | 0.04 (−0.00) | 0.05 (−0.00) | 0.03 (−0.00) | 0.03 (−0.00) |
+
 The inductors' series loss follows temperature at 3.0·10⁻³/K, so Q is 8 at 27 °C, about 10 at
 −40 °C and 6.8 at 85 °C. Every row was first rerun with that change alone, and its move from the
 same run with Q fixed at 8 is given below. The hot corner loses about 1 dB of S21 and gains as
