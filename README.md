@@ -413,13 +413,18 @@ the sign-off logs), and the others from the times that `signoff run` prints. The
 configurations start side by side, so `signoff/core.toml` and `signoff/rf.toml` add no time of
 their own.
 
-| Part | 53a7b40, idle (s) | 6d36369, loaded (s) | Budget (s) |
-|---|---|---|---|
-| set-up, unit tests, `make gds`, `make rules` | 37 | 75 | 90 |
-| spec of `signoff/lna.toml` | 510 | 640 | 700 |
-| faults of `signoff/lna.toml` | 295 | 280 | 300 |
-| `signoff/core.toml` and `signoff/rf.toml`, beside `lna.toml` | 28 and 24 | 30 and 28 | 100 |
-| the whole of `.ci/run` | 842 | 1001 | 1200 |
+| Part | 53a7b40, idle (s) | 6d36369, loaded (s) | 3d506d3, idle (s) | Budget (s) |
+|---|---|---|---|---|
+| set-up, unit tests, `make gds`, `make rules` | 37 | 75 | 76 | 90 |
+| spec of `signoff/lna.toml` | 510 | 640 | 597 | 700 |
+| faults of `signoff/lna.toml` | 295 | 280 | 357 | 300 |
+| `signoff/core.toml` and `signoff/rf.toml`, beside `lna.toml` | 28 and 24 | 30 and 28 | 24 and 22 | 100 |
+| the whole of `.ci/run` | 842 | 1001 | 1030 | 1200 |
+
+A third run, on commit 3d506d3 (documents and the wording of `signoff/pending` changed since
+6d36369), took 1030 s on the same machine with nothing else started during it, and gave the same
+`values.csv` to the last digit. Its faults took 357 s, over their part's budget of 300 s, while
+the whole run kept 170 s of the 1200 s.
 
 An earlier clean-clone run of commit 885ab4d, the same circuits with the model's DC sweep at
 0.8 V, took about the same time (spec 587 s, faults 294 s) and failed on `vlg_model_agreement`
@@ -431,7 +436,9 @@ The faults are bound by the Ls fault, whose copy reruns the model bench at four 
 its block runs three at a time beside the other faults' runs. It took 292 s in the idle run above,
 against 203 s on commit 66bc688, and its corners took 75 to 151 s each against 92 to 109 s for
 the same bench in the spec, where fewer runs compete for the cores. None of its runs needed gmin
-stepping. The faults therefore keep only 5 s of their budget, while the whole of CI keeps 358 s.
+stepping. The faults therefore sit at their budget of 300 s, 5 s under it in one idle run and
+57 s over it in another (353 s for the Ls fault), while the whole of CI stays within 1200 s in all
+three runs.
 The spec is bound by `wake`, whose runs started first among the own rows and took 384 to 415 s
 on commit 66bc688.
 
