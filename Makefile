@@ -98,7 +98,7 @@ crossings: gds
 	signoff sim -j 3 --out build/crossings crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0
 	$(PYTHON) -m lna.crossings build/crossings/spec doc/crossings.rst "make crossings" $$(git rev-parse --short HEAD) $$(date +%Y-%m-%d)
 
-# highest input of each range at ss_hot and ff_cold, once outside CI
+# input at which M1's gate peaks at 1.32 V, each range at ss_hot and ff_cold, once outside CI
 # The three ranges run side by side, one ngspice run each, and the table
 # step fails if any run printed no level.
 highest: gds

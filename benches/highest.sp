@@ -7,7 +7,7 @@ highest    peak gate voltage of M1 at rising input level
 
 * level sweep, available power in dBm
 * A hold of 20 cycles reads every peak within 3 mV of a hold of 60 cycles,
-* and the highest input within 0.04 dB (ss_hot, high gain). Rb restores
+* and the level at 1.32 V within 0.04 dB (ss_hot, high gain). Rb restores
 * the gate's mean only over about 44 ns, so a shorter hold reads low.
 .param start_dbm=-10
 .param steps=16

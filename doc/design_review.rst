@@ -370,10 +370,10 @@ were then built as below.
      - The plan gave the pad's ESD pair as the input's limit near
        +4 dBm. The kit's ``diodevss_2kv`` passes nanoamperes at 0.5 V,
        and M1's gate, which swings about twice the pad's amplitude,
-       reaches the 1.32 V rating first.
+       reaches 1.32 V below +4 dBm.
      - minor
-     - The datasheet's highest input is the level at which M1's peak
-       gate voltage reaches 1.32 V, in each range.
+     - The datasheet gives the input at which M1's peak gate voltage
+       reaches 1.32 V, in each range.
      - ``make highest`` (``doc/highest.rst``), run once on commit 66bc688
        on 2026-12-25 with both blocks extracted and the pad at rfin, at
        ss_hot and ff_cold: +1.6, +2.9 and +2.5 dBm in high gain, low gain
@@ -394,6 +394,13 @@ were then built as below.
        ``signoff/rf.toml`` (3 of 3 items passed in each), the abstracts
        of ``make gds`` read (seven OBS layers over the whole outline of
        each block), and ``tests/test_lef.py``.
+   * - DS-1
+     - The datasheet called M1's 1.32 V input a rating, gave corner-only
+       S11 and off current as features and left ``vss``'s series
+       inductance unstated.
+     - serious
+     - Sections 1, 2, 5.4 and 7.6 state each condition.
+     - Documents only, no run.
 
 6. Findings from a router trial
 ===============================

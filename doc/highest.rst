@@ -1,14 +1,17 @@
-===============================
-lna2g4 at its highest input
-===============================
+====================================================
+lna2g4: the input at which M1's gate peaks at 1.32 V
+====================================================
 
 The bench ``highest`` was run once with both blocks extracted and the
 chip's pad at rfin by ``make highest`` on commit 66bc688 (2026-12-25), in every
 range at the corners below. Its tone rises in steps of 1 dB of
 available power from a 50 ohm source through the pad, and M1's peak
 gate voltage is read in each step. The
-highest input is the level at which that peak reaches 1.32 V,
-interpolated between steps. This file was typed from those runs by
+level given is the input at which that peak reaches 1.32 V,
+interpolated between steps. It is not a rating for the IP, because the
+cascode, steering and follower devices exceed 1.32 V between their
+terminals at far lower inputs, which this bench does not read
+(datasheet section 7.6). This file was typed from those runs by
 ``lna/highest.py``.
 
 The corners are listed below.
@@ -23,8 +26,8 @@ The corners are listed below.
    * - ff_cold
      - ff, 1.32 V, -40 C, res, cap and hbt bcs
 
-The highest input of each range is given below at each corner, and the
-lower of the two is the range's figure.
+That input is given below for each range at each corner, with the lower
+of the two.
 
 .. list-table::
    :header-rows: 1
@@ -32,7 +35,7 @@ lower of the two is the range's figure.
    * - Range
      - ss_hot (dBm)
      - ff_cold (dBm)
-     - Highest input (dBm)
+     - Lower of the two (dBm)
    * - high
      - 2.7
      - 1.6

@@ -1,5 +1,5 @@
 # ==========================================================================
-# highest.py    highest input level from M1's peak gate voltage
+# highest.py    input level at which M1's gate peaks at 1.32 V
 # ==========================================================================
 """Level at which M1's gate peaks at 1.32 V, and the table of every run.
 
@@ -140,17 +140,20 @@ def results(runs):
 
 def table(found, run, commit, date):
     lines = [
-        "===============================",
-        "lna2g4 at its highest input",
-        "===============================",
+        "====================================================",
+        "lna2g4: the input at which M1's gate peaks at 1.32 V",
+        "====================================================",
         "",
         "The bench ``highest`` was run once with both blocks extracted and the",
         f"chip's pad at rfin by ``{run}`` on commit {commit} ({date}), in every",
         "range at the corners below. Its tone rises in steps of 1 dB of",
         "available power from a 50 ohm source through the pad, and M1's peak",
         "gate voltage is read in each step. The",
-        f"highest input is the level at which that peak reaches {LIMIT_V:g} V,",
-        "interpolated between steps. This file was typed from those runs by",
+        f"level given is the input at which that peak reaches {LIMIT_V:g} V,",
+        "interpolated between steps. It is not a rating for the IP, because the",
+        f"cascode, steering and follower devices exceed {LIMIT_V:g} V between their",
+        "terminals at far lower inputs, which this bench does not read",
+        "(datasheet section 7.6). This file was typed from those runs by",
         "``lna/highest.py``.",
         "",
         "The corners are listed below.",
@@ -164,11 +167,11 @@ def table(found, run, commit, date):
     for corner, words in CORNERS.items():
         lines += [f"   * - {corner}", f"     - {words}"]
 
-    lines += ["", "The highest input of each range is given below at each corner, and the",
-              "lower of the two is the range's figure.", ""]
+    lines += ["", "That input is given below for each range at each corner, with the lower",
+              "of the two.", ""]
     lines += [".. list-table::", "   :header-rows: 1", "", "   * - Range"]
     lines += [f"     - {corner} (dBm)" for corner in CORNERS]
-    lines += ["     - Highest input (dBm)"]
+    lines += ["     - Lower of the two (dBm)"]
     for name in RANGES:
         levels = [found[(corner, name)]["highest_dbm"] for corner in CORNERS]
         lines.append(f"   * - {name}")

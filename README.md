@@ -6,10 +6,10 @@ SG13G2 for the receiver of an industrial wireless sensor node. It uses sg13_lv M
 the sensitivity. The low-gain range takes about 10 dB of gain away and the third range about
 20 dB, while the input match is kept, so the receiver stays out of compression when a nearby
 transmitter shares the band. With `en` low the IP draws well under 1 µA, and its core carries
-its own supply decoupling, so it holds its gain behind a bond wire. It is delivered as two drawn
-blocks, the core and the RF block with its coupling and tank capacitors, with the inductors
-lumped beside them, and it is matched with the chip's pad and ESD pair in front of `rfin`. The
-datasheet is [`doc/datasheet.md`](doc/datasheet.md).
+its own supply decoupling, so it holds its gain behind a bond wire on `vdd`. It is delivered as
+two drawn blocks, the core and the RF block with its coupling and tank capacitors, with the
+inductors lumped beside them, and it is matched with the chip's pad and ESD pair in front of
+`rfin`. The datasheet is [`doc/datasheet.md`](doc/datasheet.md).
 
 ## 1. Design
 
@@ -115,7 +115,7 @@ The ports of `lna_top` are listed below.
 | `en` | input | static, vdd enables the IP and 0 V powers it down; the reference must be turned off with it |
 | `iref` | input | 50 µA reference current, sunk by a diode-connected NMOS |
 | `vdd` | supply | 1.08 to 1.32 V |
-| `vss` | supply | ground and substrate |
+| `vss` | supply | ground and substrate, joined to the chip's ground with no series inductance; a bond wire in `vss` fails (datasheet section 5.4) |
 
 The two drawn blocks have the ports below, each labelled on metal in its block's top cell and
 given as a PIN on that metal in the block's LEF abstract (section 8). Every pin touches its
@@ -360,15 +360,16 @@ The S-parameters of the three ranges at the four corners, from the same run, are
 Two records outside CI were made on earlier circuits and not rerun. On commit 66bc688, with Q fixed
 at 8, a sweep of Lg (5.2, 5.6 and 6.0 nH) showed that a larger Lg brings S11 below −14 dB in every
 range but adds 0.06 to 0.1 dB of noise figure for every 0.4 nH, so Lg stays at 5.2 nH; S11 now
-keeps 6.3 dB of margin (−13.31 dB, third range, ff_cold). The highest input, at which M1's peak
-gate voltage reaches 1.32 V, was +1.6 dBm in high gain, +2.9 dBm in low gain and +2.5 dBm in the
-third range, each set at ff_cold (`make highest` on commit 66bc688, `doc/highest.rst`). Rerun on
-the circuits of this section (commit 1b92c1b), where the Q of 10 at −40 °C swings the gate more,
-it is +1.2 dBm in high gain and +2.8 dBm in low gain, again set at ff_cold, and in the third range
-+3.4 dBm at ss_hot, while the run at ff_cold stopped at +3 dBm with M1's gate at 1.28 V at
-+2 dBm, so that range's figure lies between +2 and +3 dBm (`doc/failures.rst`). The supply before the
-reference (`make powerup`) is recorded in section 4, and the crossings of the ranges are in
-`doc/crossings.rst`.
+keeps 6.3 dB of margin (−13.31 dB, third range, ff_cold). The input at which M1's peak gate
+voltage reaches 1.32 V, which is not a rating for the IP because M2, M2s, M2a, M3 and M4 exceed
+1.32 V between their terminals at far lower inputs (datasheet section 7.6), was +1.6 dBm in high
+gain, +2.9 dBm in low gain and +2.5 dBm in the third range, each set at ff_cold (`make highest` on
+commit 66bc688, `doc/highest.rst`). Rerun on the circuits of this section (commit 1b92c1b), where
+the Q of 10 at −40 °C swings the gate more, it is +1.2 dBm in high gain and +2.8 dBm in low gain,
+again set at ff_cold, and in the third range +3.4 dBm at ss_hot, while the run at ff_cold stopped
+at +3 dBm with M1's gate at 1.28 V at +2 dBm, so that range's figure lies between +2 and +3 dBm
+(`doc/failures.rst`). The supply before the reference (`make powerup`) is recorded in section 4,
+and the crossings of the ranges are in `doc/crossings.rst`.
 
 ## 4. Set-up and commands
 
@@ -387,8 +388,8 @@ The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed o
 means that everything that failed is listed in `signoff/pending`, which CI prints. Other targets
 are `make gds` (both drawn blocks and their LEF abstracts), `make tables` (gm/ID tables), `make
 sizing` (the gm/ID sweep, outside CI), `make crossings` (the crossings of the ranges, outside CI),
-`make highest` (the highest input of each range at ss_hot and ff_cold, outside CI), `make
-layout-png` (the pictures of both blocks), `make powerup` (the supply before the reference, once
+`make highest` (the input of each range at which M1's gate peaks at 1.32 V, at ss_hot and
+ff_cold, outside CI), `make layout-png` (the pictures of both blocks), `make powerup` (the supply before the reference, once
 at tt, outside CI), `make linearity` (compression and blocker transients at tt, outside CI), `make
 ripple` (the low-gain gain under supply ripple at tt, outside CI), `make route-trial` (a chip
 router on both abstracts, outside CI) and `make datasheet` (the curves

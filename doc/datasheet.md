@@ -14,7 +14,7 @@ range therefore takes about 10 dB of gain away and the third range about 20 dB, 
 and the input match stay where they are. A source follower drives the 50 Ω load. A
 current-mirror bias, fed by a 50 µA reference, sets M1 and the follower through replicas. With
 `en` low every current path is switched off, and the core carries its own supply decoupling, so it
-holds its gain behind a bond wire.
+holds its gain behind a bond wire on `vdd`.
 
 Features:
 
@@ -22,18 +22,20 @@ Features:
   step on to the third range over the corners, with the inductors' Q from 6.8 to 10 over
   temperature
 - noise figure 1.80 to 3.36 dB in high gain
-- S11 below −13.3 dB in every range, unconditionally stable from 0.1 to 10 GHz
+- S11 below −13.3 dB in every range at the four corners of section 3, unconditionally stable from
+  0.1 to 10 GHz with `vss` joined to the chip's ground with no series inductance (section 5.4)
 - IIP3 of −8.8 dBm or better in high gain at tt, ss_hot and ff_cold (−11.0 dBm at ss_cold), −1.0 dBm
   or better in low gain and +4.9 dBm or better in the third range
-- 7.44 mW at 1.2 V (tt); 29 to 53 nA with `en` low, M1's gate held at vss
+- 7.44 mW at 1.2 V (tt); 29 to 53 nA with `en` low at the four corners of section 3 and up to
+  0.56 µA on fast devices at 85 °C (section 5.1), M1's gate held at vss
 - within 0.5 dB of its gain 277 ns or less after `en` rises
-- S21 within 0.14 dB and both steps within 0.02 dB behind a supply line of 1 nH and 0.2 Ω
+- S21 within 0.14 dB and both steps within 0.02 dB behind a supply line of 1 nH and 0.2 Ω in `vdd`
 - 1.08 to 1.32 V, −40 to 85 °C, three static pins (`en`, `lg`, `lg2`)
 - two drawn blocks, the core (307.9 µm × 444.4 µm) and the RF block with Cin, Cout and the
   tank's Ct and Rp (143.5 µm × 63.2 µm), each with a LEF abstract whose pins touch the outline; the inductors are lumped
 - matched with the chip's pad and 2 kV ESD pair in front of `rfin` (85 fF)
-- highest input +1.2 dBm in high gain, +2.8 dBm in low gain and +2 dBm in the third range,
-  where M1's gate peaks at 1.32 V
+- M1's peak gate voltage reaches 1.32 V at +1.2 dBm of input in high gain, +2.8 dBm in low gain
+  and +2 dBm in the third range, which is not a rating for the IP (section 7.6)
 
 The block diagram of the IP (`lna_top`) is shown below. Cin, Cout and the tank's Ct and Rp are
 drawn in the RF block `lna_rf`, Lg, Ls and Ld are lumped, and the drawn core `lna_core` holds
@@ -64,7 +66,7 @@ The ports of `lna_top` and their conditions are listed below.
 | `en` | input | static CMOS level: vdd enables the IP, 0 V powers it down |
 | `iref` | input | 50 µA sunk into a diode-connected NMOS at about one Vgs; must be turned off together with `en`, because the diode would otherwise go on sinking it; the benches feed it with a 1 MΩ shunt |
 | `vdd` | supply | 1.08 to 1.32 V |
-| `vss` | supply | ground and substrate |
+| `vss` | supply | ground and substrate, joined to the chip's ground with no series inductance; a bond wire in `vss` fails (section 5.4) |
 
 The pins select the modes as below. The gain is given as the width of the cascode fingers that
 feed the tank.
@@ -411,6 +413,10 @@ S21 moves by 0.16 dB or less, and both steps by 0.02 dB or less, and K stays abo
 below 0.98 from 0.1 to 10 GHz with the line in every range. M3's drain keeps 0.40 V above x at
 every crossing (`doc/crossings.rst`).
 
+The line belongs in `vdd` only. Every figure of this datasheet assumes `vss` joined to the chip's
+ground with no series inductance, and a bond wire in `vss` fails. With 1 nH and 0.2 Ω in `vss` the
+IP is not unconditionally stable (K below 1 near 0.8 GHz).
+
 ## 6. Typical curves
 
 S21 and S11 of the three ranges at the four corners (both blocks extracted, the pad at `rfin`,
@@ -510,9 +516,8 @@ than in the CI run of commit 52102d6, which had neither. S11 moved by −0.3 to 
 worst figure is −12.87 dB (third range, ff_cold) against a limit of −7 dB. An Lg of 5.6 or 6.0 nH
 brings the worst S11 to −14.7 or −16.4 dB, but adds 0.08 or 0.18 dB of noise figure at ss_hot, so
 Lg stays at 5.2 nH (README, section 3). The model gives the effect of another pad in section 7.1.
-The pair passes nanoamperes at 0.5 V and does not limit large inputs. M1's gate does: the input
-network swings its gate by about twice the pad's amplitude, so the highest input is the level at
-which M1's peak gate voltage reaches the 1.32 V of the supply rating, given in section 7.6.
+The pair passes nanoamperes at 0.5 V. The input network swings M1's gate by about twice the pad's
+amplitude, and the input at which M1's peak gate voltage reaches 1.32 V is given in section 7.6.
 
 ### 7.3 Reference current
 
@@ -554,15 +559,13 @@ high-gain and low-gain ranges. A blocker 80 MHz above the wanted signal desensit
 1 dB at a level 2.6 to 2.8 dB below the input P1dB of the same range (transistor points of
 section 4.2).
 
-The highest input is set by M1's gate, not by the pad's ESD pair (section 7.2). `make highest`
-raises a 2.44 GHz tone from −10 dBm in steps of 1 dB of available power, with both blocks
-extracted and the pad in front of `rfin`, and reads M1's peak gate voltage over the last 10 of the
-20 cycles of each step. The level at which that peak reaches the 1.32 V rating is given below at
-ss_hot and ff_cold, and the lower of the two is the range's highest input. It is a rating for the
-device, far above the compression of section 4.2. The gate's mean level fell by 5 mV or less over
-the sweep, so the short hold reads close to a steady tone.
+`make highest` raises a 2.44 GHz tone from −10 dBm in steps of 1 dB of available power, with both
+blocks extracted and the pad in front of `rfin`, and reads M1's peak gate voltage over the last 10
+of the 20 cycles of each step. The input at which that peak reaches 1.32 V is given below at ss_hot
+and ff_cold, with the lower of the two for each range. The gate's mean level fell by 5 mV or less
+over the sweep, so the short hold reads close to a steady tone.
 
-| Range | ss_hot (dBm) | ff_cold (dBm) | Highest input (dBm) |
+| Range | ss_hot (dBm) | ff_cold (dBm) | Lower of the two (dBm) |
 |---|---|---|---|
 | high gain | +2.7 | +1.6 | +1.6 |
 | low gain | +3.5 | +2.9 | +2.9 |
@@ -573,16 +576,19 @@ Bench `highest` of `make highest` on commit 66bc688 (2026-12-25), both blocks ex
 On the circuits of this datasheet, with the inductors' Q of 10 at −40 °C, the same bench (`make
 highest` on commit 1b92c1b) reads the levels below. The run of the third range at ff_cold stopped
 at +3 dBm (timestep too small) after M1's gate had peaked at 1.28 V at +2 dBm, so its figure lies
-between +2 and +3 dBm. The highest inputs to design with are therefore +1.2 dBm in high gain,
-+2.8 dBm in low gain and +2 dBm in the third range.
+between +2 and +3 dBm.
 
-| Range | ss_hot (dBm) | ff_cold (dBm) | Highest input (dBm) |
+| Range | ss_hot (dBm) | ff_cold (dBm) | Lower of the two (dBm) |
 |---|---|---|---|
 | high gain | +3.0 | +1.2 | +1.2 |
 | low gain | +3.7 | +2.8 | +2.8 |
 | third range | +3.4 | +2 to +3, not resolved | +2 |
 
 Bench `highest` of `make highest` on commit 1b92c1b (2026-12-25), both blocks extracted, the pad at `rfin`; read from the runs' printed levels, since the failed run stopped the table of `doc/highest.rst`.
+
+These inputs are not a rating for the IP. The cascode and steering devices (M2, M2s, M2a, M3) and
+the follower M4 exceed 1.32 V between their terminals at far lower inputs, which `make highest`
+does not read.
 
 ### 7.7 Receiver noise figure
 
@@ -705,9 +711,10 @@ no N+ area, and its wide Metal5 lines keep 0.36 µm of margin.
 - ESD stress itself: the pad's diodes enter only as small-signal loads and as the large-signal
   path of section 7.6.
 - The large-signal points only at tt.
-- The highest input only at ss_hot and ff_cold, at 2.44 GHz, and with a hold of 20 cycles a step.
-- The highest input of the third range at ff_cold on the circuits of this datasheet: that run
-  stopped at +3 dBm (section 7.6).
+- The input at which M1's gate peaks at 1.32 V only at ss_hot and ff_cold, at 2.44 GHz, and with a
+  hold of 20 cycles a step.
+- That input in the third range at ff_cold on the circuits of this datasheet: the run stopped at
+  +3 dBm (section 7.6).
 - The router trial of the abstracts with their supply pins: `make route-trial` routes the signal
   pins only, because the supply pins need a power grid.
 - A follower with local feedback for the high-gain IIP3 at ss_cold, which the analysis of
