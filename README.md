@@ -389,10 +389,10 @@ means that everything that failed is listed in `signoff/pending`, which CI print
 are `make gds` (both drawn blocks and their LEF abstracts), `make tables` (gm/ID tables), `make
 sizing` (the gm/ID sweep, outside CI), `make crossings` (the crossings of the ranges, outside CI),
 `make highest` (the input of each range at which M1's gate peaks at 1.32 V, at ss_hot and
-ff_cold, outside CI), `make layout-png` (the pictures of both blocks), `make powerup` (the supply before the reference, once
-at tt, outside CI), `make linearity` (compression and blocker transients at tt, outside CI), `make
-ripple` (the low-gain gain under supply ripple at tt, outside CI), `make route-trial` (a chip
-router on both abstracts, outside CI) and `make datasheet` (the curves
+ff_cold, outside CI), `make layout-png` (the pictures of both blocks), `make powerup` (the supply
+before the reference, once at tt, outside CI), `make linearity` (compression and blocker
+transients at tt, outside CI), `make ripple` (the low-gain gain under supply ripple at tt, outside
+CI), `make route-trial` (a chip router on both abstracts, outside CI) and `make datasheet` (the curves
 and tables of the datasheet from the last `signoff run signoff/lna.toml`).
 
 The supply before the reference was run once with `make powerup` on 2026-12-24 on the circuits of
